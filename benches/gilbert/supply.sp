@@ -1,0 +1,19 @@
+gilbert supply current, inputs at their common modes
+.param vlocm=0.8 vrfcm=0.2 ibias=20u
+
+vdd vdd 0 {vdd}
+ibias vdd ibias {ibias}
+vlop lop 0 {vlocm}
+vlon lon 0 {vlocm}
+vrfp rfp 0 {vrfcm}
+vrfn rfn 0 {vrfcm}
+x1 vdd 0 lop lon rfp rfn ifp ifn ibias gilbert
+cp ifp 0 0.5p
+cn ifn 0 0.5p
+
+.control
+op
+let idd_ma = -i(vdd) * 1000
+print idd_ma
+.endc
+.end

@@ -1,0 +1,48 @@
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from glamix import kit, netlist
+
+
+def command_netlist(arguments):
+    netlist.write(arguments.sizing, arguments.out)
+    print(f"wrote {arguments.out}")
+
+
+def command_layout(arguments):
+    script = Path(__file__).parent / "layout" / "gilbert.py"
+    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()))
+    command = ["klayout", "-zz", "-r", str(script), "-rd", f"sizing={arguments.sizing}", "-rd", f"out={arguments.out}"]
+    done = subprocess.run(command, env=environment)
+    if done.returncode != 0 or not Path(arguments.out).is_file():
+        sys.exit(f"glamix layout: klayout failed (exit {done.returncode}), no {arguments.out}")
+    print(f"wrote {arguments.out}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="glamix")
+    steps = parser.add_subparsers(dest="step", required=True)
+
+    step = steps.add_parser("netlist", help="SPICE subcircuit from sizing.json")
+    step.add_argument("sizing")
+    step.add_argument("--out", required=True)
+    step.set_defaults(run=command_netlist)
+
+    step = steps.add_parser("layout", help="GDS from sizing.json through KLayout and the kit's PCells")
+    step.add_argument("sizing")
+    step.add_argument("--out", required=True)
+    step.set_defaults(run=command_layout)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except (netlist.SizingError, kit.KitError) as failure:
+        sys.exit(f"glamix {arguments.step}: {failure}")
+
+
+if __name__ == "__main__":
+    main()
