@@ -88,13 +88,32 @@ def run(deck, folder, name="deck", raw=True, kit_name=kit.KIT):
     except Exception as failure:
         raise SpiceError(folder, f"ngspice could not be started ({failure})") from failure
 
-    log = "\n".join(path.read_text(errors="replace") for path in (log_path, console_path) if path.exists())
+    if code != 0:
+        log = _log_text(folder, name)
+        raise SpiceError(folder, first_error(log) or f"ngspice exited with code {code}")
+    return read(folder, name, raw)
+
+
+def _log_text(folder, name):
+    return "\n".join(path.read_text(errors="replace") for path in (folder / f"{name}.log", folder / f"{name}.out")
+                     if path.exists())
+
+
+def read(folder, name="deck", raw=True):
+    """Log, printed values and raw file of a finished run."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise SpiceError(folder, "the run folder is missing")
+    if not (folder / f"{name}.log").exists():
+        raise SpiceError(folder, f"log file {name}.log is missing")
+    log = _log_text(folder, name)
     error = first_error(log)
-    if code != 0 or error:
-        raise SpiceError(folder, error or f"ngspice exited with code {code}")
+    if error:
+        raise SpiceError(folder, error)
 
     result = Result(folder=folder, log=log, printed=printed_values(log))
     if raw:
+        raw_path = folder / f"{name}.raw"
         if not raw_path.exists():
             raise SpiceError(folder, f"raw file {raw_path.name} is missing")
         from spicelib import RawRead

@@ -1,0 +1,43 @@
+PYTHON ?= python3
+SIZING := designs/gilbert/sizing.json
+NETLIST := build/netlist/gilbert.spice
+GDS := build/gds/gilbert.gds
+TIMED := tools/timed
+
+.PHONY: all install netlist views layout pytest signoff test firstcut clean
+
+all: install netlist layout signoff
+
+install: build/.installed
+
+build/.installed: pyproject.toml
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# NETLIST
+netlist: install
+	$(TIMED) netlist glamix netlist $(SIZING) --out $(NETLIST)
+
+# Committed copy of the generated netlist; signoff's rebuilt check compares the two.
+views: netlist
+	cp $(NETLIST) designs/gilbert/gilbert.spice
+
+# LAYOUT
+layout: install
+	$(TIMED) layout glamix layout $(SIZING) --out $(GDS)
+
+pytest: install
+	$(TIMED) pytest $(PYTHON) -m pytest -q
+
+signoff: netlist layout
+	$(TIMED) signoff bash -c 'set -o pipefail; signoff run signoff/gilbert.toml | tee build/signoff.txt && tail -n 1 build/signoff.txt | grep -Eq "^SIGNOFF (PASS|OPEN)$$"'
+
+test: netlist layout pytest signoff
+
+# Not part of CI: the first cut is committed as sizing.json.
+firstcut: install
+	$(PYTHON) designs/gilbert/firstcut.py --jobs 4
+
+clean:
+	rm -rf build

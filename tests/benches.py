@@ -1,0 +1,23 @@
+import json
+from pathlib import Path
+
+from glamix import kit, netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches" / "gilbert"
+SIZING = ROOT / "designs" / "gilbert" / "sizing.json"
+
+
+def cell_text():
+    return netlist.render(netlist.load_sizing(SIZING))
+
+
+def bench_deck(name, cell, vdd=1.2, process="tt", models=True):
+    """A bench made runnable as signoff runs it: models and the cell after the title line."""
+    title, body = (BENCHES / f"{name}.sp").read_text().replace("{vdd}", str(vdd)).split("\n", 1)
+    parts = [title, kit.model_lines(process) if models else "", cell, body]
+    return "\n".join(parts)
+
+
+def bias():
+    return json.loads(SIZING.read_text())["bias"]

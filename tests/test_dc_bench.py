@@ -1,0 +1,119 @@
+import itertools
+import re
+
+import numpy
+import pytest
+from scipy.optimize import brentq
+
+from glamix import spice
+from benches import BENCHES, ROOT, bench_deck, bias, cell_text
+
+STUB = (ROOT / "tests" / "cases" / "dc_stub.spice").read_text()
+GRID = numpy.round(numpy.arange(-0.05, 0.0501, 0.01), 4)
+BUMP_A = (0.05, 0.05)
+BUMP_B = (-0.03, 0.02)
+
+
+def expected_error(k, bump_a, bump_b):
+    """The bench's figure recomputed from its definition on the stub's surface."""
+    vx, vy = numpy.meshgrid(GRID, GRID, indexing="ij")
+    product = vx * vy
+    vout = k * product
+    vout = vout + bump_a * ((vx == BUMP_A[0]) & (vy == BUMP_A[1])) + bump_b * ((vx == BUMP_B[0]) & (vy == BUMP_B[1]))
+    fitted = (vout * product).sum() / (product * product).sum()
+    return numpy.abs(vout - fitted * product).max() / (abs(fitted) * 0.05 ** 2) * 100
+
+
+def stub_run(tmp_path, k=20, bump_a=0.0, bump_b=0.0):
+    stub = STUB.replace(".param k=20 bump_a=0 bump_b=0", f".param k={k} bump_a={bump_a} bump_b={bump_b}")
+    tag = f"{k}_{bump_a:.6g}_{bump_b:.6g}"
+    return spice.run(bench_deck("dc", stub, models=False), tmp_path / tag, raw=False).printed
+
+
+# MEASUREMENT ON A KNOWN SURFACE
+def test_exact_multiplier_reads_zero_error(tmp_path):
+    printed = stub_run(tmp_path)
+    assert printed["k_per_v"] == pytest.approx(20, rel=1e-6)
+    assert printed["error_pct"] < 1e-6
+
+
+@pytest.mark.parametrize("bump_a, bump_b", [(2e-3, 1e-3), (1e-3, 2e-3), (-2e-3, 1e-3)])
+def test_worst_point_is_found_in_either_order(tmp_path, bump_a, bump_b):
+    printed = stub_run(tmp_path, 20, bump_a, bump_b)
+    assert printed["error_pct"] == pytest.approx(expected_error(20, bump_a, bump_b), abs=0.01)
+
+
+@pytest.mark.parametrize("target", [4.95, 5.05])
+def test_reading_either_side_of_the_limit(tmp_path, target):
+    bump = brentq(lambda bump: expected_error(20, bump, 0.0) - target, 1e-5, 5e-3)
+    printed = stub_run(tmp_path, 20, bump, 0.0)
+    assert printed["error_pct"] == pytest.approx(target, abs=0.01)
+    assert (printed["error_pct"] > 5) == (target > 5)
+
+
+def test_negative_gain_gives_positive_full_scale(tmp_path):
+    printed = stub_run(tmp_path, -20, 2e-3, 0.0)
+    assert printed["k_per_v"] < 0
+    assert printed["error_pct"] == pytest.approx(expected_error(-20, 2e-3, 0.0), abs=0.01)
+
+
+def test_dead_core_gives_no_figure(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        stub_run(tmp_path, 0)
+
+
+# BENCHES USE THE SIZED COMMON MODES
+@pytest.mark.parametrize("name", ["supply", "dc"])
+def test_bench_common_modes_equal_sizing(name):
+    text = (BENCHES / f"{name}.sp").read_text()
+    values = dict(re.findall(r"(\w+)=([0-9.]+u?)", text.split("\n")[1]))
+    assert float(values["vlocm"]) == bias()["v_locm"]
+    assert float(values["vrfcm"]) == bias()["v_rfcm"]
+
+
+# HAND CALCULATION ON THE SIZED CELL
+OP_DECK = """gilbert operating point
+{models}
+{cell}
+vdd vdd 0 1.2
+ibias vdd ibias 20u
+vlop lop 0 {lop}
+vlon lon 0 {lon}
+vrfp rfp 0 {rfp}
+vrfn rfn 0 {rfn}
+x1 vdd 0 lop lon rfp rfn ifp ifn ibias gilbert
+.control
+op
+let vout = v(ifp) - v(ifn)
+print vout
+.endc
+.end
+"""
+
+
+def output_at(tmp_path, vx, vy):
+    from glamix import kit
+    locm, rfcm = bias()["v_locm"], bias()["v_rfcm"]
+    deck = OP_DECK.format(models=kit.model_lines("tt"), cell=cell_text(), lop=locm + vx / 2, lon=locm - vx / 2,
+                          rfp=rfcm + vy / 2, rfn=rfcm - vy / 2)
+    return spice.run(deck, tmp_path / f"op_{vx}_{vy}", raw=False).printed["vout"]
+
+
+def test_dc_bench_against_hand_calculation(tmp_path):
+    """K from four operating points at the grid's corners, K*Vx*Vy at one point."""
+    printed = spice.run(bench_deck("dc", cell_text()), tmp_path / "bench", raw=False).printed
+    corners = {(sx, sy): output_at(tmp_path, 0.05 * sx, 0.05 * sy) for sx, sy in itertools.product((1, -1), repeat=2)}
+    hand_k = (corners[1, 1] - corners[1, -1] - corners[-1, 1] + corners[-1, -1]) / (4 * 0.05 * 0.05)
+    assert printed["k_per_v"] == pytest.approx(hand_k, rel=0.05)
+    assert printed["k_per_v"] > 0
+
+    # One point off the diagonal: the residual stays inside the reported worst error.
+    vout = output_at(tmp_path, 0.03, -0.05)
+    predicted = printed["k_per_v"] * 0.03 * -0.05
+    full_scale = printed["k_per_v"] * 0.05 ** 2
+    assert abs(vout - predicted) / full_scale * 100 <= printed["error_pct"] + 0.01
+    assert vout == pytest.approx(predicted, rel=0.1)
+
+    # A product, not a sum: one input alone gives almost nothing.
+    assert abs(output_at(tmp_path, 0.05, 0.0)) < 0.02 * full_scale
+    assert abs(output_at(tmp_path, 0.0, 0.05)) < 0.02 * full_scale
