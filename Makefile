@@ -31,7 +31,7 @@ pytest: install
 	$(TIMED) pytest $(PYTHON) -m pytest -q
 
 signoff: netlist layout
-	$(TIMED) signoff bash -c 'set -o pipefail; signoff run signoff/gilbert.toml | tee build/signoff.txt && tail -n 1 build/signoff.txt | grep -Eq "^SIGNOFF (PASS|OPEN)$$"'
+	$(TIMED) signoff bash -c 'set -o pipefail; signoff run signoff/gilbert.toml | tee build/signoff.txt && tail -n 1 build/signoff.txt | grep -Eq "^SIGNOFF (PASS|OPEN)( |$$)"'
 
 test: netlist layout pytest signoff
 

@@ -13,8 +13,10 @@ def command_netlist(arguments):
 
 
 def command_layout(arguments):
+    netlist.load_sizing(arguments.sizing)
     script = Path(__file__).parent / "layout" / "gilbert.py"
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.out).unlink(missing_ok=True)
     environment = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()))
     command = ["klayout", "-zz", "-r", str(script), "-rd", f"sizing={arguments.sizing}", "-rd", f"out={arguments.out}"]
     done = subprocess.run(command, env=environment)

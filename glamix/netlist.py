@@ -83,5 +83,6 @@ def render(sizing, source="sizing.json"):
 def write(sizing_path, output_path):
     sizing = load_sizing(sizing_path)
     text = render(sizing, Path(sizing_path).as_posix())
+    Path(output_path).parent.mkdir(parents=True, exist_ok=True)
     Path(output_path).write_text(text)
     return text
