@@ -1,0 +1,43 @@
+# Glamix
+
+Glamix sizes analog blocks on IHP SG13G2 from ngspice operating points, gm/ID tables and design equations. Its first block is a four-quadrant CMOS Gilbert-cell multiplier at 1.2 V, which the project sizes, netlists and draws itself, and which `signoff` judges from layout to extracted benches.
+
+## Set-up
+
+On a fresh machine, from the project root:
+
+```
+make          # netlist, layout and signoff run of the multiplier, installing what it needs
+make test     # the same build, then pytest and the whole signoff run
+```
+
+`.ci/run` does what CI does: it installs the Python package with its test extra, runs `make test`, prints the time of each step and prints `signoff/pending`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's benches on the extracted netlist |
+| ngspice 45 | operating points and benches, always with `PDK=ihp-sg13g2` and one thread per run |
+| KLayout | the layout generator, run as `klayout -zz -r` with the kit's SG13_dev PCells |
+| Python 3.11 | the `glamix` package; spicelib, numpy, scipy, pandas, jinja2 and klayout come from PyPI |
+
+The kit is `ihp-sg13g2` under `$PDK_ROOT`. The machine's default PDK is sky130A, so every run sets `PDK=ihp-sg13g2`.
+
+## Sign-off
+
+`signoff run signoff/gilbert.toml` ends with one verdict line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which names each row that is not met or not built yet and why. `make test` fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
+
+The specification is `signoff/gilbert.limits.toml` with `spec/proof.toml`, copied unchanged from the project's lock. `signoff/gilbert.toml` adds the cell, its layout and schematic, the benches and the project's own rows.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| glamix/ | the package: kit and ngspice runs, netlist writer, command line |
+| glamix/layout/ | the KLayout generator of build/gds/gilbert.gds |
+| designs/gilbert/ | sizing.json, the first-cut script that wrote it, the generated netlist |
+| benches/gilbert/ | ngspice benches that signoff runs (supply, dc) |
+| signoff/ | signoff configuration, locked limits, pending list, crossing corners |
+| doc/ | design note and the project's design review table |
+| tests/ | pytest cases; inputs written here live in tests/cases |
