@@ -1,0 +1,104 @@
+Design review findings
+======================
+
+This table follows each finding of the plan's design review (DR1 to DR9) and each case of the second review of the plan (R2.1 to R2.3) into the project: the case that fails, how serious it is, the fix, and the test or run that covers it. A finding whose test or bench is not built yet is marked as not yet covered, and its row stays in ``signoff/pending``.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 7 25 22 22
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR1
+     - Conversion gain fails at the hot corners
+     - high
+     - The quad is not switched fully by the 0.4 V peak-to-peak LO. Its off device conducts, RF gm falls at 125 C and rppd is low at bcs, so a mix transient at ff_hot gave -1.2 to -2.4 dB against a 0 dB limit.
+     - Gain is budgeted at ff_hot and ss_hot with the quad's switching efficiency from the tables. The first cut uses the wider quad, RF gm/ID of about 14 and I_T = 500 uA.
+     - Not yet covered. The mix bench is not written (pending row gilbert:spec:conversion_gain).
+   * - DR2
+     - Feedthrough budget leaves out most of the kit's mismatch
+     - high
+     - A 40-seed Monte Carlo at tt gave mean + 3 sigma of 0.038 to 0.063 against 0.0316, because mobility, length and width mismatch and the quad were left out.
+     - Every mismatch term per pair, quad included, in the budget; sizing for 0.8 of the limit; Glamix's own Monte Carlo before layout.
+     - Not yet covered. The mix bench and the sizing Monte Carlo are not built (gilbert:spec:lo_feedthrough, glamix:sizing).
+   * - DR3
+     - Tables have no temperature
+     - high
+     - Quad VGS and sink VDSsat move by tens of mV between -40 and 125 C, so 27 C tables report 130 mV of RF pair margin where 10 mV is left at ff_hot.
+     - Tables swept at -40, 27 and 125 C; headroom checked at the corners of the limits file per device and state.
+     - Partly. ``designs/gilbert/firstcut.py`` reads the five corners with their temperatures from the limits file and checks every device in the balanced state (smallest margin 44.3 mV on M7 at ss_hot). The tables, the exclusive-OR state and the headroom test of the sizing procedure are not built (glamix:tables, glamix:sizing).
+   * - DR4
+     - VSB range of the tables too small
+     - high
+     - The RF pair sits in an NWell at VDD and reaches 0.63 V of VSB, the quad 0.59 V, outside a 0 to 0.4 V grid.
+     - VSB from 0 to 0.8 V in 0.1 V steps for both devices.
+     - Not yet covered (glamix:tables).
+   * - DR5
+     - Kpd predicted with I0 = I_T is 25 to 57% off
+     - high
+     - Neither pair switches fully at the pd drive of +/-0.2 V, so the static exclusive-OR output is 0.56 to 0.83 of I_T R_L.
+     - I0 is the current steered at the bench drive, from the tables for both pairs; the proof takes Kpd from the four static exclusive-OR points.
+     - Not yet covered (glamix:equations, glamix:proof, gilbert:spec:kpd).
+   * - DR6
+     - CI cannot finish in 60 minutes
+     - high
+     - 85 mix runs at up to 54 s each take about 38 minutes on two cores.
+     - Maximum timestep from a convergence test, short settling, few wide fingers, "c" parasitics, 20 s per run, times printed by a benchmark target.
+     - Not yet covered for the mix bench, which is not written. The whole CI run of this cut is timed in the closing note of issue 2.
+   * - DR7
+     - ngspice's fourier misreads the mix spectrum
+     - medium
+     - The default 200-point grid folds 201 MHz onto 1 MHz and read 3.3 dB of false gain.
+     - Spectrum by a post script (DFT of a uniform 10 ps resampling of exactly 1 us).
+     - Not yet covered. The mix bench and its post script are not written.
+   * - DR8
+     - Quad-width fault can crash the build instead of being caught
+     - medium
+     - Applied to the sizing step, the 0.6 width fails the sizing checks and nothing is written, which signoff counts as no catch.
+     - Apply the fault to the written sizing.json, so the netlist and the layout both change.
+     - Not yet covered (faults:quad_switch_0p6). The netlist and the layout are both generated from sizing.json, which the fault needs.
+   * - DR9
+     - The quad overdrive window cannot be met
+     - medium
+     - The quad overdrive spans 0.114 to 0.182 V over the corners whatever its width, so a 0.13 to 0.14 V window refuses every design.
+     - Window dropped; compression is checked by the dc bench at every corner.
+     - Covered. The dc bench (``benches/gilbert/dc.sp``) runs at the five corners on the extracted netlist in every signoff run, row dc_transfer_error: 0.86 to 2.65% (limit 5%). ``tests/test_dc_bench.py`` checks the bench's error figure against a hand calculation of K from its own operating points.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 7 25 22 22
+
+   * - id
+     - case
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R2.1
+     - DC transfer error is signed off without mismatch
+     - high
+     - Held. Without mismatch the dc row reads 0.86 to 2.65%. With 40 mismatch samples at tt on the extracted netlist the error is 11.6% on average with a sigma of 6.1%, so mean + 3 sigma is 30.0% against 5%, and 39 of 40 samples miss.
+     - The own row dc_transfer_error_mc holds mean + 3 sigma of 40 samples to 5%. The circuit fix (quad and RF pair offset in the sizing budget) belongs to Glamix's sizing.
+     - Own row dc_transfer_error_mc in ``signoff/gilbert.toml``, run by every signoff run; unmet and listed as gilbert:spec:dc_transfer_error_mc.
+   * - R2.2
+     - LO feedthrough mismatch is sampled at one corner
+     - high
+     - Not simulated, because the mix bench is not written. By the case's estimate a cell at 0.030 at tt reaches about 0.034 at ff_hot.
+     - Run the 40 mismatch samples at ff_hot as well as tt, in Glamix's Monte Carlo and on the extracted netlist, both held to 0.0316.
+     - Not yet covered. The rule is in the pending row gilbert:spec:lo_feedthrough.
+   * - R2.3
+     - The crossings omit fast and hot at low supply, and the supply bench cannot show a dead core
+     - medium
+     - Held for the plan. At ff, 125 C and 1.08 V the first cut still multiplies (dc error 1.05% with rppd bcs, 1.22% with wcs), but the quad's balanced margin falls to 23.1 mV with wcs, the smallest of any run, and K to 14.7 to 15.7 per volt.
+     - Run ff, 125 C, 1.08 V with both rppd extremes, with the dc bench and the static exclusive-OR points, which need limits on gain and output level.
+     - Partly. ``signoff/crossings.toml`` holds the two corners and the supply and dc benches ran there once. The exclusive-OR points wait for the pd bench (pending row corners:gilbert_crossings).
