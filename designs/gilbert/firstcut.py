@@ -1,8 +1,3 @@
-"""First-cut sizing of the Gilbert cell, picked from ngspice operating points.
-
-Writes designs/gilbert/sizing.json. Glamix's own sizing replaces this script later.
-Run from the project root: python3 designs/gilbert/firstcut.py
-"""
 import argparse
 import json
 import sys

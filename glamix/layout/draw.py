@@ -46,10 +46,9 @@ class Canvas:
         self.index = {}
 
     def layer(self, name, table=LAYERS):
-        key = (name, table is LAYERS, table is PIN)
+        key = table[name]
         if key not in self.index:
-            number, datatype = table[name]
-            self.index[key] = self.layout.layer(number, datatype)
+            self.index[key] = self.layout.layer(*key)
         return self.index[key]
 
     def box(self, name, x0, y0, x1, y1):

@@ -4,8 +4,6 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import pya  # noqa: E402
-
 from draw import Canvas, Resistor, Transistor, snap, stack, vias  # noqa: E402
 
 # FLOORPLAN

@@ -62,11 +62,11 @@ Schematic netlist, 27 C, 1.2 V, balanced inputs. Made at commit 2149e25 by `PDK=
 
 `glamix layout` draws build/gds/gilbert.gds from sizing.json with the kit's SG13_dev PCells, so the netlist and the layout always come from one file. The NMOS devices stand in one column, the PMOS devices and the loads in another, and a channel of vertical Metal3 trunks, one per net, runs between them. Each device has its gates strapped in poly above its active area and its sources and drains gathered on Metal2 bars, which run to the trunks (on Metal4 from the right column). Every NMOS row has a ptap1 strip beside it, joined to a closed ptap1 ring around the core that is tied to VSS, which keeps every N+ area within the 20 um of LU.b. The PMOS devices share one NWell with ntap1 strips between the rows, tied to VDD. The rppd loads sit on the substrate below the NWell. The ports are labelled on their Metal3 trunks in the top cell.
 
-The matched groups are simple rows in this cut. The common-centroid quad, the RF pair and sink arrays with dummies, and the interdigitated loads replace them in a later issue, and each group is drawn by its own placement function so that it can change alone. The bounding box is 22,259 um2, against the stretch row of 10,000 um2.
+The matched groups are simple rows in this cut. The common-centroid quad, the RF pair and sink arrays with dummies, and the interdigitated loads replace them in a later issue, and each group is drawn by its own placement function so that it can change alone. The bounding box is 22,259 um2 (signoff run of the CI run below), against the stretch row of 10,000 um2.
 
 ## Measured rows
 
-DRC, LVS and extraction pass. The benches ran on the extracted netlist (wiring capacitance 1,093 fF in all, "c" parasitics) in the CI run of commit 2149e25 (`bash .ci/run` on a clean clone, which runs `signoff run signoff/gilbert.toml`).
+DRC, LVS and extraction pass. The benches ran on the extracted netlist (wiring capacitance 1,093 fF in all, "c" parasitics) in the CI run of commit ffc8ebe (`bash .ci/run` on a clean clone, which runs `signoff run signoff/gilbert.toml`).
 
 | corner | supply_current (mA, at most 1.5) | dc_transfer_error (%, at most 5) |
 |---|---|---|
