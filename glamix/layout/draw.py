@@ -16,8 +16,9 @@ LAYERS = {
     "NWell": (31, 0),
     "pSD": (14, 0),
 }
-PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2)}
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
+PIN = {name: (LAYERS[name][0], 2) for name in METALS}
+TEXT = {name: (LAYERS[name][0], 25) for name in METALS}
 
 # VIA SIZES
 VIA = 0.19
@@ -29,6 +30,7 @@ STRAP_POLY = (0.10, 0.90)
 STRAP_CONT = (0.45, 0.61)
 STRAP_METAL1 = (0.40, 0.69)
 STRAP_METAL2 = (0.37, 0.72)
+POLY_END = 0.18  # gate poly beyond the active area, as the PCell draws it
 CONT = 0.16
 CONT_SPACE = 0.20
 BAR = 0.60  # source and drain bars on Metal2, inside the active area
@@ -113,7 +115,7 @@ def vias(canvas, name, x0, y0, x1, y1, enclosure=VIA_ENCLOSURE):
 
 def stack(canvas, lower, upper, x0, y0, x1, y1):
     """Metal and vias from one metal up to another over the same box."""
-    metals = ["Metal1", "Metal2", "Metal3", "Metal4"]
+    metals = list(METALS)
     names = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3"}
     first, last = metals.index(lower), metals.index(upper)
     for level in range(first, last + 1):
@@ -142,7 +144,7 @@ class Transistor:
                                f"for ng={device['ng']}")
         self.active = active
         self.left, self.right = active.left, active.right
-        self.bottom = active.bottom - 0.18
+        self.bottom = active.bottom - POLY_END
         self.top = active.top + STRAP_POLY[1]
         self.terminals = {}
         self._strap_gates(canvas, gates)

@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from draw import Canvas, Resistor, Transistor, snap, stack, vias  # noqa: E402
+from draw import POLY_END, STRAP_POLY, Canvas, Resistor, Transistor, snap, stack, vias  # noqa: E402
 
 # FLOORPLAN
 RING = 0.78           # ptap1 ring and row strip width
@@ -26,8 +26,6 @@ class Floorplan:
         self.sizing = sizing
         self.devices = sizing["devices"]
         self.canvas = Canvas(sizing["cell"])
-        self.left_rows = []     # (device or strip, net) in the column left of the channel
-        self.right_rows = []    # the same, right of the channel
         self.connections = {}   # net -> list of (side, y0, y1, x, lower metal)
 
     def members(self, role):
@@ -76,9 +74,9 @@ def place_row(plan, column, name, y):
     body = "VSS" if device["model"].endswith("nmos") else "VDD"
     if device["nets"][3] != body:
         raise RuntimeError(f"{name}: bulk {device['nets'][3]} is not {body}, and this floorplan has one well of each kind")
-    active = y + ROW_GAP + 0.18
+    active = y + ROW_GAP + POLY_END
     column["rows"].append(("transistor", name, active))
-    strip_y = active + device["w"] / device["ng"] + 0.90 + 0.6
+    strip_y = active + device["w"] / device["ng"] + STRAP_POLY[1] + 0.6
     column["rows"].append(("strip", None, strip_y))
     return strip_y + column["strip"]
 
@@ -210,8 +208,6 @@ def main():
     with open(sizing) as handle:  # noqa: F821 (set by klayout -rd)
         data = json.load(handle)
     canvas = draw(data)
-    folder = os.path.dirname(os.path.abspath(out))  # noqa: F821
-    os.makedirs(folder, exist_ok=True)
     canvas.write(out)  # noqa: F821
 
 
