@@ -3,6 +3,8 @@ Design review findings
 
 This table follows each finding of the plan's design review (DR1 to DR9) and each case of the second review of the plan (R2.1 to R2.3) into the project: the case that fails, how serious it is, the fix, and the test or run that covers it. A finding whose test or bench is not built yet is marked as not yet covered, and its row stays in ``signoff/pending``.
 
+The figures come from three runs. The first-cut margins were made by ``make firstcut`` at commit d13c343. The signoff rows, with and without mismatch, come from ``bash .ci/run`` on a clean clone of commit ffc8ebe. The crossing figures of R2.3 come from ``signoff sim signoff/crossings.toml supply dc --corner ff_hot_low_bcs`` (and ``ff_hot_low_wcs``) and ``designs/gilbert/operating_point.py`` at commit 2149e25.
+
 Findings of the design review
 -----------------------------
 
