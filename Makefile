@@ -3,8 +3,9 @@ SIZING := designs/gilbert/sizing.json
 NETLIST := build/netlist/gilbert.spice
 GDS := build/gds/gilbert.gds
 TIMED := tools/timed
+TABLES := build/tables/manifest.json
 
-.PHONY: all install netlist views layout pytest signoff test firstcut clean
+.PHONY: all install tables plot table-excerpt netlist views layout pytest signoff test firstcut clean
 
 all: install netlist layout signoff
 
@@ -12,8 +13,22 @@ install: build/.installed
 
 build/.installed: pyproject.toml
 	mkdir -p build
-	$(PYTHON) -m pip install --quiet -e '.[test]'
+	$(PYTHON) -m pip install --quiet -e '.[test,plot]'
 	touch $@
+
+# TABLES
+tables: install
+	$(TIMED) tables glamix characterise --out build/tables
+
+$(TABLES): glamix/characterise.py glamix/templates/sweep.sp.j2 | build/.installed
+	$(TIMED) tables glamix characterise --out build/tables
+
+# Committed charts and unit-test excerpt, made from a full table build.
+plot: $(TABLES)
+	glamix plot --tables build/tables --out doc/figures
+
+table-excerpt: $(TABLES)
+	$(PYTHON) tests/cases/make_table_excerpt.py
 
 # NETLIST
 netlist: install
@@ -27,13 +42,13 @@ views: netlist
 layout: install
 	$(TIMED) layout glamix layout $(SIZING) --out $(GDS)
 
-pytest: install
+pytest: install $(TABLES)
 	$(TIMED) pytest $(PYTHON) -m pytest -q
 
 signoff: netlist layout
 	$(TIMED) signoff bash -c 'set -o pipefail; signoff run signoff/gilbert.toml | tee build/signoff.txt && tail -n 1 build/signoff.txt | grep -Eq "^SIGNOFF (PASS|OPEN)( |$$)"'
 
-test: netlist layout pytest signoff
+test: tables netlist layout pytest signoff
 
 # Not part of CI: the first cut is committed as sizing.json.
 firstcut: install

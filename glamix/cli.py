@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from glamix import kit, netlist
+from glamix import characterise, kit, netlist, plot, spice, tables
 
 
 def command_netlist(arguments):
@@ -25,6 +25,16 @@ def command_layout(arguments):
     print(f"wrote {arguments.out}")
 
 
+def command_characterise(arguments):
+    characterise.build(out=arguments.out, work=arguments.work, jobs=arguments.jobs)
+    print(f"wrote {arguments.out}")
+
+
+def command_plot(arguments):
+    for path in plot.write_all(arguments.tables, arguments.out):
+        print(f"wrote {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="glamix")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -39,10 +49,22 @@ def main(argv=None):
     step.add_argument("--out", required=True)
     step.set_defaults(run=command_layout)
 
+    step = steps.add_parser("characterise", help="gm/ID tables of both devices from ngspice sweeps")
+    step.add_argument("--out", default="build/tables")
+    step.add_argument("--work", default="build/characterise", help="parent of the run folders")
+    step.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the cores available)")
+    step.set_defaults(run=command_characterise)
+
+    step = steps.add_parser("plot", help="PNG charts of the tables at tt and 27 C")
+    step.add_argument("--tables", default="build/tables")
+    step.add_argument("--out", default="doc/figures")
+    step.set_defaults(run=command_plot)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (netlist.SizingError, kit.KitError) as failure:
+    except (netlist.SizingError, kit.KitError, characterise.CharacteriseError, tables.TableError,
+            spice.SpiceError, plot.PlotError) as failure:
         sys.exit(f"glamix {arguments.step}: {failure}")
 
 

@@ -1,5 +1,4 @@
 import os
-import shutil
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -7,6 +6,9 @@ KIT = "ihp-sg13g2"
 # MODEL SECTIONS
 MOS_SECTIONS = {"tt": "mos_tt", "ff": "mos_ff", "ss": "mos_ss", "sf": "mos_sf", "fs": "mos_fs"}
 PASSIVE_SECTIONS = {"typ": "typ", "typical": "typ", "bcs": "bcs", "wcs": "wcs"}
+
+
+ONE_THREAD = "set num_threads=1"
 
 
 class KitError(RuntimeError):
@@ -65,7 +67,13 @@ def model_lines(process="tt", res="typ", cap="typ", mismatch=False):
 
 
 def run_folder(path, kit=KIT):
+    """Run folder with the kit's .spiceinit, held to one ngspice thread.
+
+    ngspice 45 ignores OMP_NUM_THREADS and starts two threads, which
+    oversubscribes the cores when runs go in parallel.
+    """
     folder = Path(path)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(spiceinit(kit), folder / ".spiceinit")
+    text = spiceinit(kit).read_text()
+    (folder / ".spiceinit").write_text(text.rstrip("\n") + "\n\n" + ONE_THREAD + "\n")
     return folder

@@ -11,7 +11,7 @@ from glamix import kit
 _ENVIRONMENT_LOCK = threading.Lock()
 _ERROR_LINE = re.compile(r"^\s*(error\b.*|.*\berror:.*|.*could not find a valid modelname.*|.*simulation interrupted.*)$",
                          re.IGNORECASE | re.MULTILINE)
-_PRINTED = re.compile(r"^\s*([A-Za-z_][\w.\[\]()@#:-]*)\s*=\s*([-+0-9.eE]+(?:[-+][0-9]+)?)\s*$", re.MULTILINE)
+_PRINTED = re.compile(r"^\s*([A-Za-z_@][\w.\[\]()@#:-]*)\s*=\s*([-+0-9.eE]+(?:[-+][0-9]+)?)\s*$", re.MULTILINE)
 
 
 class SpiceError(RuntimeError):

@@ -83,3 +83,9 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 def test_printed_values_are_parsed():
     log = "idd_ma = 1.1406e+00\nerror_pct = 2.6\nNote: done\n"
     assert spice.printed_values(log) == {"idd_ma": 1.1406, "error_pct": 2.6}
+
+
+def test_every_run_folder_holds_ngspice_to_one_thread(tmp_path):
+    text = deck().replace(".op\n", ".control\nop\necho threads=$num_threads\n.endc\n")
+    result = spice.run(text, tmp_path / "run", raw=False)
+    assert "threads=1" in result.log

@@ -8,8 +8,11 @@ On a fresh machine, from the project root:
 
 ```
 make          # netlist, layout and signoff run of the multiplier, installing what it needs
-make test     # the same build, then pytest and the whole signoff run
+make tables   # gm/ID tables of sg13_lv_nmos and sg13_lv_pmos under build/tables
+make test     # tables, netlist and layout, then pytest and the whole signoff run
 ```
+
+`make plot` redraws the charts of doc/tables.md from a table build, and `make table-excerpt` rewrites the small table excerpt that the unit tests read.
 
 `.ci/run` does what CI does: it installs the Python package with its test extra, runs `make test`, prints the time of each step and prints `signoff/pending`.
 
@@ -20,7 +23,7 @@ make test     # the same build, then pytest and the whole signoff run
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's benches on the extracted netlist |
 | ngspice 45 | operating points and benches, always with `PDK=ihp-sg13g2` and one thread per run |
 | KLayout | the layout generator, run as `klayout -zz -r` with the kit's SG13_dev PCells |
-| Python 3.11 | the `glamix` package; spicelib, numpy, scipy, pandas, jinja2 and klayout come from PyPI |
+| Python 3.11 | the `glamix` package; spicelib, numpy, scipy, pandas, jinja2 and klayout come from PyPI, and matplotlib for the charts (extra `plot`) |
 
 The kit is `ihp-sg13g2` under `$PDK_ROOT`. The machine's default PDK is sky130A, so every run sets `PDK=ihp-sg13g2`.
 
@@ -34,10 +37,10 @@ The specification is `signoff/gilbert.limits.toml` with `spec/proof.toml`, copie
 
 | path | contents |
 |---|---|
-| glamix/ | the package: kit and ngspice runs, netlist writer, command line |
+| glamix/ | the package: kit and ngspice runs, characterisation and gm/ID tables, charts, netlist writer, command line |
 | glamix/layout/ | the KLayout generator of build/gds/gilbert.gds |
 | designs/gilbert/ | sizing.json, the first-cut script that wrote it, the generated netlist |
 | benches/gilbert/ | ngspice benches that signoff runs (supply, dc) |
 | signoff/ | signoff configuration, locked limits, pending list, crossing corners |
-| doc/ | design note and the project's design review table |
-| tests/ | pytest cases; inputs written here live in tests/cases |
+| doc/ | design note, table note with its charts, and the project's design review table |
+| tests/ | pytest cases; inputs written here live in tests/cases, with the table excerpt and its generator |
