@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-This table follows each finding of the plan's design review (DR1 to DR9) and each case of the second review of the plan (R2.1 to R2.3) into the project: the case that fails, how serious it is, the fix, and the test or run that covers it. A finding whose test or bench is not built yet is marked as not yet covered, and its row stays in ``signoff/pending``.
+This table follows each finding of the plan's design review (DR1 to DR11) and each case of the second review of the plan (R2.1 to R2.3) into the project: the case that fails, how serious it is, the fix, and the test or run that covers it. A finding whose test or bench is not built yet is marked as not yet covered, and its row stays in ``signoff/pending``.
 
-The figures come from three runs. The first-cut margins were made by ``make firstcut`` at commit d13c343. The signoff rows, with and without mismatch, come from ``bash .ci/run`` on a clean clone of commit ffc8ebe. The crossing figures of R2.3 come from ``signoff sim signoff/crossings.toml supply dc --corner ff_hot_low_bcs`` (and ``ff_hot_low_wcs``) and ``designs/gilbert/operating_point.py`` at commit 2149e25.
+The figures of DR1 to DR10 and R2.1 to R2.3 come from three runs. The first-cut margins were made by ``make firstcut`` at commit d13c343. The signoff rows, with and without mismatch, come from ``bash .ci/run`` on a clean clone of commit ffc8ebe. The crossing figures of R2.3 come from ``signoff sim signoff/crossings.toml supply dc --corner ff_hot_low_bcs`` (and ``ff_hot_low_wcs``) and ``designs/gilbert/operating_point.py`` at commit 2149e25.
 
 Findings of the design review
 -----------------------------
@@ -35,13 +35,13 @@ Findings of the design review
      - high
      - Quad VGS and sink VDSsat move by tens of mV between -40 and 125 C, so 27 C tables report 130 mV of RF pair margin where 10 mV is left at ff_hot.
      - Tables swept at -40, 27 and 125 C; headroom checked at the corners of the limits file per device and state.
-     - Partly. ``designs/gilbert/firstcut.py`` reads the five corners with their temperatures from the limits file and checks every device in the balanced state (smallest margin 44.3 mV on M7 at ss_hot). The tables, the exclusive-OR state and the headroom test of the sizing procedure are not built (glamix:tables, glamix:sizing).
+     - Partly. The tables hold -40, 27 and 125 C, and every deck must show Vth falling by at least 10 mV from one temperature pass to the next (``tests/test_characterise.py``). ``tests/test_table_simulation.py`` compares the tables with direct operating points at ss, -40 C and at ff, 125 C within 2%. ``designs/gilbert/firstcut.py`` checks every device of the first cut in the balanced state at the five corners (smallest margin 44.3 mV on M7 at ss_hot). The exclusive-OR state and the headroom test of the sizing procedure are not built (glamix:sizing).
    * - DR4
      - VSB range of the tables too small
      - high
      - The RF pair sits in an NWell at VDD and reaches 0.63 V of VSB, the quad 0.59 V, outside a 0 to 0.4 V grid.
      - VSB from 0 to 0.8 V in 0.1 V steps for both devices.
-     - Not yet covered (glamix:tables).
+     - Covered. The tables sweep VSB from 0 to 0.8 V in 0.1 V steps. ``tests/test_tables.py`` finds the PMOS at VSB 0.63 V, finds 0.8 V and refuses 0.81 V with the axis named.
    * - DR5
      - Kpd predicted with I0 = I_T is 25 to 57% off
      - high
@@ -72,6 +72,19 @@ Findings of the design review
      - The quad overdrive spans 0.114 to 0.182 V over the corners whatever its width, so a 0.13 to 0.14 V window refuses every design.
      - Window dropped; compression is checked by the dc bench at every corner.
      - Covered. The dc bench (``benches/gilbert/dc.sp``) runs at the five corners on the extracted netlist in every signoff run, row dc_transfer_error: 0.86 to 2.65% (limit 5%). ``tests/test_dc_bench.py`` checks the bench's error figure against a hand calculation of K from its own operating points.
+
+   * - DR10
+     - DC transfer error over mismatch is set by an output offset that sizing alone cannot remove
+     - high
+     - 40 mismatch samples at tt give mean + 3 sigma of 30% on the extracted first cut against 5%, mostly from the quad's output offset.
+     - Offset budget per term in Glamix, a larger quad and loads traded against IF bandwidth and ff_hot gain, and an output-offset trim only where the best sizing is close.
+     - Not yet covered. Own row dc_transfer_error_mc runs in every signoff run and stays unmet (gilbert:spec:dc_transfer_error_mc). The budget and the trim are not built.
+   * - DR11
+     - ngspice runs use two threads
+     - medium
+     - ngspice 45 ignores OMP_NUM_THREADS, so parallel runs oversubscribe the cores.
+     - ``set num_threads=1`` in every copied .spiceinit (``glamix.kit.run_folder``) and in the [spice] init of ``signoff/gilbert.toml``.
+     - Covered. ``tests/test_spice.py`` runs a deck that echoes $num_threads and reads 1, and ``tests/test_characterise.py`` finds the line in the run folder of a table deck.
 
 Cases of the second review
 --------------------------
@@ -104,3 +117,31 @@ Cases of the second review
      - Held for the plan. At ff, 125 C and 1.08 V the first cut still multiplies (dc error 1.05% with rppd bcs, 1.22% with wcs), but the quad's balanced margin falls to 23.1 mV with wcs, the smallest of any run, and K to 14.7 to 15.7 per volt.
      - Run ff, 125 C, 1.08 V with both rppd extremes, with the dc bench and the static exclusive-OR points, which need limits on gain and output level.
      - Partly. ``signoff/crossings.toml`` holds the two corners and the supply and dc benches ran there once. The exclusive-OR points wait for the pd bench (pending row corners:gilbert_crossings).
+
+Findings of the table work
+--------------------------
+
+These were found while the gm/ID tables were built and checked against direct operating points (``tests/test_table_simulation.py`` and the probes in ``doc/tables.md``, at commit 33d24da).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 7 25 22 22
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - T1
+     - The kit's models scale with the width of one finger, and the PMOS leaves its fitted range above about 12 um per finger
+     - high
+     - sg13_lv_pmos at L = 1 um, VGS = VDS = 0.6 V, tt: ID/W is 2.56 A/m with a 10 um finger, 2.14 A/m at 20 um and 0.96 A/m at 30 um, and Vth rises from 0.355 to 0.454 V. The first cut draws the RF pair with 30 um fingers and the tail with 20 um. At the RF pair's tt bias, 600 um in 20 fingers carries 241 uA where 60 fingers of 10 um carry 942 uA.
+     - The tables describe a 10 um finger, and every device sized from them must be drawn with 10 um fingers. The first cut is resized by Glamix's sizing.
+     - Partly. ``tests/test_table_simulation.py`` passes a 37 um device in four fingers within 2% and keeps one 37 um finger as a listed miss. The finger width of the sizing is not built (glamix:sizing).
+   * - T2
+     - Overlap capacitance per width falls with the finger count
+     - low
+     - NMOS at L = 0.5 um, ss, -40 C: cgsol is about 0.42 + 0.20/ng fF/um, so ft is 7.30 GHz in the single-finger table, 7.80 GHz with 4 fingers and 7.94 GHz with 20.
+     - None yet. The table's ft is low by up to 9% for a wide device, which errs on the safe side for bandwidth. Capacitance budgets must take the overlap of the drawn finger count.
+     - Listed miss in ``tests/test_table_simulation.py`` (ft of the four-finger NMOS, 5.6% above the table).
