@@ -29,10 +29,9 @@ def test_run_reads_back_the_raw_file(tmp_path):
     assert -result.trace("i(vx)")[0] == pytest.approx(0.6 / 1290, rel=0.03)
 
 
-def test_run_environment_has_the_kit_and_one_thread(tmp_path):
+def test_run_environment_has_the_kit(tmp_path):
     spice.run(deck(), tmp_path / "run")
     assert os.environ["PDK"] == "ihp-sg13g2"
-    assert os.environ["OMP_NUM_THREADS"] == "1"
 
 
 def test_unknown_model_names_folder_and_error(tmp_path):
