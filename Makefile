@@ -3,9 +3,11 @@ SIZING := designs/gilbert/sizing.json
 NETLIST := build/netlist/gilbert.spice
 GDS := build/gds/gilbert.gds
 TIMED := tools/timed
+# The package is run from this tree, so a copy of the project runs its own code.
+GLAMIX := $(PYTHON) -m glamix.cli
 TABLES := build/tables/manifest.json
 
-.PHONY: all install tables plot table-excerpt netlist views layout pytest signoff test firstcut clean
+.PHONY: all install tables plot table-excerpt size proof proof-doc netlist views layout pytest signoff test firstcut clean
 
 all: install netlist layout signoff
 
@@ -18,21 +20,33 @@ build/.installed: pyproject.toml
 
 # TABLES
 tables: install
-	$(TIMED) tables glamix characterise --out build/tables
+	$(TIMED) tables $(GLAMIX) characterise --out build/tables
 
 $(TABLES): glamix/characterise.py glamix/templates/sweep.sp.j2 | build/.installed
-	$(TIMED) tables glamix characterise --out build/tables
+	$(TIMED) tables $(GLAMIX) characterise --out build/tables
 
 # Committed charts and unit-test excerpt, made from a full table build.
 plot: $(TABLES)
-	glamix plot --tables build/tables --out doc/figures
+	$(GLAMIX) plot --tables build/tables --out doc/figures
 
 table-excerpt: $(TABLES)
 	$(PYTHON) tests/cases/make_table_excerpt.py
 
+# SIZING AND PROOF
+# glamix size writes build/sizing; the signed-off cell is still designs/gilbert/sizing.json.
+size: $(TABLES)
+	$(TIMED) size $(GLAMIX) size designs/gilbert/targets.toml --out build/sizing/gilbert.json
+
+proof: $(TABLES)
+	$(TIMED) proof $(GLAMIX) proof --doc build/proof/proof.md
+
+# Committed copy of the proof's table.
+proof-doc: $(TABLES)
+	$(GLAMIX) proof --doc doc/proof.md
+
 # NETLIST
 netlist: install
-	$(TIMED) netlist glamix netlist $(SIZING) --out $(NETLIST)
+	$(TIMED) netlist $(GLAMIX) netlist $(SIZING) --out $(NETLIST)
 
 # Committed copy of the generated netlist; signoff's rebuilt check compares the two.
 views: netlist
@@ -40,7 +54,7 @@ views: netlist
 
 # LAYOUT
 layout: install
-	$(TIMED) layout glamix layout $(SIZING) --out $(GDS)
+	$(TIMED) layout $(GLAMIX) layout $(SIZING) --out $(GDS)
 
 pytest: install $(TABLES)
 	$(TIMED) pytest $(PYTHON) -m pytest -q
@@ -48,7 +62,7 @@ pytest: install $(TABLES)
 signoff: netlist layout
 	$(TIMED) signoff bash -c 'set -o pipefail; signoff run signoff/gilbert.toml | tee build/signoff.txt && tail -n 1 build/signoff.txt | grep -Eq "^SIGNOFF (PASS|OPEN)( |$$)"'
 
-test: tables netlist layout pytest signoff
+test: tables size netlist layout pytest proof signoff
 
 # Not part of CI: the first cut is committed as sizing.json.
 firstcut: install

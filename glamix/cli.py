@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from glamix import characterise, kit, netlist, plot, spice, tables
+from glamix import characterise, kit, netlist, passives, plot, spice, tables
 
 
 def command_netlist(arguments):
@@ -28,6 +28,23 @@ def command_layout(arguments):
 def command_characterise(arguments):
     characterise.build(out=arguments.out, work=arguments.work, jobs=arguments.jobs)
     print(f"wrote {arguments.out}")
+
+
+def command_size(arguments):
+    from glamix.sizing import gilbert
+    sizing = gilbert.size(arguments.targets, tables_folder=arguments.tables)
+    gilbert.write(sizing, arguments.out)
+    headroom = sizing["headroom"]
+    print(f"V_LOCM = {sizing['bias']['v_locm']:.3f} V, V_RFCM = {sizing['bias']['v_rfcm']:.3f} V, smallest margin "
+          f"{headroom['smallest_margin_mv']:.1f} mV ({headroom['device']} at {headroom['corner']}, {headroom['state']})")
+    print(f"wrote {arguments.out}")
+
+
+def command_proof(arguments):
+    from glamix import proof
+    code = proof.run(arguments.spec, arguments.targets, arguments.tables, arguments.pending, arguments.doc,
+                     arguments.work, arguments.jobs)
+    sys.exit(code)
 
 
 def command_plot(arguments):
@@ -55,16 +72,35 @@ def main(argv=None):
     step.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the cores available)")
     step.set_defaults(run=command_characterise)
 
+    step = steps.add_parser("size", help="sizing.json from design targets, the tables and the limits' corners")
+    step.add_argument("targets")
+    step.add_argument("--tables", default="build/tables")
+    step.add_argument("--out", default="build/sizing/gilbert.json")
+    step.set_defaults(run=command_size)
+
+    step = steps.add_parser("proof", help="predicted operating points of ten sizings against ngspice")
+    step.add_argument("--spec", default="spec/proof.toml")
+    step.add_argument("--targets", default="designs/gilbert/targets.toml")
+    step.add_argument("--tables", default="build/tables")
+    step.add_argument("--pending", default="signoff/pending")
+    step.add_argument("--doc", default="doc/proof.md")
+    step.add_argument("--work", default="build/proof")
+    step.add_argument("--jobs", type=int, default=None)
+    step.set_defaults(run=command_proof)
+
     step = steps.add_parser("plot", help="PNG charts of the tables at tt and 27 C")
     step.add_argument("--tables", default="build/tables")
     step.add_argument("--out", default="doc/figures")
     step.set_defaults(run=command_plot)
 
     arguments = parser.parse_args(argv)
+    from glamix import proof
+    from glamix.sizing import gilbert
     try:
         arguments.run(arguments)
     except (netlist.SizingError, kit.KitError, characterise.CharacteriseError, tables.TableError,
-            spice.SpiceError, plot.PlotError) as failure:
+            spice.SpiceError, plot.PlotError, gilbert.TargetError, gilbert.SizingRefused,
+            passives.PassiveError, proof.ProofError) as failure:
         sys.exit(f"glamix {arguments.step}: {failure}")
 
 

@@ -1,0 +1,155 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from glamix import cli
+from glamix.sizing import gilbert
+from glamix.sizing.gilbert import SizingRefused, TargetError
+
+ROOT = Path(__file__).resolve().parents[1]
+TARGETS = ROOT / "designs" / "gilbert" / "targets.toml"
+LIMITS = ROOT / "signoff" / "gilbert.limits.toml"
+BUILT = ROOT / "build" / "tables"
+
+
+# HEADROOM CHECK
+def margins(**by_corner):
+    return {corner: {("balanced", device): margin for device, margin in points.items()}
+            for corner, points in by_corner.items()}
+
+
+def test_margin_just_below_the_minimum_is_refused():
+    with pytest.raises(SizingRefused) as refused:
+        gilbert.check_headroom(margins(ss_hot={"M8": 0.029, "M7": 0.2}), 0.030)
+    assert refused.value.corner == "ss_hot" and refused.value.device == "M8"
+    assert "29.0 mV" in str(refused.value)
+
+
+def test_margin_just_above_the_minimum_is_accepted():
+    left, corner, state, device = gilbert.check_headroom(margins(ss_hot={"M8": 0.031, "M7": 0.2}), 0.030)
+    assert left == pytest.approx(0.001) and (corner, state, device) == ("ss_hot", "balanced", "M8")
+
+
+def test_tightest_corner_is_found_in_either_order():
+    first = margins(ff_hot={"M5": 0.050}, ss_cold={"M7": 0.040})
+    second = margins(ss_cold={"M7": 0.040}, ff_hot={"M5": 0.050})
+    for case in (first, second):
+        assert gilbert.check_headroom(case, 0.0)[1:] == ("ss_cold", "balanced", "M7")
+
+
+def test_tightest_device_is_found_in_either_order():
+    assert gilbert.worst_margin({("xor_pp", "M6"): 0.02, ("balanced", "M8"): 0.03}, 0.0)[2] == "M6"
+    assert gilbert.worst_margin({("balanced", "M8"): 0.03, ("xor_pp", "M6"): 0.02}, 0.0)[2] == "M6"
+
+
+def test_no_margins_fail():
+    with pytest.raises(TargetError):
+        gilbert.check_headroom({}, 0.0)
+    with pytest.raises(TargetError):
+        gilbert.worst_margin({}, 0.0)
+
+
+# MIRRORS
+def test_mirror_ratios_take_whole_fingers():
+    assert gilbert.ratio_fingers(27.5) == (2, 55)
+    assert gilbert.ratio_fingers(25.0) == (1, 25)
+    with pytest.raises(TargetError, match="ratio"):
+        gilbert.ratio_fingers(27.5, most=1)
+
+
+# TARGETS AND LIMITS
+@pytest.fixture
+def targets_copy(tmp_path):
+    path = tmp_path / "targets.toml"
+    shutil.copyfile(TARGETS, path)
+    return path
+
+
+def test_targets_are_read():
+    targets = gilbert.load_targets(TARGETS)
+    assert targets["i_tail"] == pytest.approx(500e-6) and targets["quad"]["length"] == pytest.approx(0.35)
+
+
+def test_missing_targets_fail(tmp_path):
+    with pytest.raises(TargetError, match="missing"):
+        gilbert.load_targets(tmp_path / "none.toml")
+
+
+def test_garbled_targets_fail(targets_copy):
+    targets_copy.write_text(targets_copy.read_text().replace("gm_id = 18", "gm_id = eighteen"))
+    with pytest.raises(TargetError, match="not valid TOML"):
+        gilbert.load_targets(targets_copy)
+
+
+def test_text_in_a_number_fails(targets_copy):
+    targets_copy.write_text(targets_copy.read_text().replace("gm_id = 18", 'gm_id = "18"'))
+    with pytest.raises(TargetError, match="gm_id must be a number"):
+        gilbert.load_targets(targets_copy)
+
+
+def test_missing_section_fails(targets_copy):
+    targets_copy.write_text(targets_copy.read_text().replace("[sink]", "[sinks]"))
+    with pytest.raises(TargetError, match=r"\[sink\] is missing"):
+        gilbert.load_targets(targets_copy)
+
+
+def test_sink_current_at_the_tail_current_is_refused(targets_copy):
+    targets_copy.write_text(targets_copy.read_text().replace("sink_ua = 550", "sink_ua = 500"))
+    with pytest.raises(TargetError, match="sink_ua must exceed tail_ua"):
+        gilbert.load_targets(targets_copy)
+
+
+def test_corners_come_from_the_limits_file():
+    names = [corner.name for corner in gilbert.corners_from_limits(LIMITS)]
+    assert names == ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+    ss_hot = gilbert.corners_from_limits(LIMITS)[1]
+    assert (ss_hot.process, ss_hot.vdd, ss_hot.temp, ss_hot.res) == ("ss", 1.08, 125.0, "wcs")
+
+
+def test_garbled_limits_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[corner]]\nname = \"tt\"\n")
+    with pytest.raises(TargetError, match="without name, process, vdd or temp"):
+        gilbert.corners_from_limits(path)
+    with pytest.raises(TargetError, match="missing"):
+        gilbert.corners_from_limits(tmp_path / "none.toml")
+
+
+# WHOLE SIZING ON THE BUILT TABLES
+@pytest.fixture(scope="module")
+def sized():
+    if not (BUILT / "manifest.json").is_file():
+        pytest.fail(f"no full tables at {BUILT}; make tables builds them")
+    return gilbert.size(TARGETS, BUILT, LIMITS)
+
+
+def test_every_device_is_drawn_in_table_fingers(sized):
+    for name, device in sized["devices"].items():
+        if device["model"] != "rppd":
+            assert device["w"] == pytest.approx(device["ng"] * gilbert.FINGER), name
+
+
+def test_mirrors_carry_their_targets_at_tt(sized):
+    typical = sized["predicted"]["tt"]["devices"]
+    assert typical["M7"]["id"] == pytest.approx(500e-6, rel=0.02)
+    assert typical["M8"]["id"] == pytest.approx(550e-6, rel=0.02)
+
+
+def test_headroom_of_the_sizing_meets_its_target(sized):
+    assert sized["headroom"]["smallest_margin_mv"] >= sized["headroom"]["required_mv"]
+    for corner, record in sized["predicted"].items():
+        for name in ("M5", "M6", "M7", "M8", "M9"):
+            assert record["devices"][name]["margin"] * 1e3 >= sized["headroom"]["required_mv"], (corner, name)
+
+
+def test_an_impossible_target_is_refused_and_writes_nothing(targets_copy, tmp_path):
+    targets_copy.write_text(targets_copy.read_text().replace("margin_mv = 30", "margin_mv = 400")
+                            .replace('limits = "signoff/gilbert.limits.toml"', f'limits = "{LIMITS}"'))
+    out = tmp_path / "sizing.json"
+    out.write_text('{"kept": true}\n')
+    with pytest.raises(SystemExit) as stopped:
+        cli.main(["size", str(targets_copy), "--tables", str(BUILT), "--out", str(out)])
+    assert "headroom cannot be met at" in str(stopped.value.code)
+    assert json.loads(out.read_text()) == {"kept": True}
