@@ -23,19 +23,19 @@ Findings of the design review
      - high
      - The quad is not switched fully by the 0.4 V peak-to-peak LO. Its off device conducts, RF gm falls at 125 C and rppd is low at bcs, so a mix transient at ff_hot gave -1.2 to -2.4 dB against a 0 dB limit.
      - Gain is budgeted at ff_hot and ss_hot with the quad's switching efficiency from the tables. The first cut uses the wider quad, RF gm/ID of about 14 and I_T = 500 uA.
-     - Not yet covered. The mix bench is not written (pending row gilbert:spec:conversion_gain).
+     - Partly. ``glamix.equations.conversion_gain`` carries the switching efficiency (gm_on - gm_off)/(gm_on + gm_off) of ``switching_efficiency``, each checked against a hand calculation in ``tests/test_equations.py``. The mix bench is not written (pending row gilbert:spec:conversion_gain), and the gain is not yet a target of the sizing (glamix:sizing).
    * - DR2
      - Feedthrough budget leaves out most of the kit's mismatch
      - high
      - A 40-seed Monte Carlo at tt gave mean + 3 sigma of 0.038 to 0.063 against 0.0316, because mobility, length and width mismatch and the quad were left out.
      - Every mismatch term per pair, quad included, in the budget; sizing for 0.8 of the limit; Glamix's own Monte Carlo before layout.
-     - Not yet covered. The mix bench and the sizing Monte Carlo are not built (gilbert:spec:lo_feedthrough, glamix:sizing).
+     - Partly. ``glamix.equations`` holds the budget: ``device_current_sigma`` and ``pair_offset`` with the threshold, mobility, 2 nm length and 4 nm width terms and sqrt(2) per pair, ``sink_offset``, ``quad_feedthrough_share`` (the quad enters at second order) and ``feedthrough_budget`` (2 Vos/A at 3 sigma), each against a hand calculation in ``tests/test_equations.py``. The mix bench and the sizing Monte Carlo are not built (gilbert:spec:lo_feedthrough, glamix:sizing).
    * - DR3
      - Tables have no temperature
      - high
      - Quad VGS and sink VDSsat move by tens of mV between -40 and 125 C, so 27 C tables report 130 mV of RF pair margin where 10 mV is left at ff_hot.
      - Tables swept at -40, 27 and 125 C; headroom checked at the corners of the limits file per device and state.
-     - Partly. The tables hold -40, 27 and 125 C, and every deck must show Vth falling by at least 10 mV from one temperature pass to the next (``tests/test_characterise.py``). ``tests/test_table_simulation.py`` compares the tables with direct operating points at ss, -40 C and at ff, 125 C within 2%. ``designs/gilbert/firstcut.py`` checks every device of the first cut in the balanced state at the five corners (smallest margin 44.3 mV on M7 at ss_hot). The exclusive-OR state and the headroom test of the sizing procedure are not built (glamix:sizing).
+     - Partly. The tables hold -40, 27 and 125 C, and every deck must show Vth falling by at least 10 mV from one temperature pass to the next (``tests/test_characterise.py``). ``tests/test_table_simulation.py`` compares the tables with direct operating points at ss, -40 C and at ff, 125 C within 2%. ``designs/gilbert/firstcut.py`` checks every device of the first cut in the balanced state at the five corners (smallest margin 44.3 mV on M7 at ss_hot). ``glamix size`` reads the five corners from the limits file and checks the sinks, the RF pair and the tail at every corner in the balanced and the four exclusive-OR states (``doc/sizing.md``). ``tests/test_sizing.py`` refuses a margin 1 mV below the minimum, accepts one 1 mV above, and finds the tightest corner with unequal margins in both orders. Covered for the sizing procedure; the signed-off cell is still the first cut (glamix:sizing).
    * - DR4
      - VSB range of the tables too small
      - high
@@ -47,7 +47,7 @@ Findings of the design review
      - high
      - Neither pair switches fully at the pd drive of +/-0.2 V, so the static exclusive-OR output is 0.56 to 0.83 of I_T R_L.
      - I0 is the current steered at the bench drive, from the tables for both pairs; the proof takes Kpd from the four static exclusive-OR points.
-     - Not yet covered (glamix:equations, glamix:proof, gilbert:spec:kpd).
+     - Partly. Glamix predicts the four static exclusive-OR outputs from the tables with both pairs solved at the drive, and ``glamix proof`` holds 2 I0 Rc / pi from them against the same four states in ngspice for ten sizings at tt, ff and ss (``doc/proof.md``, within 0.2%). The pd bench is not written (gilbert:spec:kpd).
    * - DR6
      - CI cannot finish in 60 minutes
      - high
@@ -138,7 +138,7 @@ These were found while the gm/ID tables were built and checked against direct op
      - high
      - sg13_lv_pmos at L = 1 um, VGS = VDS = 0.6 V, tt: ID/W is 2.56 A/m with a 10 um finger, 2.14 A/m at 20 um and 0.96 A/m at 30 um, and Vth rises from 0.355 to 0.454 V. The first cut draws the RF pair with 30 um fingers and the tail with 20 um. At the RF pair's tt bias, 600 um in 20 fingers carries 241 uA where 60 fingers of 10 um carry 942 uA.
      - The tables describe a 10 um finger, and every device sized from them must be drawn with 10 um fingers. The first cut is resized by Glamix's sizing.
-     - Partly. ``tests/test_table_simulation.py`` passes a 37 um device in four fingers within 2% and keeps one 37 um finger as a listed miss. The finger width of the sizing is not built (glamix:sizing).
+     - Partly. ``tests/test_table_simulation.py`` passes a 37 um device in four fingers within 2% and keeps one 37 um finger as a listed miss. ``glamix size`` draws every device in 10 um fingers, which ``tests/test_sizing.py`` checks. The signed-off cell is still the first cut (glamix:sizing).
    * - T2
      - Overlap capacitance per width falls with the finger count
      - low

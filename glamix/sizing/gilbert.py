@@ -440,9 +440,18 @@ def size(targets_path, tables_folder="build/tables", limits_path=None, targets=N
 
     margins = margins_at(circuits, targets, v_locm, v_rfcm)
     left, corner, state, name = check_headroom(margins, targets["margin"])
+    by_corner = {}
+    for corner_name, points in margins.items():
+        by_corner[corner_name] = {}
+        for kind in ("balanced", "xor"):
+            chosen = {key: value for key, value in points.items() if (key[0] == "balanced") == (kind == "balanced")}
+            margin, worst_state, device_name = worst_margin(chosen, 0.0)
+            by_corner[corner_name][kind] = {"margin_mv": round(margin * 1e3, 1), "device": device_name,
+                                            "state": worst_state}
     return sizing_record(targets, targets_path, devices, circuits, v_locm, v_rfcm,
                          {"smallest_margin_mv": round((left + targets["margin"]) * 1e3, 1), "corner": corner,
-                          "state": state, "device": name, "required_mv": round(targets["margin"] * 1e3, 1)})
+                          "state": state, "device": name, "required_mv": round(targets["margin"] * 1e3, 1),
+                          "corners": by_corner})
 
 
 def calibrate(resized, devices, point, targets):

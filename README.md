@@ -9,10 +9,12 @@ On a fresh machine, from the project root:
 ```
 make          # netlist, layout and signoff run of the multiplier, installing what it needs
 make tables   # gm/ID tables of sg13_lv_nmos and sg13_lv_pmos under build/tables
-make test     # tables, netlist and layout, then pytest and the whole signoff run
+make size     # build/sizing/gilbert.json from designs/gilbert/targets.toml
+make proof    # ten sizings of Glamix's own choice against ngspice operating points
+make test     # tables, sizing, netlist and layout, then pytest, the proof and the whole signoff run
 ```
 
-`make plot` redraws the charts of doc/tables.md from a table build, and `make table-excerpt` rewrites the small table excerpt that the unit tests read.
+`make plot` redraws the charts of doc/tables.md from a table build, `make table-excerpt` rewrites the small table excerpt that the unit tests read, and `make proof-doc` rewrites doc/proof.md.
 
 `.ci/run` does what CI does: it installs the Python package with its test extra, runs `make test`, prints the time of each step and prints `signoff/pending`.
 
@@ -37,10 +39,11 @@ The specification is `signoff/gilbert.limits.toml` with `spec/proof.toml`, copie
 
 | path | contents |
 |---|---|
-| glamix/ | the package: kit and ngspice runs, characterisation and gm/ID tables, charts, netlist writer, command line |
+| glamix/ | the package: kit and ngspice runs, characterisation and gm/ID tables, charts, design equations, the sizing proof, netlist writer, command line |
+| glamix/sizing/ | sizing of the Gilbert cell from targets, tables and the limits' corners |
 | glamix/layout/ | the KLayout generator of build/gds/gilbert.gds |
-| designs/gilbert/ | sizing.json, the first-cut script that wrote it, the generated netlist |
+| designs/gilbert/ | sizing.json, the first-cut script that wrote it, the generated netlist, the design targets of Glamix |
 | benches/gilbert/ | ngspice benches that signoff runs (supply, dc) |
 | signoff/ | signoff configuration, locked limits, pending list, crossing corners |
-| doc/ | design note, table note with its charts, and the project's design review table |
-| tests/ | pytest cases; inputs written here live in tests/cases, with the table excerpt and its generator |
+| doc/ | design note, notes on the tables, equations and sizing, the generated proof table, and the project's design review table |
+| tests/ | pytest cases; inputs written here live in tests/cases, with the table excerpt and its generator, and planted faults in tests/faults |
