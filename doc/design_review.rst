@@ -47,7 +47,7 @@ Findings of the design review
      - high
      - Neither pair switches fully at the pd drive of +/-0.2 V, so the static exclusive-OR output is 0.56 to 0.83 of I_T R_L.
      - I0 is the current steered at the bench drive, from the tables for both pairs; the proof takes Kpd from the four static exclusive-OR points.
-     - Partly. Glamix predicts the four static exclusive-OR outputs from the tables with both pairs solved at the drive, and ``glamix proof`` holds 2 I0 Rc / pi from them against the same four states in ngspice for ten sizings at tt, ff and ss (``doc/proof.md``, within 0.2%). The pd bench is not written (gilbert:spec:kpd).
+     - Partly. Glamix predicts the four static exclusive-OR outputs from the tables with both pairs solved at the drive, and ``glamix proof`` holds 2 I0 Rc / pi from them against the same four states in ngspice for ten sizings at tt, ff and ss (``doc/proof.md`` at commit 7d9acf4, Kpd within 0.1%). The pd bench is not written (gilbert:spec:kpd).
    * - DR6
      - CI cannot finish in 60 minutes
      - high
