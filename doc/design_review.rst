@@ -145,3 +145,9 @@ These were found while the gm/ID tables were built and checked against direct op
      - NMOS at L = 0.5 um, ss, -40 C: cgsol is about 0.42 + 0.20/ng fF/um, so ft is 7.30 GHz in the single-finger table, 7.80 GHz with 4 fingers and 7.94 GHz with 20.
      - None yet. The table's ft is low by up to 9% for a wide device, which errs on the safe side for bandwidth. Capacitance budgets must take the overlap of the drawn finger count.
      - Listed miss in ``tests/test_table_simulation.py`` (ft of the four-finger NMOS, 5.6% above the table).
+   * - T3
+     - gds/ID between VDS nodes is interpolated linearly
+     - medium
+     - PMOS at tt, 85 C, L = 0.7 um, VGS 0.6 V, VDS 0.45 V, VSB 0.35 V: gds/ID reads 6.6% above a direct operating point, and 4.8% with every axis but VDS on its node. ID/W and gm/ID stay within 2.3%.
+     - None yet. The sizing reads no gds column, and output conductance enters its solve only through ID/W at the solved VDS, which agrees within 2.3%. A gain or output-resistance budget needs a finer VDS grid or a monotone interpolation along VDS.
+     - Listed misses in ``tests/test_table_simulation.py`` (gds/ID of both devices and ID/W of the PMOS between grid nodes).

@@ -135,3 +135,32 @@ def test_every_temperature_pass_is_a_distinct_temperature(built):
     bias = {"device": "sg13_lv_nmos", "process": "tt", "length": 0.5, "vds": 0.6, "vsb": 0.0, "vgs": 0.6}
     vth = [built.lookup(**bias, temp=temp)["vth"] for temp in (-40, 27, 125)]
     assert vth[0] - vth[1] > 0.02 and vth[1] - vth[2] > 0.02
+
+
+# BETWEEN GRID NODES
+# Temperature, length, VDS and VSB all off the grid, with fingers of exactly 10 um.
+OFF_GRID = [
+    {"device": "sg13_lv_nmos", "process": "tt", "temp": 85, "length": 0.7, "vgs": 0.55, "vds": 0.45, "vsb": 0.35},
+    {"device": "sg13_lv_pmos", "process": "tt", "temp": 85, "length": 0.7, "vgs": 0.6, "vds": 0.45, "vsb": 0.35},
+]
+GDS_BETWEEN = miss("gds/ID is interpolated linearly between VDS nodes 0.1 V apart and reads 4.9% (NMOS) and 6.6% "
+                   "(PMOS) high at 85 C, L = 0.7 um, VDS = 0.45 V")
+PMOS_ID_BETWEEN = miss("ID/W of the PMOS reads 2.3% high at 85 C, L = 0.7 um, between the nodes of temperature "
+                       "and length")
+OFF_GRID_CASES = [
+    pytest.param(OFF_GRID[0], "id_w", id="nmos-id_w"),
+    pytest.param(OFF_GRID[0], "gm_id", id="nmos-gm_id"),
+    pytest.param(OFF_GRID[0], "gds_id", id="nmos-gds_id", marks=GDS_BETWEEN),
+    pytest.param(OFF_GRID[1], "id_w", id="pmos-id_w", marks=PMOS_ID_BETWEEN),
+    pytest.param(OFF_GRID[1], "gm_id", id="pmos-gm_id"),
+    pytest.param(OFF_GRID[1], "gds_id", id="pmos-gds_id", marks=GDS_BETWEEN),
+]
+
+
+@pytest.mark.parametrize("point, quantity", OFF_GRID_CASES)
+def test_table_between_grid_nodes_agrees_with_an_operating_point(built, point, quantity, tmp_path):
+    direct = operating_point(tmp_path / "op", width=40.0, fingers=4, **point)
+    expected = {"id_w": direct["ids"] / 40e-6, "gm_id": direct["gm"] / direct["ids"],
+                "gds_id": direct["gds"] / direct["ids"]}[quantity]
+    bias = {key: point[key] for key in ("device", "process", "temp", "length", "vds", "vsb")}
+    assert built.lookup(**bias, vgs=point["vgs"])[quantity] == pytest.approx(expected, rel=0.02)

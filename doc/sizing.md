@@ -14,7 +14,7 @@ Every MOS device is drawn in fingers of 10 um, the finger of the tables, because
 
 Glamix solves the whole cell from the tables at each corner. The reference diode MB1 gives the sink gate, MB2 and the diode MB3 give the tail gate PB, the tail node follows from the balance of M7 against the RF pair, and each quad source from the balance of its sink against the RF device and the two quad devices. The output nodes follow from the loads, and the loop repeats until no node moves by more than 10 uV. Currents come from log(ID/W) interpolated linearly on the table grid, and gm and VDSsat from the monotone lookup at the solved bias.
 
-`make proof` compares this solve with ngspice for ten sizings that Glamix picks along a Halton sequence over tail current, gm/ID and length. At commit 7d9acf4 (`make proof-doc`, doc/proof.md) the largest errors were 0.2% in ID, 0.3% in gm and 0.1% in Kpd against the 15% of the proof's specification. The agreement is this close because every sizing uses grid lengths, 10 um fingers and 27 C, where the tables hold the same device that the netlist simulates. The proof therefore does not test the interpolation in length or temperature, which the second simulation of doc/tables.md covers at two points.
+`make proof` compares this solve with ngspice for ten sizings that Glamix picks along a Halton sequence over tail current, gm/ID and length. At commit 7d9acf4 (`make proof-doc`, doc/proof.md) the largest errors were 0.2% in ID, 0.3% in gm and 0.1% in Kpd against the 15% of the proof's specification. The agreement is this close because every sizing uses grid lengths, 10 um fingers and 27 C, where the tables hold the same device that the netlist simulates. The proof therefore does not test the interpolation between grid nodes. A separate case of doc/tables.md does, at one point between the nodes of every axis.
 
 ## Headroom
 

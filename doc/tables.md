@@ -66,4 +66,9 @@ A second simulation checks the tables at two points away from the VGS grid. Thes
 - ID/W of one 37 um finger at either point (the finger width above);
 - ft of the four-finger NMOS, 5.6% above the table (the overlap per width above).
 
+A third point lies between the nodes of every axis (tt, 85 C, L = 0.7 um, VDS = 0.45 V, VSB = 0.35 V) and is compared with a 40 um device in four fingers of 10 um. ID/W of the NMOS and gm/ID of both devices agree within 2%. Three cases are listed misses:
+
+- gds/ID reads 4.9% (NMOS) and 6.6% (PMOS) high, because it is interpolated linearly between VDS nodes 0.1 V apart. With every other axis moved onto its node the PMOS error stays at 4.8%, and with VDS on its node as well it falls to 0.03%.
+- ID/W of the PMOS reads 2.3% high, from the interpolation in temperature and length.
+
 The unit tests read a small excerpt of the tables in tests/cases/tables, written from a full build by `make table-excerpt`. They cover both ends of every axis (VSB 0.8 V found and 0.81 V refused, and likewise VGS, VDS, length and temperature), VSB 0.63 V of the RF pair, the monotone interpolation, and missing or garbled tables.
