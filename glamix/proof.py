@@ -3,11 +3,11 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 from glamix import equations, kit, netlist, spice
+from glamix.files import read_toml
 from glamix.sizing import gilbert
 from glamix.tables import Tables
 
@@ -39,13 +39,7 @@ class ProofError(RuntimeError):
 
 # SPECIFICATION
 def load_spec(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ProofError(f"proof specification {path} is missing")
-    try:
-        spec = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as garbled:
-        raise ProofError(f"proof specification {path} is not valid TOML: {garbled}") from garbled
+    spec = read_toml(path, "proof specification", ProofError)
     count, tolerance = spec.get("sizings"), spec.get("tolerance")
     corners, quantities = spec.get("corners"), spec.get("quantities")
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:

@@ -1,6 +1,5 @@
 import json
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -8,6 +7,7 @@ import numpy
 from scipy.optimize import brentq
 
 from glamix import netlist, passives
+from glamix.files import read_toml
 from glamix.tables import TableError, Tables
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -56,13 +56,7 @@ class Corner:
 
 # TARGETS
 def corners_from_limits(path):
-    path = Path(path)
-    if not path.is_file():
-        raise TargetError(f"limits file {path} is missing")
-    try:
-        limits = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as garbled:
-        raise TargetError(f"limits file {path} is not valid TOML: {garbled}") from garbled
+    limits = read_toml(path, "limits file", TargetError)
     found = []
     for corner in limits.get("corner", []):
         try:
@@ -85,13 +79,7 @@ def _number(table, key, where, low=None, high=None):
 
 
 def load_targets(path):
-    path = Path(path)
-    if not path.is_file():
-        raise TargetError(f"targets file {path} is missing")
-    try:
-        raw = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as garbled:
-        raise TargetError(f"targets file {path} is not valid TOML: {garbled}") from garbled
+    raw = read_toml(path, "targets file", TargetError)
     where = str(path)
     for section in ("bias", "quad", "rf_pair", "tail", "sink", "load", "headroom"):
         if not isinstance(raw.get(section), dict):
