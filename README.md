@@ -23,7 +23,7 @@ make test     # tables, sizing, netlist and layout, then pytest, the proof and t
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's benches on the extracted netlist |
-| ngspice 45 | operating points and benches, always with `PDK=ihp-sg13g2` and one thread per run |
+| ngspice 45 | operating points and benches, always with `PDK=ihp-sg13g2` and one thread per run, set by `set num_threads=1` in every copied .spiceinit and in the [spice] init of signoff/gilbert.toml, because ngspice 45 ignores OMP_NUM_THREADS |
 | KLayout | the layout generator, run as `klayout -zz -r` with the kit's SG13_dev PCells |
 | Python 3.11 | the `glamix` package; spicelib, numpy, scipy, pandas, jinja2 and klayout come from PyPI, and matplotlib for the charts (extra `plot`) |
 
