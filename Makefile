@@ -7,7 +7,7 @@ TIMED := tools/timed
 GLAMIX := $(PYTHON) -m glamix.cli
 TABLES := build/tables/manifest.json
 
-.PHONY: all install tables plot table-excerpt size proof proof-doc netlist views layout pytest signoff test firstcut clean
+.PHONY: all install tables plot table-excerpt size proof proof-doc bench-time netlist views layout pytest signoff test firstcut clean
 
 all: install netlist layout signoff
 
@@ -43,6 +43,11 @@ proof: $(TABLES)
 # Committed copy of the proof's table.
 proof-doc: $(TABLES)
 	$(GLAMIX) proof --doc doc/proof.md
+
+# BENCHMARK
+# Wall time of one mix run on the extracted netlist of the last signoff run; not part of CI.
+bench-time: install
+	$(PYTHON) benches/gilbert/bench_time.py
 
 # NETLIST
 netlist: install

@@ -1,0 +1,79 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from glamix import spectrum  # noqa: E402
+
+WAVEFORM = "mix.txt"
+SETTLE = 50e-9      # s, start of the window
+WINDOW = 1e-6       # s, one IF period
+IF = 1e6            # Hz
+LO = 100e6          # Hz
+RF_PEAK = 50e-3     # V, differential
+
+
+class WaveformError(ValueError):
+    pass
+
+
+def read_waveform(path):
+    """Time and IFP - IFN from the deck's wrdata file, header line first."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path} is missing; the mix deck writes it with wrdata")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or lines[0].split()[:1] != ["time"] or len(lines[0].split()) != 2:
+        raise WaveformError(f"{path} line 1: expected the header 'time vout', got {lines[0][:60]!r}" if lines
+                            else f"{path} is empty")
+    time, vout = [], []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            moment, value = float(fields[0]), float(fields[1])
+        except ValueError:
+            raise WaveformError(f"{path} line {number}: cannot read {line[:60]!r} as time and voltage") from None
+        time.append(moment)
+        vout.append(value)
+    return time, vout
+
+
+def figures(time, vout, settle=SETTLE):
+    try:
+        found = spectrum.lines(time, vout, (IF, LO), settle, WINDOW, IF)
+    except spectrum.SpectrumError as failure:
+        raise WaveformError(str(failure)) from None
+    if_line, lo_line = found[IF], found[LO]
+    if not if_line > 0:
+        raise WaveformError("the output holds no IF line")
+    ratio = lo_line / if_line
+    if not ratio > 0:
+        raise WaveformError("the output holds no LO line, so the feedthrough ratio has no decibel value")
+    return {
+        "conv_gain_db": 20 * math.log10(if_line / RF_PEAK),
+        "lo_ft_ratio": ratio,
+        "lo_ft_dbc": 20 * math.log10(ratio),
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise WaveformError("SIGNOFF_DIR is not set, so the run folder is unknown")
+        values = figures(*read_waveform(Path(folder) / WAVEFORM))
+    except WaveformError as failure:
+        print(f"mix_post: {failure}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
