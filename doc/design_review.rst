@@ -3,7 +3,7 @@ Design review findings
 
 This table follows each finding of the plan's design review (DR1 to DR11) and each case of the second review of the plan (R2.1 to R2.3) into the project: the case that fails, how serious it is, the fix, and the test or run that covers it. A finding whose test or bench is not built yet is marked as not yet covered, and its row stays in ``signoff/pending``.
 
-The figures of DR1 to DR10 and R2.1 to R2.3 come from three runs. The first-cut margins were made by ``make firstcut`` at commit d13c343. The signoff rows, with and without mismatch, come from ``bash .ci/run`` on a clean clone of commit ffc8ebe. The crossing figures of R2.3 come from ``signoff sim signoff/crossings.toml supply dc --corner ff_hot_low_bcs`` (and ``ff_hot_low_wcs``) and ``designs/gilbert/operating_point.py`` at commit 2149e25.
+The older figures of DR1 to DR10 and R2.1 to R2.3 come from three runs, and each newer figure names its own run. The first-cut margins were made by ``make firstcut`` at commit d13c343. The signoff rows, with and without mismatch, come from ``bash .ci/run`` on a clean clone of commit ffc8ebe. The crossing figures of R2.3 come from ``signoff sim signoff/crossings.toml supply dc --corner ff_hot_low_bcs`` (and ``ff_hot_low_wcs``) and ``designs/gilbert/operating_point.py`` at commit 2149e25.
 
 Findings of the design review
 -----------------------------
@@ -23,13 +23,13 @@ Findings of the design review
      - high
      - The quad is not switched fully by the 0.4 V peak-to-peak LO. Its off device conducts, RF gm falls at 125 C and rppd is low at bcs, so a mix transient at ff_hot gave -1.2 to -2.4 dB against a 0 dB limit.
      - Gain is budgeted at ff_hot and ss_hot with the quad's switching efficiency from the tables. The first cut uses the wider quad, RF gm/ID of about 14 and I_T = 500 uA.
-     - Partly. ``glamix.equations.conversion_gain`` carries the switching efficiency (gm_on - gm_off)/(gm_on + gm_off) of ``switching_efficiency``, each checked against a hand calculation in ``tests/test_equations.py``. The mix bench is not written (pending row gilbert:spec:conversion_gain), and the gain is not yet a target of the sizing (glamix:sizing).
+     - Partly. The mix bench runs at the five corners on the extracted netlist in every signoff run, row conversion_gain: 5.87 dB (ff_hot) to 10.53 dB (ss_cold), limit 0 dB (CI run of commit 405cd73). At the crossing ff, 125 C, 1.08 V it reads 5.10 dB with bcs and 6.19 dB with wcs (``doc/gilbert.md``). ``tests/test_mix_bench.py`` holds the mix figure against (2/pi) times the ifbw bench's gain at 1 MHz. ``glamix.equations.conversion_gain`` carries the switching efficiency, checked against a hand calculation in ``tests/test_equations.py``, but it is not yet compared with the mix bench at ff_hot, and the gain is not yet a target of the sizing (glamix:sizing).
    * - DR2
      - Feedthrough budget leaves out most of the kit's mismatch
      - high
      - A 40-seed Monte Carlo at tt gave mean + 3 sigma of 0.038 to 0.063 against 0.0316, because mobility, length and width mismatch and the quad were left out.
      - Every mismatch term per pair, quad included, in the budget; sizing for 0.8 of the limit; Glamix's own Monte Carlo before layout.
-     - Partly. ``glamix.equations`` holds the budget: ``device_current_sigma`` and ``pair_offset`` with the threshold, mobility, 2 nm length and 4 nm width terms and sqrt(2) per pair, ``sink_offset``, ``quad_feedthrough_share`` (the quad enters at second order) and ``feedthrough_budget`` (2 Vos/A at 3 sigma), each against a hand calculation in ``tests/test_equations.py``. The mix bench and the sizing Monte Carlo are not built (gilbert:spec:lo_feedthrough, glamix:sizing).
+     - Partly. ``glamix.equations`` holds the budget: ``device_current_sigma`` and ``pair_offset`` with the threshold, mobility, 2 nm length and 4 nm width terms and sqrt(2) per pair, ``sink_offset``, ``quad_feedthrough_share`` (the quad enters at second order) and ``feedthrough_budget`` (2 Vos/A at 3 sigma), each against a hand calculation in ``tests/test_equations.py``. On the first cut the mix bench gives mean + 3 sigma of 0.0156 at tt and 0.0155 at ff_hot over 40 samples on the extracted netlist (rows lo_feedthrough and lo_feedthrough_ff_hot, limit 0.0316, CI run of commit 405cd73). The budget is not yet compared with a one-term Monte Carlo, and the sizing Monte Carlo is not built (glamix:sizing).
    * - DR3
      - Tables have no temperature
      - high
@@ -47,19 +47,19 @@ Findings of the design review
      - high
      - Neither pair switches fully at the pd drive of +/-0.2 V, so the static exclusive-OR output is 0.56 to 0.83 of I_T R_L.
      - I0 is the current steered at the bench drive, from the tables for both pairs; the proof takes Kpd from the four static exclusive-OR points.
-     - Partly. Glamix predicts the four static exclusive-OR outputs from the tables with both pairs solved at the drive, and ``glamix proof`` holds 2 I0 Rc / pi from them against the same four states in ngspice for ten sizings at tt, ff and ss (``doc/proof.md`` at commit 7d9acf4, Kpd within 0.1%). The pd bench is not written (gilbert:spec:kpd).
+     - Partly. Glamix predicts the four static exclusive-OR outputs from the tables with both pairs solved at the drive, and ``glamix proof`` holds 2 I0 Rc / pi from them against the same four states in ngspice for ten sizings at tt, ff and ss (``doc/proof.md`` at commit 7d9acf4, Kpd within 0.1%). The pd bench measures kpd_ratio at the five corners on the extracted netlist: 0.953 (ff_hot) to 0.983 (ff_cold), limit 0.8 to 1.2 (CI run of commit 405cd73). ``tests/test_pd_bench.py`` holds its I0 Rc against the load resistance times the branch currents of the like-sign state.
    * - DR6
      - CI cannot finish in 60 minutes
      - high
      - 85 mix runs at up to 54 s each take about 38 minutes on two cores.
      - Maximum timestep from a convergence test, short settling, few wide fingers, "c" parasitics, 20 s per run, times printed by a benchmark target.
-     - Not yet covered for the mix bench, which is not written. The whole CI run of this cut is timed in the closing note of issue 2.
+     - Covered. The convergence test chose 200 ps against 100, 50 and 25 ps (``doc/gilbert.md``), and one mix run takes 9.5 s on one thread (``make bench-time``). The whole CI run of commit 405cd73 took 783 s on two cores, 598 s of it in signoff with 85 mix runs.
    * - DR7
      - ngspice's fourier misreads the mix spectrum
      - medium
      - The default 200-point grid folds 201 MHz onto 1 MHz and read 3.3 dB of false gain.
      - Spectrum by a post script (DFT of a uniform 10 ps resampling of exactly 1 us).
-     - Not yet covered. The mix bench and its post script are not written.
+     - Covered. ``benches/gilbert/mix_post.py`` computes the lines with ``glamix.spectrum`` on a 10 ps resampling of exactly 1 us. ``tests/test_spectrum.py`` reads back synthetic 1, 100 and 201 MHz tones and refuses short, non-finite and non-increasing records.
    * - DR8
      - Quad-width fault can crash the build instead of being caught
      - medium
@@ -110,13 +110,13 @@ Cases of the second review
      - high
      - Not simulated, because the mix bench is not written. By the case's estimate a cell at 0.030 at tt reaches about 0.034 at ff_hot.
      - Run the 40 mismatch samples at ff_hot as well as tt, in Glamix's Monte Carlo and on the extracted netlist, both held to 0.0316.
-     - Not yet covered. The rule is in the pending row gilbert:spec:lo_feedthrough.
+     - Covered. Own row lo_feedthrough_ff_hot runs 40 samples at ff_hot in every signoff run: mean + 3 sigma 0.0155 against 0.0316, beside 0.0156 at tt (CI run of commit 405cd73).
    * - R2.3
      - The crossings omit fast and hot at low supply, and the supply bench cannot show a dead core
      - medium
      - Held for the plan. At ff, 125 C and 1.08 V the first cut still multiplies (dc error 1.05% with rppd bcs, 1.22% with wcs), but the quad's balanced margin falls to 23.1 mV with wcs, the smallest of any run, and K to 14.7 to 15.7 per volt.
      - Run ff, 125 C, 1.08 V with both rppd extremes, with the dc bench and the static exclusive-OR points, which need limits on gain and output level.
-     - Partly. ``signoff/crossings.toml`` holds the two corners and the supply and dc benches ran there once. The exclusive-OR points wait for the pd bench (pending row corners:gilbert_crossings).
+     - Covered for the first cut. ``signoff/crossings.toml`` holds these two corners and six more crossings, and every bench ran there once at commit 8dac4d3, every row met. At ff, 125 C, 1.08 V the pd bench reads I0 Rc of 0.367 V (bcs) and 0.347 V (wcs) and kpd_ratio of 0.925 and 0.924, and the conversion gain is 5.10 and 6.19 dB (``doc/gilbert.md``). The crossings must run again when Glamix's sizing replaces the first cut.
 
 Findings of the table work
 --------------------------

@@ -64,35 +64,76 @@ Schematic netlist, 27 C, 1.2 V, balanced inputs. Made at commit 2149e25 by `PDK=
 
 The matched groups are simple rows in this cut. The common-centroid quad, the RF pair and sink arrays with dummies, and the interdigitated loads replace them in a later issue, and each group is drawn by its own placement function so that it can change alone. The bounding box is 22,259 um2 (signoff run of the CI run below), against the stretch row of 10,000 um2.
 
+## Benches
+
+The benches are ngspice decks under benches/gilbert that signoff runs on the extracted netlist. Each drives the cell around V_LOCM = 0.80 V and V_RFCM = 0.20 V with 0.5 pF on each output, and the differential output is IFP - IFN.
+
+| bench | analysis | figures |
+|---|---|---|
+| supply | operating point | idd_ma |
+| dc | DC sweep of both inputs, 11 x 11 points within +/-50 mV | error_pct, k_per_v |
+| mix | transient, 100 MHz square LO of 0.4 V peak-to-peak differential with 0.2 ns edges, 101 MHz RF of 50 mV peak differential | conv_gain_db, lo_ft_ratio, lo_ft_dbc |
+| ifbw | AC from RF to IF with the LO held at +0.2 V and at -0.2 V | f3db_mhz, gain_1mhz |
+| pd | four static exclusive-OR points, then five transients with both inputs square at 100 MHz | kpd_ratio, i0rc_v, kpd_v_per_rad |
+| noise | .noise at 1 MHz with the LO held at +0.2 V | vin_nv, vout_nv, gain |
+
+The mix deck writes IFP - IFN, and mix_post.py takes exactly 1 us after 50 ns of settling, resamples it at 10 ps and computes the 1 MHz and 100 MHz lines with a numpy DFT at those frequencies (glamix/spectrum.py). We do not use ngspice's fourier command, because its default grid folds the 201 MHz product onto the IF. The conversion gain is the IF line over 50 mV and the feedthrough is the LO line over the IF line.
+
+The maximum timestep of the mix bench was chosen by halving it on the extracted netlist at tt with `benches/gilbert/convergence.py` (1.1 us record, 100 ns of settling). It ran before the bench was committed in 405cd73, on a working tree based on commit a1ea8e0.
+
+| maximum step (ps) | gain (dB) | lo_ft_ratio | time (s) | gain, seed 2 (dB) | lo_ft_ratio, seed 2 | time (s) |
+|---|---|---|---|---|---|---|
+| 200 | 8.7117 | 0.0011653 | 12.6 | 8.6106 | 0.010232 | 11.4 |
+| 100 | 8.7197 | 0.0011753 | 17.1 | 8.6187 | 0.010220 | 18.3 |
+| 50 | 8.7205 | 0.0011597 | 29.6 | 8.6194 | 0.010218 | 27.6 |
+| 25 | 8.7205 | 0.0011482 | 60.5 | 8.6193 | 0.010218 | 54.7 |
+
+Going from 200 ps to 100 ps moved the figures by 0.008 dB and 0.85% (0.12% on the mismatch sample), inside the rule of 0.1 dB and 2%, so the bench uses 200 ps. A settling of 20, 50 or 100 ns gave the same figures within 0.02%, so it uses 50 ns. `make bench-time` prints the time of one mix run on the extracted netlist of the last signoff run, which read 9.5 to 9.6 s on one thread. The times above were taken with another run in parallel on a shared machine.
+
+The pd bench first holds both inputs at +/-0.2 V differential in the four sign combinations. I0 Rc is half the difference between the mean output of the two like-sign states and that of the two unlike-sign states. Five transients then drive both inputs with 100 MHz squares of 0.4 V peak-to-peak differential, with the RF delayed by pi/4 to 3pi/4. Each settles for 5 ns from its operating point and is averaged over the next whole period (a 50 ns settling moved kpd_ratio by at most 0.24%). Two inputs in phase hold a like-sign state, so the average of IFP - IFN falls with phase. Kpd is minus the least-squares slope, and kpd_ratio is Kpd over 2 |I0 Rc| / pi. With the magnitude in the denominator a swapped output reads -1 and fails the row. The characteristic is shifted by 21 to 32 degrees of RF lag (0.6 to 0.9 ns), so the 90 degree average is -0.13 to -0.15 V instead of zero. We have not yet traced the delay.
+
+The noise bench drives the RF pair from one AC source through behavioural sources at the RF common mode plus and minus half its value, so ngspice refers the noise of IFP - IFN to the differential RF voltage. It prints no figure when the gain at 1 MHz is 1e-3 or less or a density is not positive, because ngspice clamps the gain at 1e-10 and a dead path would read as a large finite figure. At tt it reads 5.0 nV/rtHz against 3.8 nV/rtHz from 4kT gamma/gm of the RF pair and sinks plus the loads (gamma = 2/3). The rest is a higher gamma and flicker noise, which is still visible at 1 MHz.
+
 ## Measured rows
 
-DRC, LVS and extraction pass. The benches ran on the extracted netlist (wiring capacitance 1,093 fF in all, "c" parasitics) in the CI run of commit ffc8ebe (`bash .ci/run` on a clean clone, which runs `signoff run signoff/gilbert.toml`).
+DRC, LVS and extraction pass. The rows below were measured on the extracted netlist (wiring capacitance 1,093 fF, "c" parasitics) in the CI run of commit 405cd73 (`env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone with the shared folder beside it, which runs `signoff run signoff/gilbert.toml`).
 
-| corner | supply_current (mA, at most 1.5) | dc_transfer_error (%, at most 5) |
-|---|---|---|
-| tt | 1.141 | 1.82 |
-| ss_hot | 1.095 | 1.41 |
-| ss_cold | 1.161 | 2.65 |
-| ff_cold | 1.187 | 2.17 |
-| ff_hot | 1.114 | 0.86 |
-
-The dc bench over 40 mismatch samples at tt (own row dc_transfer_error_mc) gives a mean of 11.6% and a sigma of 6.1%, so mean + 3 sigma is 30.0% of full scale, and 39 of 40 samples exceed 5%. Quad and RF pair offsets alone exceed the limit at this size. The sizing budget does not hold them yet, so the row is pending.
-
-## Crossing at fast, hot and low supply
-
-The five corners pair ff with 1.32 V. We ran ff at 125 C and 1.08 V with both rppd extremes once, outside CI, with `signoff sim signoff/crossings.toml supply dc --corner ff_hot_low_bcs` (and `_wcs`) on the extracted netlist at commit 2149e25, and the operating points with `designs/gilbert/operating_point.py --corner ff,1.08,125,RES --state balanced|xor`.
-
-| rppd | IDD (mA) | K (1/V) | dc error (%) | smallest balanced margin (mV) | outputs, balanced (V) | exclusive-OR IFP - IFN (mV) |
+| corner | supply current (mA, at most 1.5) | conversion gain (dB, at least 0) | IF bandwidth (MHz, at least 150) | dc error (%, at most 5) | kpd_ratio (0.8 to 1.2) | input noise (nV/rtHz, stretch 15) |
 |---|---|---|---|---|---|---|
-| bcs | 1.111 | 14.7 | 1.05 | 31.4 (M5) | 0.751 | 367 |
-| wcs | 1.110 | 15.7 | 1.22 | 23.1 (M1 to M4) | 0.681 | 347 |
+| tt | 1.141 | 8.71 | 228 | 1.82 | 0.968 | 5.03 |
+| ss_hot | 1.095 | 7.15 | 203 | 1.41 | 0.971 | 6.42 |
+| ss_cold | 1.161 | 10.53 | 190 | 2.65 | 0.981 | 4.23 |
+| ff_cold | 1.187 | 9.39 | 266 | 2.17 | 0.983 | 4.15 |
+| ff_hot | 1.114 | 5.87 | 338 | 0.86 | 0.953 | 6.46 |
 
-The block still multiplies there, but the quad has its smallest headroom of all runs (23.1 mV with high-resistance rppd), and K is the lowest seen. The exclusive-OR points have no limit until the pd bench exists.
+| row | corner | samples | mean | sigma | mean + 3 sigma | limit |
+|---|---|---|---|---|---|---|
+| lo_feedthrough (V/V) | tt | 40 | 0.0053 | 0.0034 | 0.0156 | 0.0316 |
+| lo_feedthrough_ff_hot (V/V) | ff_hot | 40 | 0.0056 | 0.0033 | 0.0155 | 0.0316 |
+| dc_transfer_error_mc (%) | tt | 40 | 11.6 | 6.1 | 30.0 | 5 |
+
+Every binding row is met except dc_transfer_error_mc, where 40 mismatch samples at tt give 30.0% of full scale against 5%. The quad and the loads set an output offset that the sizing does not yet budget (DR10), so that row is pending. The stretch rows read as follows: feedthrough 0.0156 (tt) and 0.0155 (ff_hot) against 0.0056, missed; input noise 6.46 nV/rtHz at ff_hot against 15, met; area 22,259 um2 against 10,000 um2, missed.
+
+## Crossings
+
+The five corners pair slow transistors with high-resistance rppd and fast with low, at the supply ends. We ran every bench once, outside CI, at the crossings that they leave out, without mismatch, with `signoff sim signoff/crossings.toml supply dc mix ifbw pd noise --corner CORNER --samples 0` on the extracted netlist of commit 8dac4d3. Every row is met at every crossing.
+
+| crossing | process, VDD, temperature, rppd | IDD (mA) | gain (dB) | IF bandwidth (MHz) | dc error (%) | kpd_ratio | noise (nV/rtHz) |
+|---|---|---|---|---|---|---|---|
+| ss_hot_bcs | ss, 1.08 V, 125 C, bcs | 1.096 | 5.74 | 280 | 1.20 | 0.962 | 6.49 |
+| ss_cold_bcs | ss, 1.08 V, -40 C, bcs | 1.162 | 8.94 | 252 | 2.33 | 0.980 | 4.26 |
+| ff_hot_wcs | ff, 1.32 V, 125 C, wcs | 1.113 | 7.39 | 227 | 1.11 | 0.935 | 6.37 |
+| ff_cold_wcs | ff, 1.32 V, -40 C, wcs | 1.187 | 11.00 | 197 | 2.47 | 0.968 | 4.12 |
+| tt_low | tt, 1.08 V, 27 C, typical | 1.139 | 8.46 | 227 | 1.86 | 0.974 | 5.09 |
+| tt_high | tt, 1.32 V, 27 C, typical | 1.142 | 8.90 | 229 | 1.72 | 0.975 | 4.98 |
+| ff_hot_low_bcs | ff, 1.08 V, 125 C, bcs | 1.111 | 5.10 | 356 | 1.05 | 0.925 | 6.70 |
+| ff_hot_low_wcs | ff, 1.08 V, 125 C, wcs | 1.110 | 6.19 | 229 | 1.22 | 0.924 | 6.57 |
+
+The lowest conversion gain of all runs is 5.10 dB at ff, 125 C and 1.08 V with low-resistance rppd, and the lowest kpd_ratio is 0.924 at the same crossing with high-resistance rppd. At that crossing the first-cut operating point of commit 2149e25 also had the quad's smallest balanced margin, 23.1 mV with wcs, and static exclusive-OR outputs of 367 mV (bcs) and 347 mV (wcs), which the pd bench now reads again as I0 Rc (0.367 and 0.347 V).
 
 ## Open items
 
-- The mix, ifbw and pd benches are not written, so conversion_gain, if_bandwidth, lo_feedthrough and kpd are pending.
-- dc_transfer_error under mismatch misses by a factor of six.
-- Glamix's own tables, equations and sizing replace the first cut in later issues.
+- dc_transfer_error under mismatch misses by a factor of six (pending). The offset budget and the trim are not built.
+- Glamix's own sizing (doc/sizing.md) does not yet replace this first cut.
 - The common-centroid layout, its matching check and the layout margins are not built.
-- The remaining crossings and the three faults are not run.
+- The three layout and circuit faults are not planted.
