@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import threading
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -122,3 +123,22 @@ def read(folder, name="deck", raw=True):
         except Exception as failure:
             raise SpiceError(folder, f"raw file {raw_path.name} cannot be read ({failure})") from failure
     return result
+
+
+def post(name, compute, errors, digits=10):
+    """Body of a bench's post script: figures from the run folder that signoff names, or exit code 1.
+
+    compute takes the run folder and returns the figures by name; any of errors
+    is reported on stderr and no figure is printed.
+    """
+    folder = os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise RuntimeError("SIGNOFF_DIR is not set, so the run folder is unknown")
+        figures = compute(Path(folder))
+    except (RuntimeError, *errors) as failure:
+        print(f"{name}: {failure}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.{digits}g}")
+    return 0

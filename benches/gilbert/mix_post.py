@@ -1,12 +1,11 @@
 import math
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from glamix import spectrum  # noqa: E402
+from glamix import spectrum, spice  # noqa: E402
 
 WAVEFORM = "mix.txt"
 SETTLE = 50e-9      # s, start of the window
@@ -62,17 +61,7 @@ def figures(time, vout, settle=SETTLE):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise WaveformError("SIGNOFF_DIR is not set, so the run folder is unknown")
-        values = figures(*read_waveform(Path(folder) / WAVEFORM))
-    except WaveformError as failure:
-        print(f"mix_post: {failure}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spice.post("mix_post", lambda folder: figures(*read_waveform(folder / WAVEFORM)), (WaveformError,), 6)
 
 
 if __name__ == "__main__":
