@@ -19,5 +19,15 @@ def bench_deck(name, cell, vdd=1.2, process="tt", models=True):
     return "\n".join(parts)
 
 
+INSTANCE = "x1 vdd 0 lop lon rfp rfn ifp ifn ibias gilbert"
+
+
+def cell_deck(title, sources, control, process="tt"):
+    """A test deck of the schematic cell at 1.2 V with the 20 uA reference: title, models, cell, supplies, then the rest."""
+    parts = [title, kit.model_lines(process), cell_text(), "vdd vdd 0 1.2", "ibias vdd ibias 20u", INSTANCE,
+             sources.strip("\n"), control.strip("\n"), ".end"]
+    return "\n".join(parts) + "\n"
+
+
 def bias():
     return json.loads(SIZING.read_text())["bias"]

@@ -6,7 +6,7 @@ import pytest
 from scipy.optimize import brentq
 
 from glamix import spice
-from benches import BENCHES, ROOT, bench_deck, bias, cell_text
+from benches import BENCHES, ROOT, bench_deck, bias, cell_deck, cell_text
 
 STUB = (ROOT / "tests" / "cases" / "dc_stub.spice").read_text()
 GRID = numpy.round(numpy.arange(-0.05, 0.0501, 0.01), 4)
@@ -72,30 +72,24 @@ def test_bench_common_modes_equal_sizing(name):
 
 
 # HAND CALCULATION ON THE SIZED CELL
-OP_DECK = """gilbert operating point
-{models}
-{cell}
-vdd vdd 0 1.2
-ibias vdd ibias 20u
-vlop lop 0 {lop}
+OP_SOURCES = """vlop lop 0 {lop}
 vlon lon 0 {lon}
 vrfp rfp 0 {rfp}
 vrfn rfn 0 {rfn}
-x1 vdd 0 lop lon rfp rfn ifp ifn ibias gilbert
-.control
+"""
+OP_CONTROL = """.control
 op
 let vout = v(ifp) - v(ifn)
 print vout
 .endc
-.end
 """
 
 
 def output_at(tmp_path, vx, vy):
-    from glamix import kit
     locm, rfcm = bias()["v_locm"], bias()["v_rfcm"]
-    deck = OP_DECK.format(models=kit.model_lines("tt"), cell=cell_text(), lop=locm + vx / 2, lon=locm - vx / 2,
-                          rfp=rfcm + vy / 2, rfn=rfcm - vy / 2)
+    deck = cell_deck("gilbert operating point",
+                     OP_SOURCES.format(lop=locm + vx / 2, lon=locm - vx / 2, rfp=rfcm + vy / 2, rfn=rfcm - vy / 2),
+                     OP_CONTROL)
     return spice.run(deck, tmp_path / f"op_{vx}_{vy}", raw=False).printed["vout"]
 
 

@@ -4,8 +4,8 @@ import sys
 
 import pytest
 
-from glamix import kit, spectrum, spice
-from benches import BENCHES, ROOT, bench_deck, bias, cell_text
+from glamix import spectrum, spice
+from benches import BENCHES, ROOT, bench_deck, bias, cell_deck, cell_text
 
 sys.path.insert(0, str(BENCHES))
 import mix_post  # noqa: E402
@@ -64,19 +64,14 @@ def test_ifbw_common_modes_equal_sizing():
 
 
 # SCHEMATIC AGAINST A TRANSIENT
-SINE_DECK = """gilbert small-signal sine, LO static
-{models}
-{cell}
-vdd vdd 0 1.2
-ibias vdd ibias 20u
-vlop lop 0 {lop}
+SINE_SOURCES = """vlop lop 0 {lop}
 vlon lon 0 {lon}
 vrfp rfp 0 sin({rfcm} {half} {frequency})
 vrfn rfn 0 sin({rfcm} -{half} {frequency})
-x1 vdd 0 lop lon rfp rfn ifp ifn ibias gilbert
 cp ifp 0 0.5p
 cn ifn 0 0.5p
-.control
+"""
+SINE_CONTROL = """.control
 tran {step} {stop} 0 {step}
 let vout = v(ifp) - v(ifn)
 set wr_singlescale
@@ -84,7 +79,6 @@ set wr_vecnames
 set numdgt=15
 wrdata mix.txt vout
 .endc
-.end
 """
 SINE_PEAK = 10e-3
 PERIODS = 20
@@ -92,9 +86,10 @@ PERIODS = 20
 
 def sine_gain(folder, frequency, lo):
     period = 1 / frequency
-    deck = SINE_DECK.format(models=kit.model_lines("tt"), cell=cell_text(), lop=bias()["v_locm"] + lo / 2,
-                            lon=bias()["v_locm"] - lo / 2, rfcm=bias()["v_rfcm"], half=SINE_PEAK / 2,
-                            frequency=f"{frequency:.9g}", step=f"{period / 200:.6g}", stop=f"{(2 * PERIODS + 1) * period:.9g}")
+    sources = SINE_SOURCES.format(lop=bias()["v_locm"] + lo / 2, lon=bias()["v_locm"] - lo / 2,
+                                  rfcm=bias()["v_rfcm"], half=SINE_PEAK / 2, frequency=f"{frequency:.9g}")
+    control = SINE_CONTROL.format(step=f"{period / 200:.6g}", stop=f"{(2 * PERIODS + 1) * period:.9g}")
+    deck = cell_deck("gilbert small-signal sine, LO static", sources, control)
     result = spice.run(deck, folder, raw=False)
     time, vout = mix_post.read_waveform(result.folder / mix_post.WAVEFORM)
     length = PERIODS * period

@@ -8,8 +8,8 @@ import sys
 import numpy
 import pytest
 
-from glamix import kit, spice
-from benches import BENCHES, ROOT, bench_deck, bias, cell_text
+from glamix import spice
+from benches import BENCHES, ROOT, bench_deck, bias, cell_deck, cell_text
 
 sys.path.insert(0, str(BENCHES))
 import mix_post  # noqa: E402
@@ -166,22 +166,11 @@ def test_feedthrough_against_planted_offset(offset_mix):
     assert offset_mix["lo_ft_ratio"] == pytest.approx(2 * 1e-3 / 0.05, rel=0.05)
 
 
-RESPONSE_DECK = """gilbert output response, LO static at +0.2 V
-{models}
-{cell}
-vdd vdd 0 1.2
-ibias vdd ibias 20u
-vlop lop 0 {lop}
+RESPONSE_SOURCES = """vlop lop 0 {lop}
 vlon lon 0 {lon}
 vrfp rfp 0 dc {rfcm} ac {rf_ac}
 vrfn rfn 0 dc {rfcm} ac {rf_ac} 180
-x1 vdd 0 lop lon rfp rfn ifp ifn ibias gilbert
 {load}
-.control
-ac dec 100 1meg 1g
-{measures}
-.endc
-.end
 """
 IMPEDANCE = ("cp ifp 0 0.5p\ncn ifn 0 0.5p\nip 0 ifp dc 0 ac 0.5\nin 0 ifn dc 0 ac 0.5 180",
              "let z = mag(v(ifp) - v(ifn))\nmeas ac z_if find z at=1meg\nmeas ac z_lo find z at=100meg")
@@ -191,9 +180,10 @@ TRANSCONDUCTANCE = ("vsp ifp xp 0\ncsp xp 0 1\nvsn ifn xn 0\ncsn xn 0 1",
 
 
 def response(folder, load, measures, rf_ac):
-    deck = RESPONSE_DECK.format(models=kit.model_lines("tt"), cell=cell_text(), lop=bias()["v_locm"] + 0.1,
-                                lon=bias()["v_locm"] - 0.1, rfcm=bias()["v_rfcm"], rf_ac=rf_ac, load=load,
-                                measures=measures)
+    sources = RESPONSE_SOURCES.format(lop=bias()["v_locm"] + 0.1, lon=bias()["v_locm"] - 0.1,
+                                      rfcm=bias()["v_rfcm"], rf_ac=rf_ac, load=load)
+    deck = cell_deck("gilbert output response, LO static at +0.2 V", sources,
+                     f".control\nac dec 100 1meg 1g\n{measures}\n.endc")
     return spice.run(deck, folder, raw=False).printed
 
 

@@ -10,11 +10,10 @@ import tomllib
 import numpy
 import pytest
 
-from glamix import kit, phase, spice
-from benches import BENCHES, ROOT, SIZING, bench_deck, bias, cell_text
+from glamix import phase, spice
+from benches import BENCHES, INSTANCE, ROOT, SIZING, bench_deck, bias, cell_deck, cell_text
 
 POST = ROOT / "benches" / "gilbert" / "pd_post.py"
-INSTANCE = "x1 vdd 0 lop lon rfp rfn ifp ifn ibias gilbert"
 TRAN = "tran 50p 15n 0 50p"
 
 
@@ -75,27 +74,22 @@ def test_i0rc_against_branch_currents(tmp_path, figures):
     load = json.loads(SIZING.read_text())["devices"]["RLP"]
     locm, rfcm = bias()["v_locm"], bias()["v_rfcm"]
     saves = " ".join(f"@n.x1.xm{number}.nsg13_lv_nmos[ids]" for number in range(1, 5))
-    deck = f"""gilbert like-sign state and one load alone
-{kit.model_lines("tt")}
-{cell_text()}
-vdd vdd 0 1.2
-ibias vdd ibias 20u
-vlop lop 0 {locm + 0.1}
+    sources = f"""vlop lop 0 {locm + 0.1}
 vlon lon 0 {locm - 0.1}
 vrfp rfp 0 {rfcm + 0.1}
 vrfn rfn 0 {rfcm - 0.1}
-{INSTANCE}
 vload vdd alone 0
 xload alone tied 0 rppd w={load["w"]}u l={load["l"]}u
 vtied tied 0 0.2
-.control
+"""
+    control = f""".control
 op
 let r_load = 1 / i(vload)
 let vout = v(ifp) - v(ifn)
 print r_load vout {saves}
 .endc
-.end
 """
+    deck = cell_deck("gilbert like-sign state and one load alone", sources, control)
     printed = spice.run(deck, tmp_path / "op", raw=False).printed
     current = {number: printed[f"@n.x1.xm{number}.nsg13_lv_nmos[ids]"] for number in range(1, 5)}
     by_hand = printed["r_load"] * (current[1] + current[3] - current[2] - current[4])
