@@ -4,7 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from glamix import characterise, kit, netlist, passives, plot, spice, tables
+from glamix import characterise, kit, netlist, passives, plot, proof, spice, tables
+from glamix.sizing import gilbert
 
 
 def command_netlist(arguments):
@@ -31,7 +32,6 @@ def command_characterise(arguments):
 
 
 def command_size(arguments):
-    from glamix.sizing import gilbert
     sizing = gilbert.size(arguments.targets, tables_folder=arguments.tables)
     gilbert.write(sizing, arguments.out)
     headroom = sizing["headroom"]
@@ -41,7 +41,6 @@ def command_size(arguments):
 
 
 def command_proof(arguments):
-    from glamix import proof
     code = proof.run(arguments.spec, arguments.targets, arguments.tables, arguments.pending, arguments.doc,
                      arguments.work, arguments.jobs)
     sys.exit(code)
@@ -94,8 +93,6 @@ def main(argv=None):
     step.set_defaults(run=command_plot)
 
     arguments = parser.parse_args(argv)
-    from glamix import proof
-    from glamix.sizing import gilbert
     try:
         arguments.run(arguments)
     except (netlist.SizingError, kit.KitError, characterise.CharacteriseError, tables.TableError,
