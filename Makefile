@@ -7,7 +7,7 @@ TIMED := tools/timed
 GLAMIX := $(PYTHON) -m glamix.cli
 TABLES := build/tables/manifest.json
 
-.PHONY: all install tables plot table-excerpt size proof proof-doc bench-time netlist views layout pytest signoff test firstcut clean
+.PHONY: all install tables plot table-excerpt size sizing reach proof proof-doc bench-time netlist views layout pytest signoff test firstcut clean
 
 all: install netlist layout signoff
 
@@ -33,9 +33,17 @@ table-excerpt: $(TABLES)
 	$(PYTHON) tests/cases/make_table_excerpt.py
 
 # SIZING AND PROOF
-# glamix size writes build/sizing; the signed-off cell is still designs/gilbert/sizing.json.
+# glamix size writes build/sizing/gilbert.json, checks its design targets and runs its Monte Carlo.
 size: $(TABLES)
 	$(TIMED) size $(GLAMIX) size designs/gilbert/targets.toml --out build/sizing/gilbert.json
+
+# Not part of CI: the reach of the dc error over quad fingers and load width (doc/gilbert.md, "Reach").
+reach: $(TABLES)
+	$(GLAMIX) reach designs/gilbert/targets.toml --out build/reach/reach.md
+
+# Committed copy of the sizing that glamix size writes; the netlist and layout are made from it.
+sizing: size
+	cp build/sizing/gilbert.json $(SIZING)
 
 proof: $(TABLES)
 	$(TIMED) proof $(GLAMIX) proof --doc build/proof/proof.md

@@ -4,8 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from glamix import characterise, kit, netlist, passives, plot, proof, spice, tables
-from glamix.sizing import gilbert
+from glamix import budget, characterise, equations, kit, montecarlo, netlist, passives, plot, proof, spice, tables
+from glamix.sizing import gilbert, reach
 
 
 def command_netlist(arguments):
@@ -32,11 +32,22 @@ def command_characterise(arguments):
 
 
 def command_size(arguments):
-    sizing = gilbert.size(arguments.targets, tables_folder=arguments.tables)
+    sizing = gilbert.size(arguments.targets, tables_folder=arguments.tables, check=True, work=arguments.work,
+                          jobs=arguments.jobs or characterise.workers())
     gilbert.write(sizing, arguments.out)
     headroom = sizing["headroom"]
     print(f"V_LOCM = {sizing['bias']['v_locm']:.3f} V, V_RFCM = {sizing['bias']['v_rfcm']:.3f} V, smallest margin "
           f"{headroom['smallest_margin_mv']:.1f} mV ({headroom['device']} at {headroom['corner']}, {headroom['state']})")
+    print(f"wrote {arguments.out}")
+
+
+def command_reach(arguments):
+    rows, wanted = reach.scan(arguments.targets, arguments.tables, work=arguments.work,
+                              jobs=arguments.jobs or characterise.workers())
+    text = "\n\n".join([reach.table(rows, wanted), reach.summary(rows, wanted)]) + "\n"
+    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.out).write_text(text)
+    print(text, end="")
     print(f"wrote {arguments.out}")
 
 
@@ -75,7 +86,17 @@ def main(argv=None):
     step.add_argument("targets")
     step.add_argument("--tables", default="build/tables")
     step.add_argument("--out", default="build/sizing/gilbert.json")
+    step.add_argument("--work", default="build/sizing/work", help="parent of the run folders of the checks")
+    step.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the cores available)")
     step.set_defaults(run=command_size)
+
+    step = steps.add_parser("reach", help="least dc error of sizings over quad fingers and load width, from the budget")
+    step.add_argument("targets")
+    step.add_argument("--tables", default="build/tables")
+    step.add_argument("--out", default="build/reach/reach.md")
+    step.add_argument("--work", default="build/reach")
+    step.add_argument("--jobs", type=int, default=None)
+    step.set_defaults(run=command_reach)
 
     step = steps.add_parser("proof", help="predicted operating points of ten sizings against ngspice")
     step.add_argument("--spec", default="spec/proof.toml")
@@ -97,7 +118,8 @@ def main(argv=None):
         arguments.run(arguments)
     except (netlist.SizingError, kit.KitError, characterise.CharacteriseError, tables.TableError,
             spice.SpiceError, plot.PlotError, gilbert.TargetError, gilbert.SizingRefused,
-            passives.PassiveError, proof.ProofError) as failure:
+            passives.PassiveError, proof.ProofError, montecarlo.MonteCarloError,
+            budget.BudgetError, equations.EquationError) as failure:
         sys.exit(f"glamix {arguments.step}: {failure}")
 
 

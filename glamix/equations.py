@@ -241,6 +241,38 @@ def sink_offset(sink_current_sigma, i_sink, gm_rf):
     return math.sqrt(2) * sink_current_sigma * i_sink / gm_rf
 
 
+# Kit mismatch of rppd (resistors_mod_mismatch.lib): sheet resistance 1.5 % um
+# over sqrt(W L), width and length 0.01 um each, which average along the other
+# side. W and L in um; the fit was checked against 200 resistors of one run.
+RPPD_MISMATCH = {"sheet": 1.5e-2, "width": 0.01, "length": 0.01}
+
+
+def resistor_sigma(width_um, length_um):
+    """Sigma of dR/R of one rppd resistor, with W and L in um."""
+    width = _positive("width_um", width_um)
+    length = _positive("length_um", length_um)
+    sheet = RPPD_MISMATCH["sheet"] / math.sqrt(width * length)
+    edge_w = RPPD_MISMATCH["width"] / (width * math.sqrt(length))
+    edge_l = RPPD_MISMATCH["length"] / (length * math.sqrt(width))
+    return math.sqrt(sheet ** 2 + edge_w ** 2 + edge_l ** 2)
+
+
+def folded_3sigma(sigmas, constant=0.0):
+    """Mean + 3 sigma of constant + |x1| + |x2| + ..., for independent zero-mean normal xi.
+
+    The dc error of one sample is close to this sum: the grid corners pick
+    every sign of the X and Y offsets, so their magnitudes add to the output
+    offset's and to the nonlinearity.
+    """
+    if not sigmas:
+        raise EquationError("folded_3sigma needs at least one sigma")
+    values = [_not_negative(f"sigma {index}", value) for index, value in enumerate(sigmas)]
+    constant = _not_negative("constant", constant)
+    mean = constant + math.sqrt(2 / math.pi) * sum(values)
+    spread = math.sqrt((1 - 2 / math.pi) * sum(value ** 2 for value in values))
+    return mean + 3 * spread
+
+
 # FEEDTHROUGH
 def quad_feedthrough_share(i_pair, off_fraction, quad_offset_sigma, slope_factor, thermal_voltage,
                            gm_rf, amplitude, efficiency):

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from glamix import cli
-from glamix.sizing import gilbert
+from glamix.sizing import design, gilbert
+from glamix.tables import Tables
 from glamix.sizing.gilbert import SizingRefused, TargetError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -69,7 +70,8 @@ def targets_copy(tmp_path):
 
 def test_targets_are_read():
     targets = gilbert.load_targets(TARGETS)
-    assert targets["i_tail"] == pytest.approx(500e-6) and targets["quad"]["length"] == pytest.approx(0.35)
+    assert targets["i_tail"] == pytest.approx(600e-6) and targets["quad"]["length"] == pytest.approx(0.75)
+    assert targets["quad"]["fingers"] == 24
 
 
 def test_missing_targets_fail(tmp_path):
@@ -96,7 +98,7 @@ def test_missing_section_fails(targets_copy):
 
 
 def test_sink_current_at_the_tail_current_is_refused(targets_copy):
-    targets_copy.write_text(targets_copy.read_text().replace("sink_ua = 550", "sink_ua = 500"))
+    targets_copy.write_text(targets_copy.read_text().replace("sink_ua = 660", "sink_ua = 600"))
     with pytest.raises(TargetError, match="sink_ua must exceed tail_ua"):
         gilbert.load_targets(targets_copy)
 
@@ -133,8 +135,8 @@ def test_every_device_is_drawn_in_table_fingers(sized):
 
 def test_mirrors_carry_their_targets_at_tt(sized):
     typical = sized["predicted"]["tt"]["devices"]
-    assert typical["M7"]["id"] == pytest.approx(500e-6, rel=0.02)
-    assert typical["M8"]["id"] == pytest.approx(550e-6, rel=0.02)
+    assert typical["M7"]["id"] == pytest.approx(600e-6, rel=0.02)
+    assert typical["M8"]["id"] == pytest.approx(660e-6, rel=0.02)
 
 
 def test_headroom_of_the_sizing_meets_its_target(sized):
@@ -153,3 +155,77 @@ def test_an_impossible_target_is_refused_and_writes_nothing(targets_copy, tmp_pa
         cli.main(["size", str(targets_copy), "--tables", str(BUILT), "--out", str(out)])
     assert "headroom cannot be met at" in str(stopped.value.code)
     assert json.loads(out.read_text()) == {"kept": True}
+
+
+def test_fingers_on_a_mirror_are_refused(targets_copy):
+    targets_copy.write_text(targets_copy.read_text().replace("[sink]\n", "[sink]\nfingers = 10\n"))
+    with pytest.raises(TargetError, match="fingers must be a whole number"):
+        gilbert.load_targets(targets_copy)
+
+
+def test_committed_sizing_is_the_one_glamix_writes(sized):
+    committed = json.loads((ROOT / "designs" / "gilbert" / "sizing.json").read_text())
+    assert committed["made_by"] == "glamix size"
+    assert committed["devices"] == sized["devices"]
+    assert committed["bias"] == sized["bias"]
+
+
+# DESIGN TARGETS
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+
+
+def design_of(text):
+    import tomllib
+    return design.load_design(tomllib.loads(text), "case", CORNERS)
+
+
+def test_design_targets_are_read():
+    found = design_of(TARGETS.read_text())
+    assert found["gain_db"] == 3.0 and found["ifbw_mhz"] == 180 and found["dc_error_pct"] == 4.0
+    assert found["seeds"] == list(range(1, 41)) and found["mc_corners"] == ["tt", "ff_hot"]
+
+
+def test_missing_design_section_fails():
+    with pytest.raises(TargetError, match=r"\[design\] is missing"):
+        design_of(TARGETS.read_text().replace("[design]", "[designs]"))
+    with pytest.raises(TargetError, match=r"\[montecarlo\] is missing"):
+        design_of(TARGETS.read_text().replace("[montecarlo]", "[monte]"))
+
+
+def test_unknown_corner_or_garbled_seeds_fail():
+    with pytest.raises(TargetError, match="nokit_hot"):
+        design_of(TARGETS.read_text().replace('gain_corners = ["ff_hot", "ss_hot"]', 'gain_corners = ["nokit_hot"]'))
+    with pytest.raises(TargetError, match="seeds must be"):
+        design_of(TARGETS.read_text().replace("seeds = [1, 40]", "seeds = [40, 1]"))
+    with pytest.raises(TargetError, match="gain_db_min must be a number"):
+        design_of(TARGETS.read_text().replace("gain_db_min = 3.0", 'gain_db_min = "3"'))
+
+
+def test_an_unreachable_gain_is_refused_with_its_corner_and_leaves_the_sizing(targets_copy, tmp_path):
+    targets_copy.write_text(targets_copy.read_text().replace("gain_db_min = 3.0", "gain_db_min = 20.0")
+                            .replace('limits = "signoff/gilbert.limits.toml"', f'limits = "{LIMITS}"'))
+    out = tmp_path / "sizing.json"
+    out.write_text('{"kept": true}\n')
+    with pytest.raises(SystemExit) as stopped:
+        cli.main(["size", str(targets_copy), "--tables", str(BUILT), "--out", str(out), "--work",
+                  str(tmp_path / "work")])
+    message = str(stopped.value.code)
+    assert "conversion gain cannot be met at ff_hot (M1 to M6)" in message, message
+    assert json.loads(out.read_text()) == {"kept": True}
+
+
+def test_a_gain_just_past_the_prediction_is_refused_and_just_below_is_not(sized):
+    circuits = {corner.name: gilbert.Circuit(sized["devices"], Tables(BUILT), corner, 20e-6)
+                for corner in gilbert.corners_from_limits(LIMITS) if corner.name in ("ff_hot", "ss_hot")}
+    bias = sized["bias"]
+    gains = {name: design.static_gain_db(circuit, bias["v_locm"], bias["v_rfcm"]) for name, circuit in circuits.items()}
+    worst = min(gains, key=gains.get)
+    assert worst == "ff_hot"
+    wanted = {"supply_ma": 10.0, "gain_corners": ["ff_hot", "ss_hot"], "gain_db": gains[worst] + 0.01}
+    with pytest.raises(SizingRefused, match="conversion gain cannot be met at ff_hot"):
+        design.check_gain(circuits, bias, wanted)
+    wanted["gain_corners"] = ["ss_hot", "ff_hot"]
+    with pytest.raises(SizingRefused, match="conversion gain cannot be met at ff_hot"):
+        design.check_gain(circuits, bias, wanted)
+    wanted["gain_db"] = gains[worst] - 0.01
+    assert design.check_gain(circuits, bias, wanted) == pytest.approx(gains, rel=1e-4)

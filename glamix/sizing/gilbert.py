@@ -8,6 +8,8 @@ from scipy.optimize import brentq
 
 from glamix import netlist, passives
 from glamix.files import read_toml
+from glamix.sizing import design
+from glamix.sizing.errors import SizingRefused, TargetError
 from glamix.tables import TableError, Tables
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -35,14 +37,6 @@ CHECKED = {"balanced": ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M
            "xor": ("M5", "M6", "M7", "M8", "M9")}
 
 
-class TargetError(ValueError):
-    pass
-
-
-class SizingRefused(RuntimeError):
-    def __init__(self, target, corner, device, detail):
-        self.target, self.corner, self.device = target, corner, device
-        super().__init__(f"{target} cannot be met at {corner} ({device}): {detail}")
 
 
 @dataclass(frozen=True)
@@ -107,6 +101,15 @@ def load_targets(path):
     for role in ("quad", "rf_pair", "tail", "sink"):
         targets[role] = {"gm_id": _number(raw[role], "gm_id", f"{where} [{role}]", 1, 40),
                          "length": _number(raw[role], "length_um", f"{where} [{role}]", 0.13, 8)}
+        if "fingers" in raw[role]:
+            # A finger count set by the offset budget (quad) takes the place of the gm/ID sizing.
+            fingers = raw[role]["fingers"]
+            if role not in ("quad", "rf_pair") or isinstance(fingers, bool) or not isinstance(fingers, int) \
+                    or not 1 <= fingers <= 400:
+                raise TargetError(f"{where} [{role}]: fingers must be a whole number from 1 to 400 on the quad or "
+                                  f"the RF pair, got {fingers!r}")
+            targets[role]["fingers"] = fingers
+    targets["design"] = {key: raw[key] for key in ("design", "montecarlo") if key in raw}
     if targets["i_sink"] <= targets["i_tail"]:
         raise TargetError(f"{where}: sink_ua must exceed tail_ua, or the quad turns off under a hard RF drive")
     return targets
@@ -160,7 +163,7 @@ def size_devices(targets, tables, corner, bias_point=None):
         vds, vsb = point[role]
         found = tables.lookup(MODELS[role], corner.process, corner.temp, wanted["length"], vds, vsb,
                               gm_id=wanted["gm_id"])
-        fingers = fingers_for(current, found["id_w"])
+        fingers = wanted.get("fingers") or fingers_for(current, found["id_w"])
         for name in names:
             devices[name] = device(name, wanted["length"], fingers)
 
@@ -404,15 +407,20 @@ def window(circuits, targets):
 
 
 # SIZING
-def size(targets_path, tables_folder="build/tables", limits_path=None, targets=None):
+def size(targets_path, tables_folder="build/tables", limits_path=None, targets=None, check=False,
+         work="build/sizing/work", jobs=1, log=print):
+    """Sizing of the cell from its targets; with check, the design targets and the Monte Carlo step too."""
     targets = targets or load_targets(targets_path)
     corners = corners_from_limits(limits_path or targets["limits"])
+    wanted = design.load_design(targets["design"], str(targets_path), [corner.name for corner in corners]) \
+        if check else None
     typical = next((corner for corner in corners if corner.name == "tt"), None)
     if typical is None:
         raise TargetError("the limits file has no tt corner to size at")
     tables = Tables(tables_folder)
 
     devices = size_devices(targets, tables, typical)
+    seen = []
     for _ in range(6):
         circuits = {corner.name: Circuit(devices, tables, corner, targets["i_reference"]) for corner in corners}
         v_locm, v_rfcm = window(circuits, targets)
@@ -422,6 +430,11 @@ def size(targets_path, tables_folder="build/tables", limits_path=None, targets=N
         resized = calibrate(size_devices(targets, tables, typical, bias_point), devices, point, targets)
         if resized == devices:
             break
+        if resized in seen:
+            # Whole fingers can step back and forth between two counts; the
+            # last solved sizing is kept, and its currents are in the record.
+            break
+        seen.append(devices)
         devices = resized
     else:
         raise SizingRefused("the mirror currents", "tt", "M7, M8, M9", "finger counts did not settle in six rounds")
@@ -436,10 +449,13 @@ def size(targets_path, tables_folder="build/tables", limits_path=None, targets=N
             margin, worst_state, device_name = worst_margin(chosen, 0.0)
             by_corner[corner_name][kind] = {"margin_mv": round(margin * 1e3, 1), "device": device_name,
                                             "state": worst_state}
-    return sizing_record(targets, targets_path, devices, circuits, v_locm, v_rfcm,
-                         {"smallest_margin_mv": round((left + targets["margin"]) * 1e3, 1), "corner": corner,
-                          "state": state, "device": name, "required_mv": round(targets["margin"] * 1e3, 1),
-                          "corners": by_corner})
+    sizing = sizing_record(targets, targets_path, devices, circuits, v_locm, v_rfcm,
+                           {"smallest_margin_mv": round((left + targets["margin"]) * 1e3, 1), "corner": corner,
+                            "state": state, "device": name, "required_mv": round(targets["margin"] * 1e3, 1),
+                            "corners": by_corner})
+    if wanted is not None:
+        sizing["design"] = design.check(sizing, circuits, tables, wanted, work, jobs, log)
+    return sizing
 
 
 def calibrate(resized, devices, point, targets):

@@ -1,0 +1,341 @@
+"""Glamix's own mismatch Monte Carlo of the schematic.
+
+Every finger is its own instance, as in the extracted netlist, so the kit's
+length and width terms average over the fingers here as they do at signoff.
+One ngspice run is one sample: it loads the kit's mismatch sections, sets the
+seed, and takes the zero-input offset, the static LO states and the 11 x 11 dc
+grid of the dc bench. A second kind of run is the mix bench's transient of one
+sample, which confirms the static feedthrough.
+"""
+import math
+import re
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from glamix import kit, spectrum, spice
+
+GROUPS = {
+    "quad": ("M1", "M2", "M3", "M4"),
+    "rf_pair": ("M5", "M6"),
+    "tail": ("M7",),
+    "sink": ("M8", "M9"),
+    "bias": ("MB1", "MB2", "MB3"),
+    "load": ("RLP", "RLN"),
+}
+FULL_SCALE = 0.05       # V, both inputs of the dc grid
+GRID = numpy.round(numpy.arange(-5, 6) * 0.01, 6)
+LO_DRIVE = 0.2          # V differential, the mix bench's LO
+RF_PEAK = 0.05          # V differential, the mix bench's RF
+MIX_IF, MIX_LO = 1e6, 100e6
+MIX_SETTLE, MIX_WINDOW = 50e-9, 1e-6
+_VALUES = re.compile(r"^\s*mc_(\w+)\s*:\s*(.*)$", re.MULTILINE)
+
+
+class MonteCarloError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+
+# NETLIST
+def expanded_cell(sizing, mismatched=None):
+    """The cell's subcircuit with one instance per finger.
+
+    mismatched is a collection of group names whose devices keep the kit's
+    mismatch (mm_ok=1); None keeps it on every device.
+    """
+    unknown = set(mismatched or ()) - set(GROUPS)
+    if unknown:
+        raise MonteCarloError(f"unknown device group {sorted(unknown)}; known: {', '.join(GROUPS)}")
+    chosen = set(GROUPS) if mismatched is None else set(mismatched)
+    on = {name for group in chosen for name in GROUPS[group]}
+    lines = [f".subckt {sizing['cell']} {' '.join(sizing['ports'])}"]
+    for name, device in sizing["devices"].items():
+        flag = 1 if name in on else 0
+        nets = " ".join(device["nets"])
+        if device["model"] == "rppd":
+            lines.append(f"X{name} {nets} rppd w={device['w']:g}u l={device['l']:g}u mm_ok={flag}")
+            continue
+        fingers = device["ng"]
+        finger = device["w"] / fingers
+        for index in range(fingers):
+            lines.append(f"X{name}_{index} {nets} {device['model']} w={finger:g}u l={device['l']:g}u ng=1 mm_ok={flag}")
+    lines.append(f".ends {sizing['cell']}")
+    return "\n".join(lines)
+
+
+def header(sizing, corner, seed, mismatched):
+    bias = sizing["bias"]
+    return "\n".join([
+        f"{sizing['cell']} mismatch sample {seed} at {corner.name}",
+        kit.model_lines(corner.process, corner.res, corner.cap, mismatch=True),
+        f".option seed={seed}",
+        f".temp {corner.temp:g}",
+        expanded_cell(sizing, mismatched),
+        f"vdd vdd 0 {corner.vdd:g}",
+        f"ibias vdd ibias {bias['ibias_ua']:g}u",
+        "vx x 0 0",
+        "vy y 0 0",
+        f"blop lop 0 v={bias['v_locm']:g} + v(x) / 2",
+        f"blon lon 0 v={bias['v_locm']:g} - v(x) / 2",
+        f"brfp rfp 0 v={bias['v_rfcm']:g} + v(y) / 2",
+        f"brfn rfn 0 v={bias['v_rfcm']:g} - v(y) / 2",
+        f"x1 vdd 0 lop lon rfp rfn ifp ifn ibias {sizing['cell']}",
+        "cp ifp 0 0.5p",
+        "cn ifn 0 0.5p",
+    ])
+
+
+# STATIC RUN
+STATIC = (("lo_p_rf_p", LO_DRIVE, RF_PEAK), ("lo_p_rf_0", LO_DRIVE, 0.0), ("lo_p_rf_n", LO_DRIVE, -RF_PEAK),
+          ("lo_n_rf_p", -LO_DRIVE, RF_PEAK), ("lo_n_rf_0", -LO_DRIVE, 0.0), ("lo_n_rf_n", -LO_DRIVE, -RF_PEAK))
+
+
+def static_deck(sizing, corner, seed, mismatched=None):
+    lines = [header(sizing, corner, seed, mismatched), ".control", "set numdgt=12", "op",
+             "let zero = v(ifp) - v(ifn)", "echo mc_offset: $&zero"]
+    for label, vx, vy in STATIC:
+        lines += [f"alter vx dc={vx:g}", f"alter vy dc={vy:g}", "op", "let out = v(ifp) - v(ifn)",
+                  f"echo mc_{label}: $&out"]
+    lines += [f"dc vx {GRID[0]:g} {GRID[-1]:g} 0.01 vy {GRID[0]:g} {GRID[-1]:g} 0.01",
+              "let out = v(ifp) - v(ifn)", "echo mc_grid: $&out", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_static(log, where):
+    found = {}
+    for label, text in _VALUES.findall(log):
+        try:
+            found[label] = [float(field) for field in text.split()]
+        except ValueError:
+            raise MonteCarloError(f"{where}: cannot read the values of {label!r}: {text[:60]!r}") from None
+    needed = ["offset", "grid"] + [label for label, _, _ in STATIC]
+    missing = [label for label in needed if label not in found]
+    if missing:
+        raise MonteCarloError(f"{where}: the run printed no {', '.join(missing)}")
+    for label in needed[:1] + needed[2:]:
+        if len(found[label]) != 1:
+            raise MonteCarloError(f"{where}: {label} holds {len(found[label])} values, not one")
+    if len(found["grid"]) != len(GRID) ** 2:
+        raise MonteCarloError(f"{where}: the dc grid holds {len(found['grid'])} points, not {len(GRID) ** 2}")
+    values = {label: found[label][0] for label in needed if label != "grid"}
+    # ngspice sweeps the first source (vx) fastest
+    values["grid"] = numpy.array(found["grid"]).reshape(len(GRID), len(GRID)).T
+    return values
+
+
+def dc_error(grid, remove_offset=False):
+    """Worst |Vout - K Vx Vy| over the grid in % of K (50 mV)^2, K by least squares through the origin.
+
+    grid[i, j] is the output at Vx = GRID[i], Vy = GRID[j]. With remove_offset
+    the output at zero input is taken off every point first, as an ideal trim
+    of the output offset would.
+    """
+    grid = numpy.asarray(grid, dtype=float)
+    if grid.shape != (len(GRID), len(GRID)) or not numpy.all(numpy.isfinite(grid)):
+        raise MonteCarloError(f"the dc grid must be {len(GRID)} x {len(GRID)} finite values")
+    if remove_offset:
+        grid = grid - grid[len(GRID) // 2, len(GRID) // 2]
+    product = numpy.outer(GRID, GRID)
+    k = float(numpy.sum(grid * product) / numpy.sum(product * product))
+    if k == 0:
+        raise MonteCarloError("the dc grid has no product term")
+    full_scale = abs(k) * FULL_SCALE ** 2
+    return {"k": k, "full_scale": full_scale,
+            "error_pct": float(numpy.max(numpy.abs(grid - k * product)) / full_scale * 100)}
+
+
+def offsets(grid):
+    """X, Y and output offsets of one grid in % of full scale, from a fit of K (Vx + ox)(Vy + oy) + O.
+
+    The fit takes the product, both inputs alone and a constant by least
+    squares; ox and oy are in % of 50 mV, O in % of K (50 mV)^2.
+    """
+    grid = numpy.asarray(grid, dtype=float)
+    if grid.shape != (len(GRID), len(GRID)) or not numpy.all(numpy.isfinite(grid)):
+        raise MonteCarloError(f"the dc grid must be {len(GRID)} x {len(GRID)} finite values")
+    vx, vy = numpy.meshgrid(GRID, GRID, indexing="ij")
+    basis = numpy.stack([(vx * vy).ravel(), vy.ravel(), vx.ravel(), numpy.ones(vx.size)], axis=1)
+    (k, a, b, c), *_ = numpy.linalg.lstsq(basis, grid.ravel(), rcond=None)
+    if k == 0:
+        raise MonteCarloError("the dc grid has no product term")
+    full_scale = abs(k) * FULL_SCALE ** 2
+    return {"x_pct": a / k / FULL_SCALE * 100, "y_pct": b / k / FULL_SCALE * 100,
+            "output_pct": c / full_scale * 100 * (1 if k > 0 else -1)}
+
+
+def static_feedthrough(values):
+    """LO fundamental over IF of the mix bench, from the static LO states.
+
+    A square LO multiplies the output's RF slope and its offset. The offset's
+    swing between the LO states gives the LO line, (2/pi) |O+ - O-|; the slope
+    gives the IF line, (2/pi) (G+ - G-)/2 A. The ratio is 2 Vos / A for an
+    RF-input offset Vos.
+    """
+    swing = values["lo_p_rf_0"] - values["lo_n_rf_0"]
+    slope_a = ((values["lo_p_rf_p"] - values["lo_p_rf_n"]) - (values["lo_n_rf_p"] - values["lo_n_rf_n"])) / 4
+    if slope_a == 0:
+        raise MonteCarloError("the static LO states show no RF slope")
+    return abs(swing / slope_a)
+
+
+def static_gain_db(values):
+    """Conversion gain of the mix bench from the static LO states: a square LO gives (2/pi) of the mean RF slope."""
+    slope = ((values["lo_p_rf_p"] - values["lo_p_rf_n"]) - (values["lo_n_rf_p"] - values["lo_n_rf_n"])) / (4 * RF_PEAK)
+    if slope == 0:
+        raise MonteCarloError("the static LO states show no RF slope")
+    return 20 * math.log10(2 / math.pi * abs(slope))
+
+
+@dataclass
+class Sample:
+    seed: int
+    corner: str
+    offset: float
+    lo_ft_ratio: float
+    error_pct: float
+    trimmed_error_pct: float
+    offset_pct: float
+    conv_gain_db: float
+    x_offset_pct: float
+    y_offset_pct: float
+
+
+def run_static(sizing, corner, seed, folder, mismatched=None):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    result = spice.run(static_deck(sizing, corner, seed, mismatched), folder, name="sample", raw=False)
+    values = read_static(result.log, folder)
+    plain, trimmed = dc_error(values["grid"]), dc_error(values["grid"], remove_offset=True)
+    fitted = offsets(values["grid"])
+    return Sample(seed=seed, corner=corner.name, offset=values["offset"], lo_ft_ratio=static_feedthrough(values),
+                  error_pct=plain["error_pct"], trimmed_error_pct=trimmed["error_pct"],
+                  offset_pct=values["offset"] / plain["full_scale"] * 100, conv_gain_db=static_gain_db(values),
+                  x_offset_pct=fitted["x_pct"], y_offset_pct=fitted["y_pct"])
+
+
+# TRANSIENT RUN
+def mix_deck(sizing, corner, seed, mismatched=None):
+    bias = sizing["bias"]
+    text = "\n".join([
+        f"{sizing['cell']} mix transient of mismatch sample {seed} at {corner.name}",
+        kit.model_lines(corner.process, corner.res, corner.cap, mismatch=True),
+        f".option seed={seed}",
+        f".temp {corner.temp:g}",
+        expanded_cell(sizing, mismatched),
+        f"vdd vdd 0 {corner.vdd:g}",
+        f"ibias vdd ibias {bias['ibias_ua']:g}u",
+        f"vlop lop 0 pulse({bias['v_locm'] - LO_DRIVE / 2:g} {bias['v_locm'] + LO_DRIVE / 2:g} 0 0.2n 0.2n 4.8n 10n)",
+        f"vlon lon 0 pulse({bias['v_locm'] + LO_DRIVE / 2:g} {bias['v_locm'] - LO_DRIVE / 2:g} 0 0.2n 0.2n 4.8n 10n)",
+        f"vrfp rfp 0 sin({bias['v_rfcm']:g} {RF_PEAK / 2:g} 101meg)",
+        f"vrfn rfn 0 sin({bias['v_rfcm']:g} {-RF_PEAK / 2:g} 101meg)",
+        f"x1 vdd 0 lop lon rfp rfn ifp ifn ibias {sizing['cell']}",
+        "cp ifp 0 0.5p",
+        "cn ifn 0 0.5p",
+        ".control",
+        "tran 10p 1.05u 0 400p",
+        "let vout = v(ifp) - v(ifn)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=15",
+        "wrdata mix.txt vout",
+        ".endc",
+        ".end",
+    ])
+    return text + "\n"
+
+
+def run_mix(sizing, corner, seed, folder, mismatched=None):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    spice.run(mix_deck(sizing, corner, seed, mismatched), folder, name="mix", raw=False)
+    path = folder / "mix.txt"
+    if not path.is_file():
+        raise MonteCarloError(f"{folder}: the mix run wrote no mix.txt")
+    data = numpy.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != 2:
+        raise MonteCarloError(f"{path}: expected two columns, time and vout")
+    try:
+        lines = spectrum.lines(data[:, 0], data[:, 1], (MIX_IF, MIX_LO), MIX_SETTLE, MIX_WINDOW, MIX_IF)
+    except spectrum.SpectrumError as failure:
+        raise MonteCarloError(f"{path}: {failure}") from None
+    if not lines[MIX_IF] > 0:
+        raise MonteCarloError(f"{path}: the output holds no IF line")
+    return {"conv_gain_db": 20 * math.log10(lines[MIX_IF] / RF_PEAK), "lo_ft_ratio": lines[MIX_LO] / lines[MIX_IF]}
+
+
+# STATISTICS
+def mean_3sigma(values):
+    """Mean + 3 sigma with the sample standard deviation, as signoff's 3sigma statistic."""
+    values = numpy.asarray(list(values), dtype=float)
+    if values.size < 2 or not numpy.all(numpy.isfinite(values)):
+        raise MonteCarloError(f"mean + 3 sigma needs at least two finite values, got {values.size}")
+    return float(values.mean() + 3 * values.std(ddof=1))
+
+
+def run_many(sizing, corners, seeds, work, mismatched=None, jobs=1):
+    """Static runs of every seed at every corner, in parallel, one folder and one ngspice thread each."""
+    if jobs < 1:
+        raise MonteCarloError(f"jobs must be at least 1, got {jobs}")
+    work = Path(work)
+    tag = "all" if mismatched is None else "+".join(sorted(mismatched)) or "none"
+    jobs_list = [(corner, seed) for corner in corners for seed in seeds]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(run_static, sizing, corner, seed, work / f"{corner.name}_{tag}_{seed}", mismatched)
+                   for corner, seed in jobs_list]
+        return [future.result() for future in futures]
+
+
+# NOMINAL SMALL-SIGNAL RUN
+def ifbw_deck(sizing, corner, wiring=0.0):
+    """The ifbw bench on the schematic without mismatch, with a wiring allowance in F on each output."""
+    bias = sizing["bias"]
+    lines = [
+        f"{sizing['cell']} IF bandwidth at {corner.name}",
+        kit.model_lines(corner.process, corner.res, corner.cap),
+        f".temp {corner.temp:g}",
+        expanded_cell(sizing, ()),
+        f"vdd vdd 0 {corner.vdd:g}",
+        f"ibias vdd ibias {bias['ibias_ua']:g}u",
+        f"vlop lop 0 {bias['v_locm'] + LO_DRIVE / 2:g}",
+        f"vlon lon 0 {bias['v_locm'] - LO_DRIVE / 2:g}",
+        f"vrfp rfp 0 dc {bias['v_rfcm']:g} ac 0.5",
+        f"vrfn rfn 0 dc {bias['v_rfcm']:g} ac 0.5 180",
+        f"x1 vdd 0 lop lon rfp rfn ifp ifn ibias {sizing['cell']}",
+        f"cp ifp 0 {0.5e-12 + wiring:g}",
+        f"cn ifn 0 {0.5e-12 + wiring:g}",
+        ".control",
+        "ac dec 50 100k 10g",
+        "let gain = mag(v(ifp) - v(ifn))",
+        "meas ac gain_1mhz find gain at=1meg",
+        "let edge = gain_1mhz / sqrt(2)",
+        "meas ac f3db when gain=$&edge fall=1",
+        "print gain_1mhz f3db",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_ifbw(sizing, corner, folder, wiring=0.0):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    result = spice.run(ifbw_deck(sizing, corner, wiring), folder, name="ifbw", raw=False)
+    if "f3db" not in result.printed:
+        raise MonteCarloError(f"{folder}: the IF bandwidth run found no -3 dB point")
+    return result.printed["f3db"]

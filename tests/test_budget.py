@@ -1,0 +1,116 @@
+import math
+
+import numpy
+import pytest
+
+from glamix import budget, characterise, equations, montecarlo
+from glamix.budget import BudgetError
+from glamix.netlist import load_sizing
+from glamix.sizing import gilbert
+from glamix.tables import Tables
+
+from benches import ROOT, SIZING
+
+BUILT = ROOT / "build" / "tables"
+TT = gilbert.Corner("tt", "tt", 1.2, 27.0)
+SEEDS = range(1, 41)
+# 40 samples estimate a sigma within about 11% (one sigma of the estimate);
+# the band also holds the budget's own approximations.
+BAND = (0.7, 1.4)
+
+
+@pytest.fixture(scope="module")
+def tables():
+    if not (BUILT / "manifest.json").is_file():
+        pytest.fail(f"no full tables at {BUILT}; make tables builds them")
+    return Tables(BUILT)
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return load_sizing(SIZING)
+
+
+@pytest.fixture(scope="module")
+def terms(sizing, tables):
+    point = sizing["predicted"]["tt"]["devices"]
+    return budget.cell_budget(sizing, tables, TT, point, nonlinearity_pct=1.0)
+
+
+# KIT FIGURES AND SUMS
+def test_resistor_sigma_by_hand():
+    # W = 2, L = 9.7 um: sheet 1.5/sqrt(19.4) = 0.3406%, width 1/(2 sqrt(9.7)) = 0.1605%,
+    # length 1/(9.7 sqrt(2)) = 0.0729%; root sum of squares 0.3835%
+    assert equations.resistor_sigma(2.0, 9.7) == pytest.approx(0.003835, rel=2e-3)
+
+
+def test_resistor_sigma_falls_with_area():
+    assert equations.resistor_sigma(4.0, 19.4) < equations.resistor_sigma(2.0, 9.7) / 1.9
+    with pytest.raises(equations.EquationError):
+        equations.resistor_sigma(0.0, 9.7)
+
+
+def test_folded_sum_by_hand():
+    # one term of sigma 1: sqrt(2/pi) + 3 sqrt(1 - 2/pi) = 0.7979 + 1.8084 = 2.6063
+    assert equations.folded_3sigma([1.0]) == pytest.approx(2.6063, rel=1e-4)
+    # 0.5 + |x| + |y| with sigmas 1 and 2: 0.5 + 0.7979 * 3 + 3 sqrt(0.3634 * 5) = 2.8937 + 4.0438
+    assert equations.folded_3sigma([1.0, 2.0], 0.5) == pytest.approx(6.9374, rel=1e-4)
+    assert equations.folded_3sigma([2.0, 1.0], 0.5) == pytest.approx(6.9374, rel=1e-4)
+
+
+def test_folded_sum_refuses_broken_input():
+    with pytest.raises(equations.EquationError):
+        equations.folded_3sigma([])
+    with pytest.raises(equations.EquationError):
+        equations.folded_3sigma([-1.0])
+    with pytest.raises(equations.EquationError):
+        equations.folded_3sigma([math.nan])
+
+
+def test_a_broken_current_fails(sizing, tables):
+    point = sizing["predicted"]["tt"]["devices"]
+    quad, rf, sink = (budget.device_at(sizing, point, name) for name in ("M1", "M5", "M8"))
+    with pytest.raises(BudgetError, match="gm_rf"):
+        budget.offset_budget(tables, TT, quad, rf, sink, (4.0, 10.0), 2 * quad.current, 0.0, sink.current, 1.0)
+
+
+# OUTPUT OFFSET BY HAND
+def test_output_offset_term_against_the_hand_formula(sizing, terms):
+    # The estimate: I_pair * sigma(Va - Vb) / (gm_RF * (50 mV)^2), times 1 in weak
+    # inversion up to 2 in strong; sigma(Va - Vb) is twice one quad device's gate sigma.
+    point = sizing["predicted"]["tt"]["devices"]
+    i_pair, gm_rf = 2 * point["M1"]["id"], point["M5"]["gm"]
+    hand = i_pair * 2 * terms["sigma_quad_mv"] * 1e-3 / (gm_rf * 0.05 ** 2) * 100
+    factor = terms["terms_pct"]["quad_output"] / hand
+    # The quad runs near weak inversion (gm/ID about 20), so the factor is near 1.
+    assert 1.0 <= factor <= 1.5, factor
+
+
+def test_x_offset_term_is_one_quad_device_over_50_mv(terms):
+    assert terms["terms_pct"]["quad_x"] == pytest.approx(terms["sigma_quad_mv"] / 50 * 100)
+
+
+# ONE-GROUP MONTE CARLO
+@pytest.fixture(scope="module")
+def groups(sizing):
+    corner = montecarlo.Corner("tt", "tt", 1.2, 27.0)
+    found = {}
+    for group in ("quad", "load", "rf_pair", "sink"):
+        samples = montecarlo.run_many(sizing, [corner], SEEDS, ROOT / "build" / "test_budget", [group],
+                                      characterise.workers())
+        found[group] = {key: float(numpy.std([getattr(sample, key) for sample in samples], ddof=1))
+                        for key in ("offset_pct", "x_offset_pct", "y_offset_pct")}
+    return found
+
+
+@pytest.mark.parametrize("term, group, figure", [
+    ("quad_output", "quad", "offset_pct"),
+    ("quad_x", "quad", "x_offset_pct"),
+    ("load_output", "load", "offset_pct"),
+    ("rf_pair_y", "rf_pair", "y_offset_pct"),
+    ("sink_y", "sink", "y_offset_pct"),
+])
+def test_budget_term_against_a_one_group_monte_carlo(terms, groups, term, group, figure):
+    ratio = terms["terms_pct"][term] / groups[group][figure]
+    assert BAND[0] <= ratio <= BAND[1], f"{term}: budget {terms['terms_pct'][term]:.3f}% against " \
+                                        f"{groups[group][figure]:.3f}% over 40 samples"

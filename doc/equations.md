@@ -90,3 +90,29 @@ A quad offset moves both LO edges of a pair the same way. At first order it land
     4 I_pair off0 sigma_u^2 / (gm_rf A eta)
 
 This share is a difference of squared Gaussian variables, so its 3-sigma point is an estimate. The total 1-sigma ratio is the root-sum-square of 2 Vos / A and the quad share. Three times it is held against the specification's limit of -30 dBc, which is 0.0316 V/V.
+
+## Offset budget
+
+`glamix.budget` turns the kit's mismatch into the dc bench's error. The dc bench fits K by least squares over the 11 x 11 grid within +/-50 mV and judges the worst |Vout - K Vx Vy| against the full scale K (50 mV)^2. Over mismatch the output of one sample is close to
+
+    K (Vx + ox)(Vy + oy) + O + the nonlinearity
+
+with three offsets, each a sum of device terms at one sigma:
+
+- the output offset O. The two quad pairs' offsets Va and Vb give an output current G (Va - Vb), with G the quad pair's transconductance at balance and sigma(Va - Vb) twice one quad device's gate sigma. Relative to the full-scale current G' gm_rf (50 mV)^2, with G' = dG/dI_pair, this is the issue's I_pair sigma(Va - Vb) / (gm_rf (50 mV)^2) times a factor G/(I_pair G') that is 1 in weak inversion and 2 in strong. The loads add sqrt(2) sigma_R I_pair, since each output carries one pair current.
+- the X offset ox = (Va + Vb)/2, one quad device's gate sigma, over 50 mV.
+- the Y offset oy, the RF pair (sqrt(2) times one device's gate sigma) and the sinks (as in "Mismatch"), over 50 mV.
+
+The gate sigma of a device is its current error of "Mismatch" over its gm/ID. G, G' and the compression c = 1 - G(50 mV)/G(0) come from a pair of table devices at the quad's drain and bulk voltages. The rppd loads take the kit's figures of resistors_mod_mismatch.lib, sheet resistance 1.5 % um over sqrt(W L) and 0.01 um of width and of length, each of which averages along the other side:
+
+    sigma_R / R = sqrt((1.5 % / sqrt(W L))^2 + (0.01 um / (W sqrt(L)))^2 + (0.01 um / (L sqrt(W)))^2)
+
+with W and L in um. It reads 0.40% for 200 resistors of 2 x 9.7 um in one ngspice run, against 0.38% from the formula (``tests/test_budget.py`` holds the hand value).
+
+At a grid corner the signs of the X and Y terms are free, so the magnitudes add. The error of one sample is taken as the nonlinearity plus |O| + |ox| + |oy|, and its mean + 3 sigma is that of a sum of folded normals,
+
+    NL + sqrt(2/pi) sum(sigma_i) + 3 sqrt((1 - 2/pi) sum(sigma_i^2))
+
+(``glamix.equations.folded_3sigma``). The sum assumes that every term meets its worst sign at the same corner, so it stands above the Monte Carlo (doc/sizing.md). After an output-offset trim at zero input, the constant part of O is gone. What is left is the quad's share that changes with Vx, c times the quad term, and half a trim step. The nonlinearity comes from a nominal ngspice dc grid of the schematic, because the tables' linear interpolation in VDS gives the quad's small drain-voltage changes steps that read as 2.6% of nonlinearity where ngspice reads 0.93% (first Glamix sizing, tt).
+
+The feedthrough budget takes the Y offset as the RF-input offset of "LO feedthrough", with the quad's share added in quadrature, and its mean + 3 sigma as that of a folded normal, 2.60 times the one-sigma ratio.
