@@ -93,7 +93,8 @@ print r_load vout {saves}
     printed = spice.run(deck, tmp_path / "op", raw=False).printed
     current = {number: printed[f"@n.x1.xm{number}.nsg13_lv_nmos[ids]"] for number in range(1, 5)}
     by_hand = printed["r_load"] * (current[1] + current[3] - current[2] - current[4])
-    assert 1000 < printed["r_load"] < 1600
+    # 1 / i(vload) at 1 V across one load against the sizing's prediction at tt (700 Ohm target)
+    assert printed["r_load"] == pytest.approx(json.loads(SIZING.read_text())["predicted"]["tt"]["r_load_ohm"], rel=0.05)
     assert printed["vout"] == pytest.approx(by_hand, rel=0.02)
     assert figures["i0rc_v"] == pytest.approx(by_hand, rel=0.02)
     assert figures["state_pp"] == pytest.approx(printed["vout"], rel=1e-6)

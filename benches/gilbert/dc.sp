@@ -1,5 +1,5 @@
 gilbert DC transfer surface, both inputs within +/-50 mV
-.param vlocm=0.8 vrfcm=0.2 ibias=20u
+.param vlocm=0.56 vrfcm=0.38 ibias=20u
 
 * Differential drive around the common modes
 vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 gilbert IF bandwidth, RF to differential IF with the LO held static at either sign
-.param vlocm=0.8 vrfcm=0.2 ibias=20u vlo=0.2
+.param vlocm=0.56 vrfcm=0.38 ibias=20u vlo=0.2
 
 * Static LO of vlo differential, 1 V differential AC on the RF inputs
 vdd vdd 0 {vdd}

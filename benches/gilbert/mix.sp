@@ -1,5 +1,5 @@
 gilbert conversion gain and LO feedthrough, LO 100 MHz square, RF 101 MHz sine
-.param vlocm=0.8 vrfcm=0.2 ibias=20u
+.param vlocm=0.56 vrfcm=0.38 ibias=20u
 
 * LO +/-0.2 V differential square, RF 50 mV peak differential sine
 vdd vdd 0 {vdd}
@@ -13,10 +13,10 @@ cp ifp 0 0.5p
 cn ifn 0 0.5p
 
 * Spectrum by mix_post.py from the written waveform
-* The 200 ps step limit and the 50 ns of settling come from convergence.py.
+* The 400 ps step limit and the 50 ns of settling come from convergence.py.
 * Fifteen digits keep the time column strictly increasing near 1 us.
 .control
-tran 10p 1.05u 0 200p
+tran 10p 1.05u 0 400p
 let vout = v(ifp) - v(ifn)
 set wr_singlescale
 set wr_vecnames

@@ -1,5 +1,5 @@
 gilbert noise at 1 MHz referred to the RF input, LO held at +0.2 V differential
-.param vlocm=0.8 vrfcm=0.2 ibias=20u
+.param vlocm=0.56 vrfcm=0.38 ibias=20u
 
 * Static LO, differential RF drive
 vdd vdd 0 {vdd}

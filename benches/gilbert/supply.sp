@@ -1,5 +1,5 @@
 gilbert supply current, inputs at their common modes
-.param vlocm=0.8 vrfcm=0.2 ibias=20u
+.param vlocm=0.56 vrfcm=0.38 ibias=20u
 
 vdd vdd 0 {vdd}
 ibias vdd ibias {ibias}
