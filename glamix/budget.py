@@ -106,12 +106,14 @@ def pair_gm(tables, corner, device, i_pair, vx, step=2e-3):
 
 
 def offset_budget(tables, corner, quad, rf, sink, load, i_pair, gm_rf, i_sink, nonlinearity_pct,
-                  trim_residual_pct=0.0):
+                  trim_residual_pct=0.0, full_scale=None):
     """The dc error's terms at one sigma in % of full scale, and mean + 3 sigma untrimmed and trimmed.
 
     quad, rf and sink are Device records of one device each; load is (W, L) of
     one load resistor in um; i_pair is one quad pair's current, gm_rf one RF
-    device's gm and i_sink one sink's current at balance.
+    device's gm and i_sink one sink's current at balance. full_scale, the
+    full-scale output current in A, replaces the tables' small-signal figure
+    where a simulation gives it.
     """
     for name, value in (("i_pair", i_pair), ("gm_rf", gm_rf), ("i_sink", i_sink)):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
@@ -128,7 +130,11 @@ def offset_budget(tables, corner, quad, rf, sink, load, i_pair, gm_rf, i_sink, n
              - pair_gm(tables, corner, quad, i_pair - step, 0.0)) / (2 * step)
     if not slope > 0:
         raise BudgetError(f"the quad's gm does not rise with its current at {corner.name}")
-    full_scale = slope * gm_rf * FULL_SCALE ** 2
+    table_full_scale = slope * gm_rf * FULL_SCALE ** 2
+    if full_scale is None:
+        full_scale = table_full_scale
+    elif not (isinstance(full_scale, (int, float)) and math.isfinite(full_scale) and full_scale > 0):
+        raise BudgetError(f"full_scale must be a positive current, got {full_scale!r}")
     compression = 1 - pair_gm(tables, corner, quad, i_pair, FULL_SCALE) / gm_pair
 
     sigma_load = equations.resistor_sigma(*load)
@@ -165,6 +171,7 @@ def offset_budget(tables, corner, quad, rf, sink, load, i_pair, gm_rf, i_sink, n
         "untrimmed_3sigma_pct": untrimmed,
         "trimmed_3sigma_pct": trimmed,
         "full_scale_ua": full_scale * 1e6,
+        "table_full_scale_ua": table_full_scale * 1e6,
         "output_sigma_ua": output / 100 * full_scale * 1e6,
         "trim_range_ua": TRIM_SIGMAS * output / 100 * full_scale * 1e6,
         "sigma_quad_mv": sigma_quad * 1e3,
@@ -195,11 +202,11 @@ def device_at(sizing, point, name):
                   values["vsb"])
 
 
-def cell_budget(sizing, tables, corner, point, nonlinearity_pct, trim_residual_pct=0.0):
+def cell_budget(sizing, tables, corner, point, nonlinearity_pct, trim_residual_pct=0.0, full_scale=None):
     """Offset budget of the Gilbert cell at one corner, from its balanced operating point."""
     quad, rf, sink = (device_at(sizing, point, name) for name in ("M1", "M5", "M8"))
     load = sizing["devices"]["RLP"]
     found = offset_budget(tables, corner, quad, rf, sink, (load["w"], load["l"]), 2 * quad.current,
-                          point["M5"]["gm"], sink.current, nonlinearity_pct, trim_residual_pct)
+                          point["M5"]["gm"], sink.current, nonlinearity_pct, trim_residual_pct, full_scale)
     found["feedthrough"] = feedthrough(found["terms_pct"], found["quad_feedthrough_share"])
     return found

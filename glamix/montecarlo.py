@@ -211,6 +211,7 @@ class Sample:
     conv_gain_db: float
     x_offset_pct: float
     y_offset_pct: float
+    full_scale: float       # V, K (50 mV)^2 of this sample
 
 
 def run_static(sizing, corner, seed, folder, mismatched=None):
@@ -224,7 +225,7 @@ def run_static(sizing, corner, seed, folder, mismatched=None):
     return Sample(seed=seed, corner=corner.name, offset=values["offset"], lo_ft_ratio=static_feedthrough(values),
                   error_pct=plain["error_pct"], trimmed_error_pct=trimmed["error_pct"],
                   offset_pct=values["offset"] / plain["full_scale"] * 100, conv_gain_db=static_gain_db(values),
-                  x_offset_pct=fitted["x_pct"], y_offset_pct=fitted["y_pct"])
+                  x_offset_pct=fitted["x_pct"], y_offset_pct=fitted["y_pct"], full_scale=plain["full_scale"])
 
 
 # TRANSIENT RUN

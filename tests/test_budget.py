@@ -32,9 +32,17 @@ def sizing():
 
 
 @pytest.fixture(scope="module")
-def terms(sizing, tables):
+def nominal(sizing):
+    return montecarlo.run_static(sizing, montecarlo.Corner("tt", "tt", 1.2, 27.0), 1,
+                                 ROOT / "build" / "test_budget" / "nominal", mismatched=())
+
+
+@pytest.fixture(scope="module")
+def terms(sizing, tables, nominal):
+    """The budget as glamix size takes it: nonlinearity and full scale from the nominal dc grid."""
     point = sizing["predicted"]["tt"]["devices"]
-    return budget.cell_budget(sizing, tables, TT, point, nonlinearity_pct=1.0)
+    return budget.cell_budget(sizing, tables, TT, point, nominal.error_pct, 0.0,
+                              nominal.full_scale / sizing["predicted"]["tt"]["r_load_ohm"])
 
 
 # KIT FIGURES AND SUMS
@@ -72,6 +80,17 @@ def test_a_broken_current_fails(sizing, tables):
     quad, rf, sink = (budget.device_at(sizing, point, name) for name in ("M1", "M5", "M8"))
     with pytest.raises(BudgetError, match="gm_rf"):
         budget.offset_budget(tables, TT, quad, rf, sink, (4.0, 10.0), 2 * quad.current, 0.0, sink.current, 1.0)
+    with pytest.raises(BudgetError, match="full_scale"):
+        budget.offset_budget(tables, TT, quad, rf, sink, (4.0, 10.0), 2 * quad.current, point["M5"]["gm"],
+                             sink.current, 1.0, 0.0, -1e-6)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the tables' small-signal full scale, dG/dI_pair times gm_rf "
+                   "times (50 mV)^2, reads 112 uA at tt against 83 uA from the nominal ngspice grid (35% high), and "
+                   "10% low at ff_hot; glamix size takes the ngspice figure")
+def test_table_full_scale_against_the_nominal_grid(terms, nominal, sizing):
+    simulated = nominal.full_scale / sizing["predicted"]["tt"]["r_load_ohm"] * 1e6
+    assert terms["table_full_scale_ua"] == pytest.approx(simulated, rel=0.15)
 
 
 # OUTPUT OFFSET BY HAND

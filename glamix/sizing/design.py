@@ -150,8 +150,10 @@ def check(sizing, circuits, tables, design, work, jobs=1, log=print):
         raise SizingRefused("LO load", worst, "M1 to M4",
                             f"{load[worst]:.2f} pF on each LO input, at most {design['lo_load_pf']:g} pF wanted")
 
-    # Offset budget, with the nonlinearity of a nominal ngspice dc grid (the
-    # tables' linear VDS interpolation reads it several times too high).
+    # Offset budget, with the nonlinearity and the full scale of a nominal
+    # ngspice dc grid: the tables' linear VDS interpolation reads the
+    # nonlinearity several times too high, and their small-signal full scale
+    # was 35% high at tt and 10% low at ff_hot on this cell.
     budgets = {}
     for name in design["budget_corners"]:
         circuit = circuits[name]
@@ -159,7 +161,8 @@ def check(sizing, circuits, tables, design, work, jobs=1, log=print):
                                         work / f"nominal_{name}", mismatched=())
         point = sizing["predicted"][name]["devices"]
         budgets[name] = budget.cell_budget(sizing, tables, circuit.corner, point, nominal.error_pct,
-                                           design["trim_step_pct"] / 2)
+                                           design["trim_step_pct"] / 2,
+                                           nominal.full_scale / sizing["predicted"][name]["r_load_ohm"])
     record["budget"] = {name: _rounded(found) for name, found in budgets.items()}
     untrimmed = max(found["untrimmed_3sigma_pct"] for found in budgets.values())
     trimmed = max(found["trimmed_3sigma_pct"] for found in budgets.values())

@@ -54,7 +54,8 @@ def evaluate(targets_path, targets, tables_folder, limits_path, wanted, work, qu
         nominal = montecarlo.run_static(sizing, design.mc_corner(corners[name]), wanted["seeds"][0],
                                         folder / f"nominal_{name}", mismatched=())
         found = budget.cell_budget(sizing, tables, corners[name], sizing["predicted"][name]["devices"],
-                                   nominal.error_pct, wanted["trim_step_pct"] / 2)
+                                   nominal.error_pct, wanted["trim_step_pct"] / 2,
+                                   nominal.full_scale / sizing["predicted"][name]["r_load_ohm"])
         untrimmed.append(found["untrimmed_3sigma_pct"])
         trimmed.append(found["trimmed_3sigma_pct"])
         feed.append(found["feedthrough"]["ratio_3sigma"])
