@@ -23,13 +23,13 @@ Findings of the design review
      - high
      - The quad is not switched fully by the 0.4 V peak-to-peak LO. Its off device conducts, RF gm falls at 125 C and rppd is low at bcs, so a mix transient at ff_hot gave -1.2 to -2.4 dB against a 0 dB limit.
      - Gain is budgeted at ff_hot and ss_hot with the quad's switching efficiency from the tables. The first cut uses the wider quad, RF gm/ID of about 14 and I_T = 500 uA.
-     - Partly. The mix bench runs at the five corners on the extracted netlist in every signoff run, row conversion_gain: 5.87 dB (ff_hot) to 10.53 dB (ss_cold), limit 0 dB (CI run of commit 405cd73). At the crossing ff, 125 C, 1.08 V it reads 5.10 dB with bcs and 6.19 dB with wcs (``doc/gilbert.md``). ``tests/test_mix_bench.py`` holds the mix figure against (2/pi) times the ifbw bench's gain at 1 MHz. ``glamix.equations.conversion_gain`` carries the switching efficiency, checked against a hand calculation in ``tests/test_equations.py``, but it is not yet compared with the mix bench at ff_hot, and the gain is not yet a target of the sizing (glamix:sizing).
+     - Partly. The mix bench runs at the five corners on the extracted netlist in every signoff run, row conversion_gain. On Glamix's sizing it reads 3.78 dB (ff_hot) to 8.19 dB (ss_cold) (``signoff run`` of commit fb967ef), and 2.91 dB at the crossing ss, 125 C, 1.08 V with bcs (``doc/gilbert.md``, "Crossings"). Conversion gain is now a target of the sizing: at least 3 dB at ff_hot and ss_hot, predicted from the static LO states solved from the tables with the switching efficiency that they carry (``glamix.sizing.design.check_gain``; 3.68 dB at ff_hot). The test of a gain just past the prediction, and an unreachable 20 dB that is refused at ff_hot with M1 to M6 named, are in ``tests/test_sizing.py``. The prediction is not yet compared with the mix bench at ff_hot.
    * - DR2
      - Feedthrough budget leaves out most of the kit's mismatch
      - high
      - A 40-seed Monte Carlo at tt gave mean + 3 sigma of 0.038 to 0.063 against 0.0316, because mobility, length and width mismatch and the quad were left out.
      - Every mismatch term per pair, quad included, in the budget; sizing for 0.8 of the limit; Glamix's own Monte Carlo before layout.
-     - Partly. ``glamix.equations`` holds the budget: ``device_current_sigma`` and ``pair_offset`` with the threshold, mobility, 2 nm length and 4 nm width terms and sqrt(2) per pair, ``sink_offset``, ``quad_feedthrough_share`` (the quad enters at second order) and ``feedthrough_budget`` (2 Vos/A at 3 sigma), each against a hand calculation in ``tests/test_equations.py``. On the first cut the mix bench gives mean + 3 sigma of 0.0156 at tt and 0.0155 at ff_hot over 40 samples on the extracted netlist (rows lo_feedthrough and lo_feedthrough_ff_hot, limit 0.0316, CI run of commit 405cd73). The budget is not yet compared with a one-term Monte Carlo, and the sizing Monte Carlo is not built (glamix:sizing).
+     - Covered for the sizing. ``glamix.budget`` holds every term per device and per pair, the quad's share included, and ``tests/test_budget.py`` holds the RF pair's and the sinks' Y offsets against a 40-sample Monte Carlo with the kit's mismatch on that group alone. The sizing targets 0.8 of the limit, and ``glamix size`` ends with a 40-sample Monte Carlo of the schematic at tt and ff_hot: 0.0202 and 0.0190 at mean + 3 sigma, with the worst sample's transient within 11% of its static figure (``doc/sizing.md``). On the extracted netlist the rows read 0.0151 at tt and 0.0146 at ff_hot (``signoff run`` of commit fb967ef).
    * - DR3
      - Tables have no temperature
      - high
@@ -53,7 +53,7 @@ Findings of the design review
      - high
      - 85 mix runs at up to 54 s each take about 38 minutes on two cores.
      - Maximum timestep from a convergence test, short settling, few wide fingers, "c" parasitics, 20 s per run, times printed by a benchmark target.
-     - Covered. The convergence test chose 200 ps against 100, 50 and 25 ps (``doc/gilbert.md``), and one mix run takes 9.5 s on one thread (``make bench-time``). The whole CI run of commit 405cd73 took 783 s on two cores, 598 s of it in signoff with 85 mix runs.
+     - Partly. Glamix's sizing has 481 finger instances, and one mix run took 49.0 s at 200 ps on one thread. The convergence test run again on that netlist moved the gain by 0.031 dB and the ratio by at most 1.9% from 400 to 200 ps, so the bench now uses 400 ps (``doc/gilbert.md``). The architecture's 20 s per run is still missed; the CI run of this sizing is timed in doc/gilbert.md, "Measured rows".
    * - DR7
      - ngspice's fourier misreads the mix spectrum
      - medium
@@ -78,7 +78,7 @@ Findings of the design review
      - high
      - 40 mismatch samples at tt give mean + 3 sigma of 30% on the extracted first cut against 5%, mostly from the quad's output offset.
      - Offset budget per term in Glamix, a larger quad and loads traded against IF bandwidth and ff_hot gain, and an output-offset trim only where the best sizing is close.
-     - Not yet covered. Own row dc_transfer_error_mc runs in every signoff run and stays unmet (gilbert:spec:dc_transfer_error_mc). The budget and the trim are not built.
+     - Partly. ``glamix.budget`` computes the output, X and Y offsets and the nonlinearity (each term against a one-group Monte Carlo in ``tests/test_budget.py``), and ``glamix reach`` shows that no sizing inside the IF bandwidth and LO load targets reaches 4% untrimmed (``doc/gilbert.md``, "Reach"). Glamix's sizing therefore sizes for an output-offset trim: 3.3% at tt and 2.9% at ff_hot after an ideal removal with half a trim step, over 40 samples of the schematic. On the extracted netlist, untrimmed, dc_transfer_error_mc reads 7.71% (mean 3.46%, sigma 1.42%) (``signoff run`` of commit fb967ef) and stays pending until the trim of issue 11.
    * - DR11
      - ngspice runs use two threads
      - medium
@@ -104,19 +104,19 @@ Cases of the second review
      - high
      - Held. Without mismatch the dc row reads 0.86 to 2.65%. With 40 mismatch samples at tt on the extracted netlist the error is 11.6% on average with a sigma of 6.1%, so mean + 3 sigma is 30.0% against 5%, and 39 of 40 samples miss.
      - The own row dc_transfer_error_mc holds mean + 3 sigma of 40 samples to 5%. The circuit fix (quad and RF pair offset in the sizing budget) belongs to Glamix's sizing.
-     - Own row dc_transfer_error_mc in ``signoff/gilbert.toml``, run by every signoff run; unmet and listed as gilbert:spec:dc_transfer_error_mc.
+     - Own row dc_transfer_error_mc in ``signoff/gilbert.toml``, run by every signoff run; unmet and listed as gilbert:spec:dc_transfer_error_mc. With Glamix's sizing it reads 7.71% untrimmed (``signoff run`` of commit fb967ef), and the sizing's Monte Carlo reads 3.3% at tt after an ideal removal of the output offset with half a trim step, which the trim of issue 11 is to make real.
    * - R2.2
      - LO feedthrough mismatch is sampled at one corner
      - high
      - Not simulated, because the mix bench is not written. By the case's estimate a cell at 0.030 at tt reaches about 0.034 at ff_hot.
      - Run the 40 mismatch samples at ff_hot as well as tt, in Glamix's Monte Carlo and on the extracted netlist, both held to 0.0316.
-     - Covered. Own row lo_feedthrough_ff_hot runs 40 samples at ff_hot in every signoff run: mean + 3 sigma 0.0155 against 0.0316, beside 0.0156 at tt (CI run of commit 405cd73).
+     - Covered. Own row lo_feedthrough_ff_hot runs 40 samples at ff_hot in every signoff run: mean + 3 sigma 0.0146 against 0.0316, beside 0.0151 at tt (``signoff run`` of commit fb967ef). Glamix's Monte Carlo runs 40 samples at ff_hot and tt before layout: 0.0190 and 0.0202 on the schematic.
    * - R2.3
      - The crossings omit fast and hot at low supply, and the supply bench cannot show a dead core
      - medium
      - Held for the plan. At ff, 125 C and 1.08 V the first cut still multiplies (dc error 1.05% with rppd bcs, 1.22% with wcs), but the quad's balanced margin falls to 23.1 mV with wcs, the smallest of any run, and K to 14.7 to 15.7 per volt.
      - Run ff, 125 C, 1.08 V with both rppd extremes, with the dc bench and the static exclusive-OR points, which need limits on gain and output level.
-     - Covered for the first cut. ``signoff/crossings.toml`` holds these two corners and six more crossings, and every bench ran there once at commit 8dac4d3, every row met. At ff, 125 C, 1.08 V the pd bench reads I0 Rc of 0.367 V (bcs) and 0.347 V (wcs) and kpd_ratio of 0.925 and 0.924, and the conversion gain is 5.10 and 6.19 dB (``doc/gilbert.md``). The crossings must run again when Glamix's sizing replaces the first cut.
+     - Covered. ``signoff/crossings.toml`` holds these two corners and six more crossings, and every bench ran there once at commit 8dac4d3, every row met. At ff, 125 C, 1.08 V the pd bench reads I0 Rc of 0.367 V (bcs) and 0.347 V (wcs) and kpd_ratio of 0.925 and 0.924, and the conversion gain is 5.10 and 6.19 dB (``doc/gilbert.md``). With Glamix's sizing every bench ran again at the eight crossings at commit fb967ef, every row met: at ff, 125 C, 1.08 V kpd_ratio is 0.947 (bcs) and 0.938 (wcs) and the conversion gain 3.39 and 4.98 dB. The lowest gain of all runs, 2.91 dB, is at ss, 125 C, 1.08 V with bcs.
 
 Findings of the table work
 --------------------------
@@ -151,3 +151,9 @@ These were found while the gm/ID tables were built and checked against direct op
      - PMOS at tt, 85 C, L = 0.7 um, VGS 0.6 V, VDS 0.45 V, VSB 0.35 V: gds/ID reads 6.6% above a direct operating point, and 4.8% with every axis but VDS on its node. ID/W and gm/ID stay within 2.3%.
      - None yet. The sizing reads no gds column, and output conductance enters its solve only through ID/W at the solved VDS, which agrees within 2.3%. A gain or output-resistance budget needs a finer VDS grid or a monotone interpolation along VDS.
      - Listed misses in ``tests/test_table_simulation.py`` (gds/ID of both devices and ID/W of the PMOS between grid nodes).
+   * - T4
+     - Small output differences are not read well from the tables
+     - medium
+     - Glamix's sizing at tt: the dc grid solved from the tables shows 2.6% of nonlinearity where ngspice shows 0.93% (the first Glamix sizing), and the small-signal full scale dG/dI_pair times gm_rf times (50 mV)^2 reads 112 uA where the nominal ngspice grid reads 83 uA, and 49 against 55 uA at ff_hot.
+     - The budget takes the nonlinearity and the full scale from one nominal ngspice dc grid of the schematic at each budget corner, and the other terms from the tables.
+     - A listed miss in ``tests/test_budget.py`` compares the tables' full scale with the nominal grid at tt.

@@ -101,8 +101,16 @@ def test_output_offset_term_against_the_hand_formula(sizing, terms):
     i_pair, gm_rf = 2 * point["M1"]["id"], point["M5"]["gm"]
     hand = i_pair * 2 * terms["sigma_quad_mv"] * 1e-3 / (gm_rf * 0.05 ** 2) * 100
     factor = terms["terms_pct"]["quad_output"] / hand
-    # The quad runs near weak inversion (gm/ID about 20), so the factor is near 1.
-    assert 1.0 <= factor <= 1.5, factor
+    assert 1.0 <= factor <= 2.0, factor
+
+
+def test_output_offset_term_from_the_operating_point(sizing, terms):
+    # gm of one quad device times sigma(Va - Vb) over the full-scale current of the nominal grid:
+    # at tt 3.84 mS * 2 * 0.291 mV / 83.1 uA is about 2.7% of full scale.
+    gm_quad = sizing["predicted"]["tt"]["devices"]["M1"]["gm"]
+    hand = gm_quad * 2 * terms["sigma_quad_mv"] * 1e-3 / (terms["full_scale_ua"] * 1e-6) * 100
+    assert terms["terms_pct"]["quad_output"] == pytest.approx(hand, rel=0.05)
+    assert 2.0 < hand < 3.4
 
 
 def test_x_offset_term_is_one_quad_device_over_50_mv(terms):

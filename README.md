@@ -9,12 +9,13 @@ On a fresh machine, from the project root:
 ```
 make          # netlist, layout and signoff run of the multiplier, installing what it needs
 make tables   # gm/ID tables of sg13_lv_nmos and sg13_lv_pmos under build/tables
-make size     # build/sizing/gilbert.json from designs/gilbert/targets.toml
+make size     # build/sizing/gilbert.json from designs/gilbert/targets.toml, with its design targets and Monte Carlo
+make sizing   # the same, copied to designs/gilbert/sizing.json, the cell that is netlisted, drawn and signed off
 make proof    # ten sizings of Glamix's own choice against ngspice operating points
 make test     # tables, sizing, netlist and layout, then pytest, the proof and the whole signoff run
 ```
 
-`make plot` redraws the charts of doc/tables.md from a table build, `make table-excerpt` rewrites the small table excerpt that the unit tests read, and `make proof-doc` rewrites doc/proof.md.
+`make reach` scans quad size and load width for the least dc error that a sizing reaches (doc/gilbert.md). `make plot` redraws the charts of doc/tables.md from a table build, `make table-excerpt` rewrites the small table excerpt that the unit tests read, and `make proof-doc` rewrites doc/proof.md.
 
 `.ci/run` does what CI does: it installs the Python package with its test extra, runs `make test`, prints the time of each step and prints `signoff/pending`.
 
@@ -39,10 +40,10 @@ The specification is `signoff/gilbert.limits.toml` with `spec/proof.toml`, copie
 
 | path | contents |
 |---|---|
-| glamix/ | the package: kit and ngspice runs, characterisation and gm/ID tables, charts, design equations, the sizing proof, netlist writer, command line |
-| glamix/sizing/ | sizing of the Gilbert cell from targets, tables and the limits' corners |
+| glamix/ | the package: kit and ngspice runs, characterisation and gm/ID tables, charts, design equations, the offset budget, the schematic Monte Carlo, the sizing proof, netlist writer, command line |
+| glamix/sizing/ | sizing of the Gilbert cell from targets, tables and the limits' corners, its design targets and the reach scan |
 | glamix/layout/ | the KLayout generator of build/gds/gilbert.gds |
-| designs/gilbert/ | sizing.json, the first-cut script that wrote it, the generated netlist, the design targets of Glamix |
+| designs/gilbert/ | the design targets of Glamix, the sizing.json that `glamix size` writes from them, the generated netlist, and the first-cut script that wrote the earlier sizing |
 | benches/gilbert/ | ngspice benches that signoff runs (supply, dc) |
 | signoff/ | signoff configuration, locked limits, pending list, crossing corners |
 | doc/ | design note, notes on the tables, equations and sizing, the generated proof table, and the project's design review table |

@@ -1,12 +1,12 @@
 # Sizing of the Gilbert cell
 
-`glamix size designs/gilbert/targets.toml` turns design targets into a sizing.json. It takes the corners of the specification from signoff/gilbert.limits.toml, the devices from the gm/ID tables and the loads from ngspice operating points of rppd, and it refuses, naming the target, corner and device, when the headroom cannot be met. `make size` writes build/sizing/gilbert.json. The cell that signoff judges is still the first cut in designs/gilbert/sizing.json, so this sizing is not yet drawn or signed off.
+`glamix size designs/gilbert/targets.toml` turns design targets into a sizing.json. It takes the corners of the specification from signoff/gilbert.limits.toml, the devices from the gm/ID tables and the loads from ngspice operating points of rppd, and it refuses, naming the target, corner and device, when the headroom cannot be met. `make size` writes build/sizing/gilbert.json, and `make sizing` copies it to designs/gilbert/sizing.json, the cell that is netlisted, drawn and signed off.
 
 ## Devices
 
 Every MOS device is drawn in fingers of 10 um, the finger of the tables, because the kit's models scale with the width of one finger (finding T1 of doc/design_review.rst). A width is therefore a whole number of fingers.
 
-- The quad and the RF pair take the gm/ID and length of their targets. The tables give ID/W at the drain and bulk voltages of the last operating point, and the finger count follows from the device current, (I_S - I_T/2)/2 for the quad and I_T/2 for the RF pair.
+- The quad and the RF pair take the gm/ID and length of their targets, or a finger count where the targets give one. The quad's count of 24 comes from the offset budget and the reach scan (doc/gilbert.md, "Reach"), not from a gm/ID. The tables give ID/W at the drain and bulk voltages of the last operating point, and the finger count follows from the device current, (I_S - I_T/2)/2 for the quad and I_T/2 for the RF pair.
 - The sinks and the tail are mirrors of the 20 uA reference. The reference and mirror finger counts take the smallest whole ratio within 0.5% of I_S/I_REF and I_T/I_REF, and the multiple of both whose gm/ID lies nearest the target. The mirror's finger count is then trimmed until the tt operating point carries the target current, because the reference and the mirror see different drain voltages. MB2 copies the reference at a drain voltage near 0.75 V against 0.3 V on MB1, which alone raises the tail by 18%.
 - The loads take the rppd length that gives the target resistance at typical and 27 C.
 
@@ -25,30 +25,81 @@ The saturation margin of a device is |VDS| - VDSsat. It is checked at all five c
 
 V_LOCM and V_RFCM are searched on a grid of 40 mV over the ranges of the targets and then of 10 mV around the best point, keeping the pair with the largest smallest margin. A sizing whose smallest margin is below the target's margin_mv is refused.
 
+## Design targets
+
+Section [design] of the targets file states the specification's rows with margins. `glamix size` checks every one after the devices and common modes are chosen and refuses the sizing with the figure, corner and devices when one is missed. The previous sizing.json is then left as it was.
+
+| target | value | how it is predicted |
+|---|---|---|
+| conversion gain at ff_hot and ss_hot | at least 3 dB (limit 0 dB) | (2/pi) times the mean RF slope of the four static LO states at +/-0.2 V LO and +/-50 mV RF, solved from the tables |
+| IF bandwidth at ss_hot and ss_cold | at least 180 MHz (20% over 150 MHz) | AC run of the schematic in ngspice, fingers as instances, with 50 fF of wiring on each output beside the bench's 0.5 pF |
+| supply current at every corner | at most 1.42 mA (limit 1.5 mA) | loads, tail, tail diode and the reference, from the tables |
+| LO load at every corner | at most 2.0 pF on each LO input | Cgg of the two quad devices on one input from the tables |
+| LO feedthrough at tt and ff_hot | at most 0.0253 (0.8 of 0.0316) at mean + 3 sigma | the 40-sample Monte Carlo below |
+| dc transfer error at tt and ff_hot | at most 4% (0.8 of 5%) at mean + 3 sigma | the 40-sample Monte Carlo below, after an ideal output-offset removal and half a trim step where the budget asks for a trim |
+
+The IF bandwidth is the one prediction that is simulated rather than read from the tables. The IF pole depends on the junction capacitance of the quad's drains, which the tables do not hold, and on the quad's source nodes, whose pole falls as the quad grows.
+
+## Offset budget and trim
+
+`glamix.budget` computes every term of the dc error at one sigma from the tables and the kit's mismatch figures (doc/equations.md, "Offset budget"): the output offset (quad pair difference and loads), the X offset (quad pair sum), the Y offset (RF pair and sinks), the nonlinearity of a nominal ngspice dc grid, and the mean + 3 sigma of their sum untrimmed and after a trim. If the untrimmed figure is over the target, the sizing is for an output-offset trim, and sizing.json states the trim's range, 3.5 sigma of the output offset in uA at the output, from the larger of the budget and the Monte Carlo.
+
+The budget sums magnitudes as if every term met its worst sign at one grid corner, so it stands above the Monte Carlo. At tt it reads 9.7% untrimmed against 7.9% over 40 samples and at ff_hot 11.6% against 9.8%. After the trim it reads 4.0% and 3.4% against 3.3% and 2.9%, both with half a trim step. It decides the case and the trim's range, and the Monte Carlo judges the sizing. The output terms are relative to the full scale of a nominal ngspice dc grid, because the tables' small-signal full scale (dG/dI_pair times gm_rf times (50 mV)^2) reads 112 uA at tt against 83 uA simulated, and 49 against 55 uA at ff_hot. That case is a listed miss in `tests/test_budget.py`.
+
+`tests/test_budget.py` holds each term against a Monte Carlo with the kit's mismatch on one device group alone (40 samples at tt): the quad's output and X offsets, the loads' output offset, the RF pair's and the sinks' Y offsets, each within 0.7 to 1.4 of the sampled sigma. It also holds the quad's output term against the issue's hand formula, I_pair sigma(Va - Vb) / (gm_rf (50 mV)^2), with a factor between 1 and 1.5 for a quad near weak inversion.
+
+## Monte Carlo step
+
+`glamix size` ends with 40 samples (seeds 1 to 40) of the schematic at tt and at ff_hot, with the kit's mismatch sections of cornerMOSlv.lib, cornerRES.lib and cornerCAP.lib. Every finger is its own instance, as in the extracted netlist, so the length and width terms average over the fingers as they do at signoff. Each sample is one ngspice run: the output at zero input, the six static LO states of the feedthrough (LO +/-0.2 V, RF 0 and +/-50 mV) and the 11 x 11 dc grid of the dc bench. From them come the dc error as the bench computes it, the same error after an ideal removal of the output at zero input (named so wherever it is printed), the X, Y and output offsets of a least-squares fit, and the static feedthrough |O+ - O-| / (G A), which is 2 Vos/A for an RF-input offset. The sample with the largest static feedthrough at each corner is then run as the mix bench's transient, which confirms the static figure.
+
+## Reach
+
+`glamix reach designs/gilbert/targets.toml` (`make reach`, not in CI) sizes the cell for 8 to 32 quad fingers and loads 2 or 4 um wide, with every other target as written, and evaluates each sizing by the budget, the predicted gain, the simulated IF bandwidth and the LO load. It runs no Monte Carlo. The table and the conclusion are in doc/gilbert.md, "Reach".
+
 ## Result
 
-Made by `make size` at commit 7d9acf4 from designs/gilbert/targets.toml (quad gm/ID 18 at 0.35 um, RF pair 14 at 1 um, tail 14 at 1 um, sinks 15 at 2 um, 1.2 kOhm loads, margin 30 mV). The choice is V_LOCM = 0.62 V and V_RFCM = 0.35 V.
+Made by `make sizing` at commit a934fab and committed in fb967ef (the devices are the same as at 07a8b2d), from designs/gilbert/targets.toml: supply currents I_T = 600 uA and I_S = 660 uA, quad 24 fingers of 10 x 0.75 um, RF pair gm/ID 17 at 1 um, tail 12 at 1 um, sinks 10 at 6 um, 700 Ohm loads 4 um wide, margin 30 mV. The choice is V_LOCM = 0.56 V and V_RFCM = 0.38 V.
 
 | device | role | W (um) | L (um) | fingers |
 |---|---|---|---|---|
-| M1 to M4 | quad | 60 | 0.35 | 6 |
-| M5, M6 | RF pair | 450 | 1 | 45 |
-| M7 | tail | 860 | 1 | 86 |
-| M8, M9 | sinks | 560 | 2 | 56 |
-| MB1, MB2 | reference | 20 | 2 | 2 |
-| MB3 | tail diode | 40 | 1 | 4 |
-| RLP, RLN | loads, rppd | 2 | 9.015 | |
+| M1 to M4 | quad | 240 | 0.75 | 24 |
+| M5, M6 | RF pair | 930 | 1 | 93 |
+| M7 | tail | 570 | 1 | 57 |
+| M8, M9 | sinks | 670 | 6 | 67 |
+| MB1, MB2 | reference | 20 | 6 | 2 |
+| MB3 | tail diode | 20 | 1 | 2 |
+| RLP, RLN | loads, rppd | 4 | 10.53 | |
 
-| corner | I_T (uA) | I_S (uA) | smallest margin, balanced (mV) | smallest margin, exclusive-OR (mV) |
-|---|---|---|---|---|
-| tt | 502.5 | 553.4 | 125.8 (M8) | 125.9 (M8) |
-| ss_hot | 470.0 | 554.9 | 58.0 (M7) | 64.1 (M8) |
-| ss_cold | 439.7 | 506.2 | 64.2 (M7) | 85.1 (M8) |
-| ff_cold | 549.6 | 560.6 | 169.5 (M8) | 178.8 (M8) |
-| ff_hot | 548.7 | 600.2 | 178.9 (M8) | 58.7 (M6) |
+| corner | I_T (uA) | I_S (uA) | quad gm/ID | RF gm/ID | R_L (Ohm) | smallest margin, balanced (mV) | smallest margin, exclusive-OR (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 596.7 | 656.8 | 21.4 | 17.0 | 699.9 | 90.0 (M8) | 106.8 (M8) |
+| ss_hot | 566.3 | 657.4 | 15.8 | 14.0 | 781.9 | 39.2 (M8) | 40.5 (M8) |
+| ss_cold | 538.3 | 630.1 | 26.4 | 20.9 | 762.1 | 38.6 (M7) | 74.7 (M8) |
+| ff_cold | 634.0 | 660.5 | 27.6 | 19.6 | 626.9 | 133.4 (M8) | 163.1 (M8) |
+| ff_hot | 629.4 | 680.9 | 16.3 | 13.7 | 642.6 | 133.2 (M8) | 36.7 (M6) |
 
-The tail is tightest at ss_hot in the balanced state and the RF pair at ff_hot in an exclusive-OR state, as the plan's headroom analysis expects. The sinks are not the tightest devices at ss_hot here. They run at a gm/ID of 14.7 at tt and 10.9 at 125 C, where VDSsat is lower than at the first cut's 6.8 at tt.
+Design targets of the same run:
+
+| target | predicted | wanted |
+|---|---|---|
+| conversion gain | 3.68 dB (ff_hot), 4.43 dB (ss_hot) | at least 3 dB |
+| IF bandwidth, schematic with 50 fF wiring | 209 MHz (ss_hot), 222 MHz (ss_cold) | at least 180 MHz |
+| supply current | 1.30 (ss_cold) to 1.40 mA (ff_hot) | at most 1.42 mA |
+| LO load | 1.76 (tt) to 1.85 pF (ss_cold) | at most 2.0 pF |
+
+| Monte Carlo, 40 samples of the schematic | tt | ff_hot |
+|---|---|---|
+| dc error, untrimmed | 7.85% | 9.84% |
+| dc error after an ideal output-offset removal | 2.80% | 2.38% |
+| the same with half a 1% trim step, as judged | 3.30% | 2.88% |
+| output offset, sigma | 2.60% of full scale | 3.48% |
+| X offset, sigma | 0.52% | 0.52% |
+| Y offset, sigma | 0.34% | 0.32% |
+| lo_ft_ratio, static LO states | 0.0202 | 0.0190 |
+| worst sample (seed 8): static, transient | 0.0245, 0.0218 | 0.0228, 0.0208 |
+
+All figures are mean + 3 sigma unless named sigma. The transient of the worst sample reads 9 to 11% below its static figure, so the static states judge the feedthrough from the safe side. The output offset has a sigma of 2.52 uA at the output in the budget and 2.17 uA over the samples (1.52 mV on the 700 Ohm load at tt), so the trim must cover 8.83 uA either way (3.5 sigma, `trim.range_ua` in sizing.json). Over the 40 samples it spans -5.4% to 6.3% of full scale at tt and -7.1% to 7.8% at ff_hot.
 
 ## Not yet in the sizing
 
-The offset budget, the 40-seed Monte Carlo step, and the targets for conversion gain, IF bandwidth and supply current belong to the sizing of the signed-off cell. Until then the pending row glamix:sizing stays.
+The output-offset trim itself is issue 11: the budget and the Monte Carlo size the cell for it and state its range, but the cell has no trim yet, so the signed-off dc_transfer_error_mc row stays open.
