@@ -1,4 +1,5 @@
 import os
+from dataclasses import dataclass
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -13,6 +14,17 @@ ONE_THREAD = "set num_threads=1"
 
 class KitError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    """One corner of a limits file: process, supply, temperature and passive corners."""
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
 
 
 def pdk_root():

@@ -39,14 +39,7 @@ class MonteCarloError(RuntimeError):
     pass
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str = "typ"
-    cap: str = "typ"
+Corner = kit.Corner
 
 
 # NETLIST
@@ -76,16 +69,23 @@ def expanded_cell(sizing, mismatched=None):
     return "\n".join(lines)
 
 
-def header(sizing, corner, seed, mismatched):
-    bias = sizing["bias"]
-    return "\n".join([
-        f"{sizing['cell']} mismatch sample {seed} at {corner.name}",
+def preamble(title, sizing, corner, seed, mismatched):
+    """Title, the kit's mismatch sections, seed, temperature, the expanded cell, supply and reference."""
+    return [
+        title,
         kit.model_lines(corner.process, corner.res, corner.cap, mismatch=True),
         f".option seed={seed}",
         f".temp {corner.temp:g}",
         expanded_cell(sizing, mismatched),
         f"vdd vdd 0 {corner.vdd:g}",
-        f"ibias vdd ibias {bias['ibias_ua']:g}u",
+        f"ibias vdd ibias {sizing['bias']['ibias_ua']:g}u",
+    ]
+
+
+def header(sizing, corner, seed, mismatched):
+    bias = sizing["bias"]
+    return "\n".join(preamble(f"{sizing['cell']} mismatch sample {seed} at {corner.name}", sizing, corner, seed,
+                              mismatched) + [
         "vx x 0 0",
         "vy y 0 0",
         f"blop lop 0 v={bias['v_locm']:g} + v(x) / 2",
@@ -231,14 +231,8 @@ def run_static(sizing, corner, seed, folder, mismatched=None):
 # TRANSIENT RUN
 def mix_deck(sizing, corner, seed, mismatched=None):
     bias = sizing["bias"]
-    text = "\n".join([
-        f"{sizing['cell']} mix transient of mismatch sample {seed} at {corner.name}",
-        kit.model_lines(corner.process, corner.res, corner.cap, mismatch=True),
-        f".option seed={seed}",
-        f".temp {corner.temp:g}",
-        expanded_cell(sizing, mismatched),
-        f"vdd vdd 0 {corner.vdd:g}",
-        f"ibias vdd ibias {bias['ibias_ua']:g}u",
+    text = "\n".join(preamble(f"{sizing['cell']} mix transient of mismatch sample {seed} at {corner.name}", sizing,
+                              corner, seed, mismatched) + [
         f"vlop lop 0 pulse({bias['v_locm'] - LO_DRIVE / 2:g} {bias['v_locm'] + LO_DRIVE / 2:g} 0 0.2n 0.2n 4.8n 10n)",
         f"vlon lon 0 pulse({bias['v_locm'] + LO_DRIVE / 2:g} {bias['v_locm'] - LO_DRIVE / 2:g} 0 0.2n 0.2n 4.8n 10n)",
         f"vrfp rfp 0 sin({bias['v_rfcm']:g} {RF_PEAK / 2:g} 101meg)",

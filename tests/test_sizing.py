@@ -146,15 +146,21 @@ def test_headroom_of_the_sizing_meets_its_target(sized):
             assert record["devices"][name]["margin"] * 1e3 >= sized["headroom"]["required_mv"], (corner, name)
 
 
-def test_an_impossible_target_is_refused_and_writes_nothing(targets_copy, tmp_path):
-    targets_copy.write_text(targets_copy.read_text().replace("margin_mv = 30", "margin_mv = 400")
+def refusal(targets_copy, tmp_path, old, new):
+    """glamix size on targets with one change; returns its message after checking that sizing.json is kept."""
+    targets_copy.write_text(targets_copy.read_text().replace(old, new)
                             .replace('limits = "signoff/gilbert.limits.toml"', f'limits = "{LIMITS}"'))
     out = tmp_path / "sizing.json"
     out.write_text('{"kept": true}\n')
     with pytest.raises(SystemExit) as stopped:
-        cli.main(["size", str(targets_copy), "--tables", str(BUILT), "--out", str(out)])
-    assert "headroom cannot be met at" in str(stopped.value.code)
+        cli.main(["size", str(targets_copy), "--tables", str(BUILT), "--out", str(out), "--work",
+                  str(tmp_path / "work")])
     assert json.loads(out.read_text()) == {"kept": True}
+    return str(stopped.value.code)
+
+
+def test_an_impossible_target_is_refused_and_writes_nothing(targets_copy, tmp_path):
+    assert "headroom cannot be met at" in refusal(targets_copy, tmp_path, "margin_mv = 30", "margin_mv = 400")
 
 
 def test_fingers_on_a_mirror_are_refused(targets_copy):
@@ -202,16 +208,8 @@ def test_unknown_corner_or_garbled_seeds_fail():
 
 
 def test_an_unreachable_gain_is_refused_with_its_corner_and_leaves_the_sizing(targets_copy, tmp_path):
-    targets_copy.write_text(targets_copy.read_text().replace("gain_db_min = 3.0", "gain_db_min = 20.0")
-                            .replace('limits = "signoff/gilbert.limits.toml"', f'limits = "{LIMITS}"'))
-    out = tmp_path / "sizing.json"
-    out.write_text('{"kept": true}\n')
-    with pytest.raises(SystemExit) as stopped:
-        cli.main(["size", str(targets_copy), "--tables", str(BUILT), "--out", str(out), "--work",
-                  str(tmp_path / "work")])
-    message = str(stopped.value.code)
+    message = refusal(targets_copy, tmp_path, "gain_db_min = 3.0", "gain_db_min = 20.0")
     assert "conversion gain cannot be met at ff_hot (M1 to M6)" in message, message
-    assert json.loads(out.read_text()) == {"kept": True}
 
 
 def test_a_gain_just_past_the_prediction_is_refused_and_just_below_is_not(sized):

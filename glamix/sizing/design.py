@@ -109,10 +109,6 @@ def lo_load_pf(sizing, tables, corner):
     return total * 1e12
 
 
-def mc_corner(corner):
-    return montecarlo.Corner(corner.name, corner.process, corner.vdd, corner.temp, corner.res, corner.res)
-
-
 # CHECKS
 def check(sizing, circuits, tables, design, work, jobs=1, log=print):
     """Every design target of one sizing; returns the record for sizing.json or refuses."""
@@ -134,7 +130,7 @@ def check(sizing, circuits, tables, design, work, jobs=1, log=print):
 
     ifbw = {}
     for name in design["ifbw_corners"]:
-        found = montecarlo.run_ifbw(sizing, mc_corner(circuits[name].corner), work / f"ifbw_{name}", design["wiring"])
+        found = montecarlo.run_ifbw(sizing, circuits[name].corner, work / f"ifbw_{name}", design["wiring"])
         ifbw[name] = round(found / 1e6, 2)
     record["ifbw_mhz"] = ifbw
     worst = min(ifbw, key=ifbw.get)
@@ -157,7 +153,7 @@ def check(sizing, circuits, tables, design, work, jobs=1, log=print):
     budgets = {}
     for name in design["budget_corners"]:
         circuit = circuits[name]
-        nominal = montecarlo.run_static(sizing, mc_corner(circuit.corner), design["seeds"][0],
+        nominal = montecarlo.run_static(sizing, circuit.corner, design["seeds"][0],
                                         work / f"nominal_{name}", mismatched=())
         point = sizing["predicted"][name]["devices"]
         budgets[name] = budget.cell_budget(sizing, tables, circuit.corner, point, nominal.error_pct,
@@ -188,7 +184,7 @@ def check(sizing, circuits, tables, design, work, jobs=1, log=print):
 
 def monte_carlo(sizing, circuits, design, trim, work, jobs, log):
     """The 40-seed Monte Carlo of the schematic; refuses a sizing over its dc error or feedthrough target."""
-    corners = [mc_corner(circuits[name].corner) for name in design["mc_corners"]]
+    corners = [circuits[name].corner for name in design["mc_corners"]]
     samples = montecarlo.run_many(sizing, corners, design["seeds"], Path(work) / "montecarlo", None, jobs)
     found = {"seeds": [design["seeds"][0], design["seeds"][-1]], "dc_figure": "trimmed" if trim else "untrimmed",
              "corners": {}}

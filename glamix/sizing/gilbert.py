@@ -1,12 +1,11 @@
 import json
 import math
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 from scipy.optimize import brentq
 
-from glamix import netlist, passives
+from glamix import kit, netlist, passives
 from glamix.files import read_toml
 from glamix.sizing import design
 from glamix.sizing.errors import SizingRefused, TargetError
@@ -39,13 +38,7 @@ CHECKED = {"balanced": ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M
 
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str = "typ"
+Corner = kit.Corner
 
 
 # TARGETS
@@ -55,7 +48,7 @@ def corners_from_limits(path):
     for corner in limits.get("corner", []):
         try:
             found.append(Corner(corner["name"], corner["process"], float(corner["vdd"]), float(corner["temp"]),
-                                corner.get("res", "typ")))
+                                corner.get("res", "typ"), corner.get("cap", corner.get("res", "typ"))))
         except (KeyError, TypeError, ValueError) as garbled:
             raise TargetError(f"limits file {path} has a corner without name, process, vdd or temp") from garbled
     if not found:

@@ -44,14 +44,14 @@ def evaluate(targets_path, targets, tables_folder, limits_path, wanted, work, qu
     folder = Path(work) / f"q{quad_fingers}_w{load_width:g}"
     row["gain_db"] = min(design.static_gain_db(circuits[name], sizing["bias"]["v_locm"], sizing["bias"]["v_rfcm"])
                          for name in wanted["gain_corners"])
-    row["ifbw_mhz"] = min(montecarlo.run_ifbw(sizing, design.mc_corner(corners[name]), folder / f"ifbw_{name}",
+    row["ifbw_mhz"] = min(montecarlo.run_ifbw(sizing, corners[name], folder / f"ifbw_{name}",
                                               wanted["wiring"]) / 1e6 for name in wanted["ifbw_corners"])
     row["lo_load_pf"] = max(design.lo_load_pf(sizing, tables, corners[name]) for name in corners)
     row["gate_area_um2"] = gate_area(sizing)
     row["layout_area_um2"] = LAYOUT_PER_GATE * row["gate_area_um2"]
     untrimmed, trimmed, feed = [], [], []
     for name in wanted["budget_corners"]:
-        nominal = montecarlo.run_static(sizing, design.mc_corner(corners[name]), wanted["seeds"][0],
+        nominal = montecarlo.run_static(sizing, corners[name], wanted["seeds"][0],
                                         folder / f"nominal_{name}", mismatched=())
         found = budget.cell_budget(sizing, tables, corners[name], sizing["predicted"][name]["devices"],
                                    nominal.error_pct, wanted["trim_step_pct"] / 2,
