@@ -1,16 +1,3 @@
-"""Offset and feedthrough budget of the Gilbert cell from the tables and the kit's mismatch figures.
-
-Every term is one sigma over mismatch samples, in % of the dc bench's full
-scale K (50 mV)^2 for the dc error and as the mix bench's LO-to-IF ratio for
-the feedthrough. The dc error of one sample is about the nonlinearity plus
-the magnitudes of three offsets (doc/equations.md, "Offset budget"):
-
-- the output offset, the quad pairs' difference (Va - Vb) times their gm and
-  the loads' mismatch times the output current; a trim at zero input removes
-  it, leaving the share that changes with Vx;
-- the X offset, (Va + Vb)/2 over 50 mV, one quad device's gate offset;
-- the Y offset, the RF pair's and the sinks' offsets over 50 mV.
-"""
 import math
 from dataclasses import dataclass
 

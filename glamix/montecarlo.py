@@ -1,12 +1,3 @@
-"""Glamix's own mismatch Monte Carlo of the schematic.
-
-Every finger is its own instance, as in the extracted netlist, so the kit's
-length and width terms average over the fingers here as they do at signoff.
-One ngspice run is one sample: it loads the kit's mismatch sections, sets the
-seed, and takes the zero-input offset, the static LO states and the 11 x 11 dc
-grid of the dc bench. A second kind of run is the mix bench's transient of one
-sample, which confirms the static feedthrough.
-"""
 import math
 import re
 import shutil
@@ -44,7 +35,10 @@ Corner = kit.Corner
 
 # NETLIST
 def expanded_cell(sizing, mismatched=None):
-    """The cell's subcircuit with one instance per finger.
+    """The cell's subcircuit with one instance per finger, as the extracted netlist has it.
+
+    The kit's length and width mismatch is drawn per instance, so its share
+    averages over the fingers at signoff and must do so here.
 
     mismatched is a collection of group names whose devices keep the kit's
     mismatch (mm_ok=1); None keeps it on every device.

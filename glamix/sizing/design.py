@@ -1,10 +1,3 @@
-"""Design targets of the Gilbert cell beyond headroom: gain, IF bandwidth, supply, offset budget and Monte Carlo.
-
-The targets are the specification's rows with margins (designs/gilbert/targets.toml,
-section [design]). A sizing is checked here after its devices and common modes
-are chosen, and refused with the figure, corner and devices when a target is
-missed.
-"""
 import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path

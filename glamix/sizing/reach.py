@@ -1,13 +1,3 @@
-"""Reach of the dc transfer error: the least untrimmed error that a sizing attains inside the other targets.
-
-The quad sets the X offset and, with the loads, the output offset; its drain
-capacitance sets the IF pole and its gate the LO load. The scan sizes the
-cell for each quad finger count and load width of the grid, keeps every
-other target as written, and evaluates each sizing by the offset budget at
-the budget corners, the gain and supply from the tables, the IF bandwidth
-from the schematic in ngspice and the LO load from the tables. It runs no
-Monte Carlo; `glamix size` runs that on the sizing that is chosen.
-"""
 import copy
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -81,6 +71,11 @@ def misses(row, wanted):
 
 def scan(targets_path, tables_folder="build/tables", limits_path=None, work="build/reach", jobs=1,
          quad_fingers=QUAD_FINGERS, load_widths=LOAD_WIDTHS):
+    """Every quad finger count and load width of the grid, sized with the other targets as written.
+
+    Each sizing is judged by the offset budget, the gain and LO load from the
+    tables and the IF bandwidth of the schematic in ngspice, without a Monte Carlo.
+    """
     targets = gilbert.load_targets(targets_path)
     corners = gilbert.corners_from_limits(limits_path or targets["limits"])
     wanted = design.load_design(targets["design"], str(targets_path), [corner.name for corner in corners])
