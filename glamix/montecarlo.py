@@ -18,7 +18,23 @@ GROUPS = {
     "load": ("RLP", "RLN"),
 }
 FULL_SCALE = 0.05       # V, both inputs of the dc grid
-GRID = numpy.round(numpy.arange(-5, 6) * 0.01, 6)
+GRID = numpy.round(numpy.arange(-5, 6) * 0.01, 6)     # the dc bench's 11 points per input
+COARSE = 3              # points per input where only the offsets are wanted
+
+
+def axis(points):
+    """Input values of a grid of `points` per input over +/-50 mV; 11 gives the dc bench's GRID."""
+    if isinstance(points, bool) or not isinstance(points, int) or points < 3 or points % 2 == 0:
+        raise MonteCarloError(f"a dc grid needs an odd number of at least 3 points per input, got {points!r}")
+    return numpy.round(numpy.linspace(-FULL_SCALE, FULL_SCALE, points), 6)
+
+
+def _checked(grid):
+    grid = numpy.asarray(grid, dtype=float)
+    if grid.ndim != 2 or grid.shape[0] != grid.shape[1] or grid.shape[0] < 3 or grid.shape[0] % 2 == 0 \
+            or not numpy.all(numpy.isfinite(grid)):
+        raise MonteCarloError(f"the dc grid must be an odd square of finite values, got shape {grid.shape}")
+    return grid, axis(grid.shape[0])
 LO_DRIVE = 0.2          # V differential, the mix bench's LO
 RF_PEAK = 0.05          # V differential, the mix bench's RF
 MIX_IF, MIX_LO = 1e6, 100e6
@@ -93,40 +109,41 @@ def header(sizing, corner, seed, mismatched):
 
 
 # STATIC RUN
-STATIC = (("lo_p_rf_p", LO_DRIVE, RF_PEAK), ("lo_p_rf_0", LO_DRIVE, 0.0), ("lo_p_rf_n", LO_DRIVE, -RF_PEAK),
-          ("lo_n_rf_p", -LO_DRIVE, RF_PEAK), ("lo_n_rf_0", -LO_DRIVE, 0.0), ("lo_n_rf_n", -LO_DRIVE, -RF_PEAK))
+# The states sweep in this order, RF fastest: LO at -0.2, 0 and +0.2 V, RF at -50, 0 and +50 mV.
+STATES = ("lo_n_rf_n", "lo_n_rf_0", "lo_n_rf_p", "zero_rf_n", "offset", "zero_rf_p",
+          "lo_p_rf_n", "lo_p_rf_0", "lo_p_rf_p")
 
 
-def static_deck(sizing, corner, seed, mismatched=None):
-    lines = [header(sizing, corner, seed, mismatched), ".control", "set numdgt=12", "op",
-             "let zero = v(ifp) - v(ifn)", "echo mc_offset: $&zero"]
-    for label, vx, vy in STATIC:
-        lines += [f"alter vx dc={vx:g}", f"alter vy dc={vy:g}", "op", "let out = v(ifp) - v(ifn)",
-                  f"echo mc_{label}: $&out"]
-    lines += [f"dc vx {GRID[0]:g} {GRID[-1]:g} 0.01 vy {GRID[0]:g} {GRID[-1]:g} 0.01",
-              "let out = v(ifp) - v(ifn)", "echo mc_grid: $&out", ".endc", ".end"]
+def static_deck(sizing, corner, seed, mismatched=None, points=len(GRID)):
+    # Sweeps carry each solution to the next point; a separate op per state
+    # took about a second each on the expanded cell.
+    values = axis(points)
+    step = round(float(values[1] - values[0]), 6)
+    lines = [header(sizing, corner, seed, mismatched), ".control", "set numdgt=12",
+             f"dc vy {-RF_PEAK:g} {RF_PEAK:g} {RF_PEAK:g} vx {-LO_DRIVE:g} {LO_DRIVE:g} {LO_DRIVE:g}",
+             "let out = v(ifp) - v(ifn)", "echo mc_states: $&out",
+             f"dc vx {values[0]:g} {values[-1]:g} {step:g} vy {values[0]:g} {values[-1]:g} {step:g}",
+             "let out = v(ifp) - v(ifn)", "echo mc_grid: $&out", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_static(log, where):
+def read_static(log, where, points=len(GRID)):
     found = {}
     for label, text in _VALUES.findall(log):
         try:
             found[label] = [float(field) for field in text.split()]
         except ValueError:
             raise MonteCarloError(f"{where}: cannot read the values of {label!r}: {text[:60]!r}") from None
-    needed = ["offset", "grid"] + [label for label, _, _ in STATIC]
-    missing = [label for label in needed if label not in found]
+    missing = [label for label in ("states", "grid") if label not in found]
     if missing:
         raise MonteCarloError(f"{where}: the run printed no {', '.join(missing)}")
-    for label in needed[:1] + needed[2:]:
-        if len(found[label]) != 1:
-            raise MonteCarloError(f"{where}: {label} holds {len(found[label])} values, not one")
-    if len(found["grid"]) != len(GRID) ** 2:
-        raise MonteCarloError(f"{where}: the dc grid holds {len(found['grid'])} points, not {len(GRID) ** 2}")
-    values = {label: found[label][0] for label in needed if label != "grid"}
-    # ngspice sweeps the first source (vx) fastest
-    values["grid"] = numpy.array(found["grid"]).reshape(len(GRID), len(GRID)).T
+    if len(found["states"]) != len(STATES):
+        raise MonteCarloError(f"{where}: the LO states hold {len(found['states'])} values, not {len(STATES)}")
+    if len(found["grid"]) != points ** 2:
+        raise MonteCarloError(f"{where}: the dc grid holds {len(found['grid'])} points, not {points ** 2}")
+    values = dict(zip(STATES, found["states"]))
+    # ngspice sweeps the first source fastest
+    values["grid"] = numpy.array(found["grid"]).reshape(points, points).T
     return values
 
 
@@ -137,12 +154,10 @@ def dc_error(grid, remove_offset=False):
     the output at zero input is taken off every point first, as an ideal trim
     of the output offset would.
     """
-    grid = numpy.asarray(grid, dtype=float)
-    if grid.shape != (len(GRID), len(GRID)) or not numpy.all(numpy.isfinite(grid)):
-        raise MonteCarloError(f"the dc grid must be {len(GRID)} x {len(GRID)} finite values")
+    grid, values = _checked(grid)
     if remove_offset:
-        grid = grid - grid[len(GRID) // 2, len(GRID) // 2]
-    product = numpy.outer(GRID, GRID)
+        grid = grid - grid[len(values) // 2, len(values) // 2]
+    product = numpy.outer(values, values)
     k = float(numpy.sum(grid * product) / numpy.sum(product * product))
     if k == 0:
         raise MonteCarloError("the dc grid has no product term")
@@ -157,10 +172,8 @@ def offsets(grid):
     The fit takes the product, both inputs alone and a constant by least
     squares; ox and oy are in % of 50 mV, O in % of K (50 mV)^2.
     """
-    grid = numpy.asarray(grid, dtype=float)
-    if grid.shape != (len(GRID), len(GRID)) or not numpy.all(numpy.isfinite(grid)):
-        raise MonteCarloError(f"the dc grid must be {len(GRID)} x {len(GRID)} finite values")
-    vx, vy = numpy.meshgrid(GRID, GRID, indexing="ij")
+    grid, values = _checked(grid)
+    vx, vy = numpy.meshgrid(values, values, indexing="ij")
     basis = numpy.stack([(vx * vy).ravel(), vy.ravel(), vx.ravel(), numpy.ones(vx.size)], axis=1)
     (k, a, b, c), *_ = numpy.linalg.lstsq(basis, grid.ravel(), rcond=None)
     if k == 0:
@@ -208,12 +221,13 @@ class Sample:
     full_scale: float       # V, K (50 mV)^2 of this sample
 
 
-def run_static(sizing, corner, seed, folder, mismatched=None):
+def run_static(sizing, corner, seed, folder, mismatched=None, points=len(GRID)):
+    """One sample; a coarse grid (points=COARSE) gives its offsets but not the dc bench's error."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
-    result = spice.run(static_deck(sizing, corner, seed, mismatched), folder, name="sample", raw=False)
-    values = read_static(result.log, folder)
+    result = spice.run(static_deck(sizing, corner, seed, mismatched, points), folder, name="sample", raw=False)
+    values = read_static(result.log, folder, points)
     plain, trimmed = dc_error(values["grid"]), dc_error(values["grid"], remove_offset=True)
     fitted = offsets(values["grid"])
     return Sample(seed=seed, corner=corner.name, offset=values["offset"], lo_ft_ratio=static_feedthrough(values),
@@ -276,7 +290,7 @@ def mean_3sigma(values):
     return float(values.mean() + 3 * values.std(ddof=1))
 
 
-def run_many(sizing, corners, seeds, work, mismatched=None, jobs=1):
+def run_many(sizing, corners, seeds, work, mismatched=None, jobs=1, points=len(GRID)):
     """Static runs of every seed at every corner, in parallel, one folder and one ngspice thread each."""
     if jobs < 1:
         raise MonteCarloError(f"jobs must be at least 1, got {jobs}")
@@ -284,8 +298,8 @@ def run_many(sizing, corners, seeds, work, mismatched=None, jobs=1):
     tag = "all" if mismatched is None else "+".join(sorted(mismatched)) or "none"
     jobs_list = [(corner, seed) for corner in corners for seed in seeds]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(run_static, sizing, corner, seed, work / f"{corner.name}_{tag}_{seed}", mismatched)
-                   for corner, seed in jobs_list]
+        futures = [pool.submit(run_static, sizing, corner, seed, work / f"{corner.name}_{tag}_{seed}", mismatched,
+                               points) for corner, seed in jobs_list]
         return [future.result() for future in futures]
 
 

@@ -123,8 +123,9 @@ def groups(sizing):
     corner = montecarlo.Corner("tt", "tt", 1.2, 27.0)
     found = {}
     for group in ("quad", "load", "rf_pair", "sink"):
+        # Offsets only, so a 3 x 3 grid does; the 11 x 11 grid would take four times as long.
         samples = montecarlo.run_many(sizing, [corner], SEEDS, ROOT / "build" / "test_budget", [group],
-                                      characterise.workers())
+                                      characterise.workers(), montecarlo.COARSE)
         found[group] = {key: float(numpy.std([getattr(sample, key) for sample in samples], ddof=1))
                         for key in ("offset_pct", "x_offset_pct", "y_offset_pct")}
     return found

@@ -35,8 +35,12 @@ def test_an_x_offset_is_not_removed_by_the_trim():
 
 
 def test_a_garbled_grid_fails():
-    with pytest.raises(MonteCarloError, match="11 x 11"):
+    with pytest.raises(MonteCarloError, match="odd square"):
         montecarlo.dc_error(numpy.zeros((10, 11)))
+    with pytest.raises(MonteCarloError, match="odd square"):
+        montecarlo.offsets(numpy.zeros((4, 4)))
+    with pytest.raises(MonteCarloError, match="odd number"):
+        montecarlo.axis(2)
     bad = surface()
     bad[3, 4] = math.nan
     with pytest.raises(MonteCarloError, match="finite"):
@@ -88,34 +92,38 @@ def test_a_flat_cell_fails():
 
 
 # LOG READING
-def log_of(values, grid_count=121, skip=None):
+def log_of(values, grid_count=121, skip=None, states=None):
     lines = ["Note: No compatibility mode selected!"]
-    for label, value in values.items():
-        if label != skip:
-            lines.append(f"mc_{label}: {value!r}")
+    if skip != "states":
+        order = states or [values[label] for label in montecarlo.STATES]
+        lines.append("mc_states: " + " ".join(repr(value) for value in order))
     if skip != "grid":
         lines.append("mc_grid: " + " ".join("0.001" for _ in range(grid_count)))
     return "\n".join(lines) + "\n"
 
 
-STATIC = dict(states(1.5, 1e-4), offset=2e-3)
+STATIC = dict(states(1.5, 1e-4), offset=2e-3, zero_rf_n=1.9e-3, zero_rf_p=2.1e-3)
 
 
 def test_a_complete_log_is_read():
     found = montecarlo.read_static(log_of(STATIC), "case")
     assert found["offset"] == pytest.approx(2e-3) and found["grid"].shape == (11, 11)
+    assert found["lo_p_rf_p"] == pytest.approx(STATIC["lo_p_rf_p"])
+    assert found["lo_n_rf_n"] == pytest.approx(STATIC["lo_n_rf_n"])
 
 
 def test_a_missing_value_fails():
-    with pytest.raises(MonteCarloError, match="printed no lo_n_rf_0"):
-        montecarlo.read_static(log_of(STATIC, skip="lo_n_rf_0"), "case")
+    with pytest.raises(MonteCarloError, match="printed no states"):
+        montecarlo.read_static(log_of(STATIC, skip="states"), "case")
     with pytest.raises(MonteCarloError, match="printed no grid"):
         montecarlo.read_static(log_of(STATIC, skip="grid"), "case")
+    with pytest.raises(MonteCarloError, match="8 values, not 9"):
+        montecarlo.read_static(log_of(STATIC, states=[0.0] * 8), "case")
 
 
 def test_a_garbled_value_or_a_short_grid_fails():
     with pytest.raises(MonteCarloError, match="cannot read"):
-        montecarlo.read_static(log_of(STATIC).replace("mc_offset: 0.002", "mc_offset: 2e-3x"), "case")
+        montecarlo.read_static(log_of(STATIC).replace("mc_states: ", "mc_states: 2e-3x "), "case")
     with pytest.raises(MonteCarloError, match="120 points"):
         montecarlo.read_static(log_of(STATIC, grid_count=120), "case")
 
@@ -159,3 +167,21 @@ def test_the_mix_transient_runs_as_the_mix_bench():
     assert tran in deck.splitlines() and ".option seed=3" in deck
     for source in ("vlop lop 0 pulse(0.46 0.66 0 0.2n 0.2n 4.8n 10n)", "vrfp rfp 0 sin(0.38 0.025 101meg)"):
         assert source in deck
+
+
+def test_a_coarse_grid_gives_the_same_offsets():
+    vx, vy = numpy.meshgrid(montecarlo.axis(3), montecarlo.axis(3), indexing="ij")
+    coarse = K * (vx + 0.5e-3) * (vy - 0.25e-3) + 2e-3
+    fine = montecarlo.offsets(surface(ox=0.5e-3, oy=-0.25e-3, output=2e-3))
+    assert montecarlo.offsets(coarse) == pytest.approx(fine, rel=1e-9)
+    assert montecarlo.axis(11) == pytest.approx(GRID)
+
+
+def test_the_deck_sweeps_the_grid_it_is_asked_for():
+    sizing = {"cell": "gilbert", "ports": ["A"], "bias": {"ibias_ua": 20.0, "v_locm": 0.56, "v_rfcm": 0.38},
+              "devices": {}}
+    corner = montecarlo.Corner("tt", "tt", 1.2, 27.0)
+    assert "dc vx -0.05 0.05 0.01 vy -0.05 0.05 0.01" in montecarlo.static_deck(sizing, corner, 1)
+    assert "dc vx -0.05 0.05 0.05 vy -0.05 0.05 0.05" in montecarlo.static_deck(sizing, corner, 1, points=3)
+    with pytest.raises(MonteCarloError, match="not 9"):
+        montecarlo.read_static(log_of(STATIC), "case", points=3)
