@@ -29,7 +29,7 @@ Findings of the design review
      - high
      - A 40-seed Monte Carlo at tt gave mean + 3 sigma of 0.038 to 0.063 against 0.0316, because mobility, length and width mismatch and the quad were left out.
      - Every mismatch term per pair, quad included, in the budget; sizing for 0.8 of the limit; Glamix's own Monte Carlo before layout.
-     - Covered for the sizing. ``glamix.budget`` holds every term per device and per pair, the quad's share included, and ``tests/test_budget.py`` holds the RF pair's and the sinks' Y offsets against a 40-sample Monte Carlo with the kit's mismatch on that group alone. The sizing targets 0.8 of the limit, and ``glamix size`` ends with a 40-sample Monte Carlo of the schematic at tt and ff_hot: 0.0202 and 0.0190 at mean + 3 sigma, with the worst sample's transient within 11% of its static figure (``doc/sizing.md``). On the extracted netlist the rows read 0.0151 at tt and 0.0146 at ff_hot (``signoff run`` of commit fb967ef).
+     - Covered for the sizing. ``glamix.budget`` holds every term per device and per pair, the quad's share included, and ``tests/test_budget.py`` holds the RF pair's and the sinks' Y offsets against a 40-sample Monte Carlo with the kit's mismatch on that group alone. The sizing targets 0.8 of the limit, and ``glamix size`` ends with a 40-sample Monte Carlo of the schematic at tt and ff_hot: 0.0202 and 0.0189 at mean + 3 sigma, with the worst sample's transient within 11% of its static figure (``doc/sizing.md``). On the extracted netlist the rows read 0.0151 at tt and 0.0146 at ff_hot (``signoff run`` of commit fb967ef).
    * - DR3
      - Tables have no temperature
      - high
@@ -53,7 +53,7 @@ Findings of the design review
      - high
      - 85 mix runs at up to 54 s each take about 38 minutes on two cores.
      - Maximum timestep from a convergence test, short settling, few wide fingers, "c" parasitics, 20 s per run, times printed by a benchmark target.
-     - Partly. Glamix's sizing has 481 finger instances, and one mix run took 49.0 s at 200 ps on one thread. The convergence test run again on that netlist moved the gain by 0.031 dB and the ratio by at most 1.9% from 400 to 200 ps, so the bench now uses 400 ps (``doc/gilbert.md``). The architecture's 20 s per run is still missed; the CI run of this sizing is timed in doc/gilbert.md, "Measured rows".
+     - Partly. Glamix's sizing has 481 finger instances, and one mix run took 49.0 s at 200 ps on one thread. The convergence test run again on that netlist moved the gain by 0.031 dB and the ratio by at most 1.9% from 400 to 200 ps, so the bench now uses 400 ps (``doc/gilbert.md``). The architecture's 20 s per run is still missed; ``.ci/run`` prints the time of each step, and the closing note of issue 10 gives them for its last commit.
    * - DR7
      - ngspice's fourier misreads the mix spectrum
      - medium
@@ -110,7 +110,7 @@ Cases of the second review
      - high
      - Not simulated, because the mix bench is not written. By the case's estimate a cell at 0.030 at tt reaches about 0.034 at ff_hot.
      - Run the 40 mismatch samples at ff_hot as well as tt, in Glamix's Monte Carlo and on the extracted netlist, both held to 0.0316.
-     - Covered. Own row lo_feedthrough_ff_hot runs 40 samples at ff_hot in every signoff run: mean + 3 sigma 0.0146 against 0.0316, beside 0.0151 at tt (``signoff run`` of commit fb967ef). Glamix's Monte Carlo runs 40 samples at ff_hot and tt before layout: 0.0190 and 0.0202 on the schematic.
+     - Covered. Own row lo_feedthrough_ff_hot runs 40 samples at ff_hot in every signoff run: mean + 3 sigma 0.0146 against 0.0316, beside 0.0151 at tt (``signoff run`` of commit fb967ef). Glamix's Monte Carlo runs 40 samples at ff_hot and tt before layout: 0.0189 and 0.0202 on the schematic.
    * - R2.3
      - The crossings omit fast and hot at low supply, and the supply bench cannot show a dead core
      - medium

@@ -94,15 +94,15 @@ The untrimmed error falls as the quad and the loads grow, but not far enough. Th
 
 ### Monte Carlo of the sizing step
 
-40 samples (seeds 1 to 40) of the schematic with the kit's mismatch sections, every finger its own instance, at commit a934fab (`make sizing`):
+40 samples (seeds 1 to 40) of the schematic with the kit's mismatch sections, every finger its own instance, at commit 443177a (`make sizing`):
 
 | figure, mean + 3 sigma of 40 | tt | ff_hot | target |
 |---|---|---|---|
 | dc error, untrimmed | 7.85% | 9.84% | (4%, met only with the trim) |
 | dc error after an ideal output-offset removal | 2.80% | 2.38% | |
 | the same with half a trim step, as judged | 3.30% | 2.88% | at most 4% |
-| lo_ft_ratio from the static LO states | 0.0202 | 0.0190 | at most 0.0253 |
-| worst sample's transient (seed 8) against its static figure | 0.0218 against 0.0245 | 0.0208 against 0.0228 | |
+| lo_ft_ratio from the static LO states | 0.0202 | 0.0189 | at most 0.0253 |
+| worst sample's transient (seed 8) against its static figure | 0.0218 against 0.0244 | 0.0208 against 0.0227 | |
 
 ## Layout
 

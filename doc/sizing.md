@@ -50,7 +50,7 @@ The budget sums magnitudes as if every term met its worst sign at one grid corne
 
 ## Monte Carlo step
 
-`glamix size` ends with 40 samples (seeds 1 to 40) of the schematic at tt and at ff_hot, with the kit's mismatch sections of cornerMOSlv.lib, cornerRES.lib and cornerCAP.lib. Every finger is its own instance, as in the extracted netlist, so the length and width terms average over the fingers as they do at signoff. Each sample is one ngspice run: the output at zero input, the six static LO states of the feedthrough (LO +/-0.2 V, RF 0 and +/-50 mV) and the 11 x 11 dc grid of the dc bench. From them come the dc error as the bench computes it, the same error after an ideal removal of the output at zero input (named so wherever it is printed), the X, Y and output offsets of a least-squares fit, and the static feedthrough |O+ - O-| / (G A), which is 2 Vos/A for an RF-input offset. The sample with the largest static feedthrough at each corner is then run as the mix bench's transient, which confirms the static figure.
+`glamix size` ends with 40 samples (seeds 1 to 40) of the schematic at tt and at ff_hot, with the kit's mismatch sections of cornerMOSlv.lib, cornerRES.lib and cornerCAP.lib. Every finger is its own instance, as in the extracted netlist, so the length and width terms average over the fingers as they do at signoff. Each sample is one ngspice run with two dc sweeps: the static LO states (LO -0.2, 0 and +0.2 V by RF -50, 0 and +50 mV, which hold the output at zero input) and the 11 x 11 grid of the dc bench. Sweeps carry each solution to the next point, which takes a third of the time of an operating point per state. From them come the dc error as the bench computes it, the same error after an ideal removal of the output at zero input (named so wherever it is printed), the X, Y and output offsets of a least-squares fit, and the static feedthrough |O+ - O-| / (G A), which is 2 Vos/A for an RF-input offset. The sample with the largest static feedthrough at each corner is then run as the mix bench's transient, which confirms the static figure.
 
 ## Reach
 
@@ -58,7 +58,7 @@ The budget sums magnitudes as if every term met its worst sign at one grid corne
 
 ## Result
 
-Made by `make sizing` at commit a934fab and committed in fb967ef (the devices are the same as at 07a8b2d), from designs/gilbert/targets.toml: supply currents I_T = 600 uA and I_S = 660 uA, quad 24 fingers of 10 x 0.75 um, RF pair gm/ID 17 at 1 um, tail 12 at 1 um, sinks 10 at 6 um, 700 Ohm loads 4 um wide, margin 30 mV. The choice is V_LOCM = 0.56 V and V_RFCM = 0.38 V.
+Made by `make sizing` at commit 443177a (the devices are the same as at 07a8b2d), from designs/gilbert/targets.toml: supply currents I_T = 600 uA and I_S = 660 uA, quad 24 fingers of 10 x 0.75 um, RF pair gm/ID 17 at 1 um, tail 12 at 1 um, sinks 10 at 6 um, 700 Ohm loads 4 um wide, margin 30 mV. The choice is V_LOCM = 0.56 V and V_RFCM = 0.38 V.
 
 | device | role | W (um) | L (um) | fingers |
 |---|---|---|---|---|
@@ -95,8 +95,8 @@ Design targets of the same run:
 | output offset, sigma | 2.60% of full scale | 3.48% |
 | X offset, sigma | 0.52% | 0.52% |
 | Y offset, sigma | 0.34% | 0.32% |
-| lo_ft_ratio, static LO states | 0.0202 | 0.0190 |
-| worst sample (seed 8): static, transient | 0.0245, 0.0218 | 0.0228, 0.0208 |
+| lo_ft_ratio, static LO states | 0.0202 | 0.0189 |
+| worst sample (seed 8): static, transient | 0.0244, 0.0218 | 0.0227, 0.0208 |
 
 All figures are mean + 3 sigma unless named sigma. The transient of the worst sample reads 9 to 11% below its static figure, so the static states judge the feedthrough from the safe side. The output offset has a sigma of 2.52 uA at the output in the budget and 2.17 uA over the samples (1.52 mV on the 700 Ohm load at tt), so the trim must cover 8.83 uA either way (3.5 sigma, `trim.range_ua` in sizing.json). Over the 40 samples it spans -5.4% to 6.3% of full scale at tt and -7.1% to 7.8% at ff_hot.
 
