@@ -46,7 +46,7 @@ def terms(sizing, tables, nominal):
 
 
 # KIT FIGURES AND SUMS
-def test_resistor_sigma_by_hand():
+def test_resistor_sigma_written_out():
     # W = 2, L = 9.7 um: sheet 1.5/sqrt(19.4) = 0.3406%, width 1/(2 sqrt(9.7)) = 0.1605%,
     # length 1/(9.7 sqrt(2)) = 0.0729%; root sum of squares 0.3835%
     assert equations.resistor_sigma(2.0, 9.7) == pytest.approx(0.003835, rel=2e-3)
@@ -58,7 +58,7 @@ def test_resistor_sigma_falls_with_area():
         equations.resistor_sigma(0.0, 9.7)
 
 
-def test_folded_sum_by_hand():
+def test_folded_sum_written_out():
     # one term of sigma 1: sqrt(2/pi) + 3 sqrt(1 - 2/pi) = 0.7979 + 1.8084 = 2.6063
     assert equations.folded_3sigma([1.0]) == pytest.approx(2.6063, rel=1e-4)
     # 0.5 + |x| + |y| with sigmas 1 and 2: 0.5 + 0.7979 * 3 + 3 sqrt(0.3634 * 5) = 2.8937 + 4.0438
@@ -93,7 +93,7 @@ def test_table_full_scale_against_the_nominal_grid(terms, nominal, sizing):
     assert terms["table_full_scale_ua"] == pytest.approx(simulated, rel=0.15)
 
 
-# OUTPUT OFFSET BY HAND
+# OUTPUT OFFSET AGAINST WRITTEN-OUT FORMULAS
 def test_output_offset_term_against_the_hand_formula(sizing, terms):
     # The estimate: I_pair * sigma(Va - Vb) / (gm_RF * (50 mV)^2), times 1 in weak
     # inversion up to 2 in strong; sigma(Va - Vb) is twice one quad device's gate sigma.

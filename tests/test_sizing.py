@@ -227,3 +227,34 @@ def test_a_gain_just_past_the_prediction_is_refused_and_just_below_is_not(sized)
         design.check_gain(circuits, bias, wanted)
     wanted["gain_db"] = gains[worst] - 0.01
     assert design.check_gain(circuits, bias, wanted) == pytest.approx(gains, rel=1e-4)
+
+
+# MONTE CARLO JUDGEMENT
+WANTED = {"dc_error_pct": 4.0, "feedthrough": 0.0253, "trim_step_pct": 1.0, "seeds": list(range(1, 41))}
+
+
+def figures(error=8.0, trimmed=3.0, feedthrough=0.020):
+    return {"error_pct": error, "trimmed_error_pct": trimmed, "lo_ft_ratio": feedthrough}
+
+
+def test_a_trimmed_error_just_past_the_target_is_refused_with_half_a_step():
+    # 3.51% after the ideal removal plus 0.5% of step is 4.01%
+    with pytest.raises(SizingRefused, match="dc transfer error cannot be met at ff_hot .*4.01%"):
+        design.judge({"tt": figures(), "ff_hot": figures(trimmed=3.51)}, WANTED, trim=True)
+    corners = {"tt": figures(trimmed=3.49)}
+    design.judge(corners, WANTED, trim=True)
+    assert corners["tt"]["judged_dc_error_pct"] == pytest.approx(3.99)
+
+
+def test_untrimmed_the_plain_error_is_judged():
+    with pytest.raises(SizingRefused, match="untrimmed"):
+        design.judge({"tt": figures(error=4.01, trimmed=0.1)}, WANTED, trim=False)
+    design.judge({"tt": figures(error=3.99, trimmed=9.0)}, WANTED, trim=False)
+
+
+def test_feedthrough_just_past_the_target_is_refused_in_either_corner_order():
+    for order in (("tt", "ff_hot"), ("ff_hot", "tt")):
+        corners = {name: figures(feedthrough=0.0254 if name == "ff_hot" else 0.010) for name in order}
+        with pytest.raises(SizingRefused, match="LO feedthrough cannot be met at ff_hot"):
+            design.judge(corners, WANTED, trim=True)
+    design.judge({"tt": figures(feedthrough=0.0253)}, WANTED, trim=True)

@@ -210,8 +210,17 @@ def monte_carlo(sizing, circuits, design, trim, work, jobs, log):
             f"{figures['trimmed_error_pct']:.2f}% after an ideal output-offset removal, lo_ft_ratio "
             f"{figures['lo_ft_ratio']:.4f} (mean + 3 sigma of {len(mine)}); seed {seed.seed} static "
             f"{seed.lo_ft_ratio:.4f}, transient {mix['lo_ft_ratio']:.4f}")
-    for name, figures in found["corners"].items():
-        # In the trimmed case half a trim step is left over on top of the ideal removal.
+    judge(found["corners"], design, trim)
+    return found
+
+
+def judge(corners, design, trim):
+    """Refuses the first corner whose Monte Carlo dc error or feedthrough is over its target.
+
+    In the trimmed case the dc error is the one after an ideal output-offset
+    removal, with half a trim step left over on top.
+    """
+    for name, figures in corners.items():
         dc = figures["trimmed_error_pct"] + design["trim_step_pct"] / 2 if trim else figures["error_pct"]
         figures["judged_dc_error_pct"] = round(dc, 4)
         if dc > design["dc_error_pct"]:
@@ -223,7 +232,6 @@ def monte_carlo(sizing, circuits, design, trim, work, jobs, log):
             raise SizingRefused("LO feedthrough", name, "M5, M6, M8, M9",
                                 f"{figures['lo_ft_ratio']:.4f} at mean + 3 sigma of {len(design['seeds'])} samples, "
                                 f"at most {design['feedthrough']:g} wanted")
-    return found
 
 
 def _sigma(values):
