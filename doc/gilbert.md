@@ -90,7 +90,7 @@ The dc transfer error over mismatch is set by offsets, not by the cell's nonline
 
 The command's conclusion: 6 of 14 sizings meet every target other than the dc error. The least untrimmed budget among them is 11.65% of full scale at mean + 3 sigma (24 quad fingers, loads 4 um wide), against 4%. The untrimmed cell cannot meet the target, so the sizing is for an output-offset trim: the least budget after the trim is 3.99% (24 quad fingers, loads 2 um wide).
 
-The untrimmed error falls as the quad and the loads grow, but not far enough. The largest quad that still meets the IF bandwidth and the LO load has 24 fingers, and there the budget reads 11.7% untrimmed with 4 um loads against the target of 4%. Even 32 fingers, which miss both, read 10.2%. After the trim, 24 fingers are also the fewest that the budget holds within 4% (3.99%), so the scan leaves one quad size. Two things hold it there. The loads' and the quad's output offsets stay at several % of full scale, because each quad pair must carry more than half the tail current (I_S > I_T). The quad's drain and gate capacitance also cap its size through the IF bandwidth and the LO load. The 40-sample Monte Carlo of the chosen sizing agrees: 7.9% at tt and 9.8% at ff_hot, untrimmed. **The untrimmed cell cannot meet the target, so Glamix sizes for an output-offset trim.** After an ideal removal of the output offset at zero input and half a 1% trim step, the same samples read 3.3% at tt and 2.9% at ff_hot, inside the target of 4%. The budget reads 4.0% and 3.4%. sizing.json states the range that the trim must cover, 8.83 uA at the output (3.5 sigma of the output offset, 2.52 uA in the budget and 2.17 uA over the samples). The trim itself is issue 11.
+The untrimmed error falls as the quad and the loads grow, but not far enough. The largest quad that still meets the IF bandwidth and the LO load has 24 fingers, and there the budget reads 11.7% untrimmed with 4 um loads against the target of 4%. Even 32 fingers, which miss both, read 10.2%. Two things hold it there. The loads' and the quad's output offsets stay at several % of full scale, because each quad pair must carry more than half the tail current (I_S > I_T). The quad's drain and gate capacitance also cap its size through the IF bandwidth and the LO load. After the trim, 24 fingers are the fewest that the budget holds within 4% (3.99%), so the scan leaves one quad size. The 40-sample Monte Carlo of the chosen sizing agrees: 7.9% at tt and 9.8% at ff_hot, untrimmed. **The untrimmed cell cannot meet the target, so Glamix sizes for an output-offset trim.** After an ideal removal of the output offset at zero input and half a 1% trim step, the same samples read 3.3% at tt and 2.9% at ff_hot, inside the target of 4%. The budget reads 4.0% and 3.4%. sizing.json states the range that the trim must cover, 8.83 uA at the output (3.5 sigma of the output offset, 2.52 uA in the budget and 2.17 uA over the samples). The trim itself is issue 11.
 
 ### Monte Carlo of the sizing step
 
