@@ -9,7 +9,6 @@ from glamix.tables import TableError
 FULL_SCALE = 0.05       # V, each input of the dc grid
 RF_AMPLITUDE = 0.05     # V, the mix bench's RF peak
 LO_DRIVE = 0.2          # V differential, the mix bench's LO
-SIGMAS = 3.0
 TRIM_SIGMAS = 3.5       # output-offset range that a trim must cover
 KIND = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
@@ -105,7 +104,7 @@ def offset_budget(tables, corner, quad, rf, sink, load, i_pair, gm_rf, i_sink, n
     for name, value in (("i_pair", i_pair), ("gm_rf", gm_rf), ("i_sink", i_sink)):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise BudgetError(f"{name} must be a positive number, got {value!r}")
-    quad_terms, _ = gate_sigma(tables, corner, quad)
+    quad_terms, gm_id_quad = gate_sigma(tables, corner, quad)
     rf_terms, _ = gate_sigma(tables, corner, rf)
     sigma_quad = quad_terms["total"]
 
@@ -137,7 +136,6 @@ def offset_budget(tables, corner, quad, rf, sink, load, i_pair, gm_rf, i_sink, n
     # LO drive, and the share grows with the square of the quad offset.
     swing = pair_output(tables, corner, quad, i_pair, LO_DRIVE) / i_pair
     off_fraction = min(max((1 - swing) / 2, 0.0), 0.5)
-    _, gm_id_quad = gate_sigma(tables, corner, quad)
     thermal = equations.thermal_voltage(corner.temp)
     slope_factor = max(1.0, 1 / (gm_id_quad * thermal))
     quad_share = equations.quad_feedthrough_share(i_pair, off_fraction, 2 * sigma_quad, slope_factor, thermal,

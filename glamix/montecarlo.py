@@ -20,8 +20,23 @@ GROUPS = {
 FULL_SCALE = 0.05       # V, both inputs of the dc grid
 GRID = numpy.round(numpy.arange(-5, 6) * 0.01, 6)     # the dc bench's 11 points per input
 COARSE = 3              # points per input where only the offsets are wanted
+LO_DRIVE = 0.2          # V differential, the mix bench's LO
+RF_PEAK = 0.05          # V differential, the mix bench's RF
+MIX_IF, MIX_LO = 1e6, 100e6
+MIX_SETTLE, MIX_WINDOW = 50e-9, 1e-6
+_VALUES = re.compile(r"^\s*mc_(\w+)\s*:\s*(.*)$", re.MULTILINE)
+_PARAMS = re.compile(r"^\.param vlocm=\S+ vrfcm=\S+", re.MULTILINE)
+BENCHES = Path(__file__).resolve().parents[1] / "benches" / "gilbert"
 
 
+class MonteCarloError(RuntimeError):
+    pass
+
+
+Corner = kit.Corner
+
+
+# GRID
 def axis(points):
     """Input values of a grid of `points` per input over +/-50 mV; 11 gives the dc bench's GRID."""
     if isinstance(points, bool) or not isinstance(points, int) or points < 3 or points % 2 == 0:
@@ -35,18 +50,6 @@ def _checked(grid):
             or not numpy.all(numpy.isfinite(grid)):
         raise MonteCarloError(f"the dc grid must be an odd square of finite values, got shape {grid.shape}")
     return grid, axis(grid.shape[0])
-LO_DRIVE = 0.2          # V differential, the mix bench's LO
-RF_PEAK = 0.05          # V differential, the mix bench's RF
-MIX_IF, MIX_LO = 1e6, 100e6
-MIX_SETTLE, MIX_WINDOW = 50e-9, 1e-6
-_VALUES = re.compile(r"^\s*mc_(\w+)\s*:\s*(.*)$", re.MULTILINE)
-
-
-class MonteCarloError(RuntimeError):
-    pass
-
-
-Corner = kit.Corner
 
 
 # NETLIST
@@ -79,23 +82,43 @@ def expanded_cell(sizing, mismatched=None):
     return "\n".join(lines)
 
 
-def preamble(title, sizing, corner, seed, mismatched):
-    """Title, the kit's mismatch sections, seed, temperature, the expanded cell, supply and reference."""
+def preamble(sizing, corner, seed, mismatched):
+    """The kit's mismatch sections, seed, temperature and the expanded cell."""
     return [
-        title,
         kit.model_lines(corner.process, corner.res, corner.cap, mismatch=True),
         f".option seed={seed}",
         f".temp {corner.temp:g}",
         expanded_cell(sizing, mismatched),
-        f"vdd vdd 0 {corner.vdd:g}",
-        f"ibias vdd ibias {sizing['bias']['ibias_ua']:g}u",
     ]
+
+
+def bench_deck(name, sizing, corner, lines, wiring=0.0):
+    """A deck of benches/gilbert at the sizing's common modes and the corner's supply, after the given lines.
+
+    wiring adds that capacitance in F to the bench's 0.5 pF on each output.
+    """
+    path = BENCHES / f"{name}.sp"
+    if not path.is_file():
+        raise MonteCarloError(f"bench {path} is missing")
+    title, body = path.read_text().split("\n", 1)
+    bias = sizing["bias"]
+    body, found = _PARAMS.subn(f".param vlocm={bias['v_locm']:g} vrfcm={bias['v_rfcm']:g}", body)
+    if found != 1:
+        raise MonteCarloError(f"{path} has no .param line that starts with vlocm and vrfcm")
+    if wiring:
+        for output in ("cp ifp", "cn ifn"):
+            if f"{output} 0 0.5p" not in body:
+                raise MonteCarloError(f"{path} has no line '{output} 0 0.5p' to add the wiring to")
+            body = body.replace(f"{output} 0 0.5p", f"{output} 0 {0.5e-12 + wiring:g}")
+    return "\n".join([title] + lines + [body.replace("{vdd}", f"{corner.vdd:g}")])
 
 
 def header(sizing, corner, seed, mismatched):
     bias = sizing["bias"]
-    return "\n".join(preamble(f"{sizing['cell']} mismatch sample {seed} at {corner.name}", sizing, corner, seed,
-                              mismatched) + [
+    return "\n".join([f"{sizing['cell']} mismatch sample {seed} at {corner.name}"]
+                     + preamble(sizing, corner, seed, mismatched) + [
+        f"vdd vdd 0 {corner.vdd:g}",
+        f"ibias vdd ibias {bias['ibias_ua']:g}u",
         "vx x 0 0",
         "vy y 0 0",
         f"blop lop 0 v={bias['v_locm']:g} + v(x) / 2",
@@ -238,27 +261,8 @@ def run_static(sizing, corner, seed, folder, mismatched=None, points=len(GRID)):
 
 # TRANSIENT RUN
 def mix_deck(sizing, corner, seed, mismatched=None):
-    bias = sizing["bias"]
-    text = "\n".join(preamble(f"{sizing['cell']} mix transient of mismatch sample {seed} at {corner.name}", sizing,
-                              corner, seed, mismatched) + [
-        f"vlop lop 0 pulse({bias['v_locm'] - LO_DRIVE / 2:g} {bias['v_locm'] + LO_DRIVE / 2:g} 0 0.2n 0.2n 4.8n 10n)",
-        f"vlon lon 0 pulse({bias['v_locm'] + LO_DRIVE / 2:g} {bias['v_locm'] - LO_DRIVE / 2:g} 0 0.2n 0.2n 4.8n 10n)",
-        f"vrfp rfp 0 sin({bias['v_rfcm']:g} {RF_PEAK / 2:g} 101meg)",
-        f"vrfn rfn 0 sin({bias['v_rfcm']:g} {-RF_PEAK / 2:g} 101meg)",
-        f"x1 vdd 0 lop lon rfp rfn ifp ifn ibias {sizing['cell']}",
-        "cp ifp 0 0.5p",
-        "cn ifn 0 0.5p",
-        ".control",
-        "tran 10p 1.05u 0 400p",
-        "let vout = v(ifp) - v(ifn)",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=15",
-        "wrdata mix.txt vout",
-        ".endc",
-        ".end",
-    ])
-    return text + "\n"
+    """The mix bench on the expanded cell of one mismatch sample."""
+    return bench_deck("mix", sizing, corner, preamble(sizing, corner, seed, mismatched)) + "\n"
 
 
 def run_mix(sizing, corner, seed, folder, mismatched=None):
@@ -305,40 +309,18 @@ def run_many(sizing, corners, seeds, work, mismatched=None, jobs=1, points=len(G
 
 # NOMINAL SMALL-SIGNAL RUN
 def ifbw_deck(sizing, corner, wiring=0.0):
-    """The ifbw bench on the schematic without mismatch, with a wiring allowance in F on each output."""
-    bias = sizing["bias"]
-    lines = [
-        f"{sizing['cell']} IF bandwidth at {corner.name}",
-        kit.model_lines(corner.process, corner.res, corner.cap),
-        f".temp {corner.temp:g}",
-        expanded_cell(sizing, ()),
-        f"vdd vdd 0 {corner.vdd:g}",
-        f"ibias vdd ibias {bias['ibias_ua']:g}u",
-        f"vlop lop 0 {bias['v_locm'] + LO_DRIVE / 2:g}",
-        f"vlon lon 0 {bias['v_locm'] - LO_DRIVE / 2:g}",
-        f"vrfp rfp 0 dc {bias['v_rfcm']:g} ac 0.5",
-        f"vrfn rfn 0 dc {bias['v_rfcm']:g} ac 0.5 180",
-        f"x1 vdd 0 lop lon rfp rfn ifp ifn ibias {sizing['cell']}",
-        f"cp ifp 0 {0.5e-12 + wiring:g}",
-        f"cn ifn 0 {0.5e-12 + wiring:g}",
-        ".control",
-        "ac dec 50 100k 10g",
-        "let gain = mag(v(ifp) - v(ifn))",
-        "meas ac gain_1mhz find gain at=1meg",
-        "let edge = gain_1mhz / sqrt(2)",
-        "meas ac f3db when gain=$&edge fall=1",
-        "print gain_1mhz f3db",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    """The ifbw bench on the expanded cell without mismatch, with a wiring allowance in F on each output."""
+    lines = [kit.model_lines(corner.process, corner.res, corner.cap), f".temp {corner.temp:g}",
+             expanded_cell(sizing, ())]
+    return bench_deck("ifbw", sizing, corner, lines, wiring) + "\n"
 
 
 def run_ifbw(sizing, corner, folder, wiring=0.0):
+    """The ifbw bench's figure, the lower -3 dB frequency of the two LO signs, in MHz."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     result = spice.run(ifbw_deck(sizing, corner, wiring), folder, name="ifbw", raw=False)
-    if "f3db" not in result.printed:
+    if "f3db_mhz" not in result.printed:
         raise MonteCarloError(f"{folder}: the IF bandwidth run found no -3 dB point")
-    return result.printed["f3db"]
+    return result.printed["f3db_mhz"]

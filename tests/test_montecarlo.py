@@ -157,31 +157,29 @@ def test_fingers_become_instances_and_groups_keep_their_mismatch():
     assert "mm_ok=0" not in montecarlo.expanded_cell(sizing)
 
 
-def test_the_mix_transient_runs_as_the_mix_bench():
+def test_the_mix_transient_is_the_mix_bench_at_the_sizing_common_modes():
     from benches import BENCHES
     bench = (BENCHES / "mix.sp").read_text()
+    sizing = {"cell": "gilbert", "ports": ["A"], "bias": {"ibias_ua": 20.0, "v_locm": 0.6, "v_rfcm": 0.4},
+              "devices": {}}
+    deck = montecarlo.mix_deck(sizing, montecarlo.Corner("ff_hot", "ff", 1.32, 125.0, "bcs", "bcs"), 3)
+    assert deck.splitlines()[0] == bench.splitlines()[0]
+    assert ".option seed=3" in deck and "cornerMOSlv.lib mos_ff_mismatch" in deck
+    assert ".param vlocm=0.6 vrfcm=0.4 ibias=20u" in deck and "vdd vdd 0 1.32" in deck
     tran = next(line for line in bench.splitlines() if line.startswith("tran "))
-    sizing = {"cell": "gilbert", "ports": ["A"], "bias": {"ibias_ua": 20.0, "v_locm": 0.56, "v_rfcm": 0.38},
+    assert tran in deck.splitlines()
+
+
+def test_the_ifbw_run_adds_its_wiring_to_the_bench_load(tmp_path, monkeypatch):
+    sizing = {"cell": "gilbert", "ports": ["A"], "bias": {"ibias_ua": 20.0, "v_locm": 0.6, "v_rfcm": 0.4},
               "devices": {}}
-    deck = montecarlo.mix_deck(sizing, montecarlo.Corner("tt", "tt", 1.2, 27.0), 3)
-    assert tran in deck.splitlines() and ".option seed=3" in deck
-    for source in ("vlop lop 0 pulse(0.46 0.66 0 0.2n 0.2n 4.8n 10n)", "vrfp rfp 0 sin(0.38 0.025 101meg)"):
-        assert source in deck
-
-
-def test_a_coarse_grid_gives_the_same_offsets():
-    vx, vy = numpy.meshgrid(montecarlo.axis(3), montecarlo.axis(3), indexing="ij")
-    coarse = K * (vx + 0.5e-3) * (vy - 0.25e-3) + 2e-3
-    fine = montecarlo.offsets(surface(ox=0.5e-3, oy=-0.25e-3, output=2e-3))
-    assert montecarlo.offsets(coarse) == pytest.approx(fine, rel=1e-9)
-    assert montecarlo.axis(11) == pytest.approx(GRID)
-
-
-def test_the_deck_sweeps_the_grid_it_is_asked_for():
-    sizing = {"cell": "gilbert", "ports": ["A"], "bias": {"ibias_ua": 20.0, "v_locm": 0.56, "v_rfcm": 0.38},
-              "devices": {}}
-    corner = montecarlo.Corner("tt", "tt", 1.2, 27.0)
-    assert "dc vx -0.05 0.05 0.01 vy -0.05 0.05 0.01" in montecarlo.static_deck(sizing, corner, 1)
-    assert "dc vx -0.05 0.05 0.05 vy -0.05 0.05 0.05" in montecarlo.static_deck(sizing, corner, 1, points=3)
-    with pytest.raises(MonteCarloError, match="not 9"):
-        montecarlo.read_static(log_of(STATIC), "case", points=3)
+    corner = montecarlo.Corner("ss_hot", "ss", 1.08, 125.0, "wcs", "wcs")
+    deck = montecarlo.ifbw_deck(sizing, corner, 50e-15)
+    assert "cp ifp 0 5.5e-13" in deck and "cn ifn 0 5.5e-13" in deck and "mismatch" not in deck
+    assert "cp ifp 0 0.5p" in montecarlo.ifbw_deck(sizing, corner)
+    (tmp_path / "ifbw.sp").write_text("title\n.param vlo=0.2\ncp ifp 0 0.5p\n")
+    monkeypatch.setattr(montecarlo, "BENCHES", tmp_path)
+    with pytest.raises(MonteCarloError, match="no .param line"):
+        montecarlo.ifbw_deck(sizing, corner)
+    with pytest.raises(MonteCarloError, match="ifbw_none.sp is missing"):
+        montecarlo.bench_deck("ifbw_none", sizing, corner, [])

@@ -6,8 +6,8 @@ from glamix import budget, montecarlo
 from glamix.sizing.errors import SizingRefused, TargetError
 
 GAIN_DEVICES = "M1 to M6"
-RF_STEP = 0.05          # V differential, the mix bench's RF peak
-LO_DRIVE = 0.2          # V differential, the mix bench's LO
+RF_STEP = montecarlo.RF_PEAK
+LO_DRIVE = montecarlo.LO_DRIVE
 
 
 # TARGETS
@@ -61,16 +61,16 @@ def load_design(raw, where, corner_names):
 
 # PREDICTIONS FROM THE TABLES
 def static_gain_db(circuit, v_locm, v_rfcm):
-    """Conversion gain of a square LO from the static LO states, (2/pi) times the mean RF slope."""
-    outputs = {}
-    for sign_x in (+1, -1):
-        for sign_y in (+1, -1):
+    """Conversion gain of a square LO from the static LO states solved from the tables."""
+    states = {}
+    for lo, sign_x in (("p", +1), ("n", -1)):
+        for rf, sign_y in (("p", +1), ("n", -1)):
             nodes = circuit.solve(v_locm, v_rfcm, sign_x * LO_DRIVE, sign_y * RF_STEP)
-            outputs[(sign_x, sign_y)] = circuit.output(nodes)
-    slope = ((outputs[(1, 1)] - outputs[(1, -1)]) - (outputs[(-1, 1)] - outputs[(-1, -1)])) / (4 * RF_STEP)
-    if slope == 0:
-        raise SizingRefused("conversion gain", circuit.corner.name, GAIN_DEVICES, "the cell has no RF slope")
-    return 20 * math.log10(2 / math.pi * abs(slope))
+            states[f"lo_{lo}_rf_{rf}"] = circuit.output(nodes)
+    try:
+        return montecarlo.static_gain_db(states)
+    except montecarlo.MonteCarloError:
+        raise SizingRefused("conversion gain", circuit.corner.name, GAIN_DEVICES, "the cell has no RF slope") from None
 
 
 def supply_ma(circuit, v_locm, v_rfcm, reference):
@@ -124,7 +124,7 @@ def check(sizing, circuits, tables, design, work, jobs=1, log=print):
     ifbw = {}
     for name in design["ifbw_corners"]:
         found = montecarlo.run_ifbw(sizing, circuits[name].corner, work / f"ifbw_{name}", design["wiring"])
-        ifbw[name] = round(found / 1e6, 2)
+        ifbw[name] = round(found, 2)
     record["ifbw_mhz"] = ifbw
     worst = min(ifbw, key=ifbw.get)
     if ifbw[worst] < design["ifbw_mhz"]:

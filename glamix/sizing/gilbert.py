@@ -35,9 +35,6 @@ MODELS = {"quad": NMOS, "rf_pair": PMOS, "tail": PMOS, "sink": NMOS}
 CHECKED = {"balanced": ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "MB2"),
            "xor": ("M5", "M6", "M7", "M8", "M9")}
 
-
-
-
 Corner = kit.Corner
 
 

@@ -35,7 +35,7 @@ def evaluate(targets_path, targets, tables_folder, limits_path, wanted, work, qu
     row["gain_db"] = min(design.static_gain_db(circuits[name], sizing["bias"]["v_locm"], sizing["bias"]["v_rfcm"])
                          for name in wanted["gain_corners"])
     row["ifbw_mhz"] = min(montecarlo.run_ifbw(sizing, corners[name], folder / f"ifbw_{name}",
-                                              wanted["wiring"]) / 1e6 for name in wanted["ifbw_corners"])
+                                              wanted["wiring"]) for name in wanted["ifbw_corners"])
     row["lo_load_pf"] = max(design.lo_load_pf(sizing, tables, corners[name]) for name in corners)
     row["gate_area_um2"] = gate_area(sizing)
     row["layout_area_um2"] = LAYOUT_PER_GATE * row["gate_area_um2"]
