@@ -94,7 +94,7 @@ The untrimmed error falls as the quad and the loads grow, but not far enough. Th
 
 ### Monte Carlo of the sizing step
 
-40 samples (seeds 1 to 40) of the schematic with the kit's mismatch sections, every finger its own instance, at commit 443177a (`make sizing`):
+40 samples (seeds 1 to 40) of the schematic with the kit's mismatch sections, every finger its own instance, at commit 8fdaae7 (`make sizing`):
 
 | figure, mean + 3 sigma of 40 | tt | ff_hot | target |
 |---|---|---|---|

@@ -32,7 +32,7 @@ Section [design] of the targets file states the specification's rows with margin
 | target | value | how it is predicted |
 |---|---|---|
 | conversion gain at ff_hot and ss_hot | at least 3 dB (limit 0 dB) | (2/pi) times the mean RF slope of the four static LO states at +/-0.2 V LO and +/-50 mV RF, solved from the tables |
-| IF bandwidth at ss_hot and ss_cold | at least 180 MHz (20% over 150 MHz) | AC run of the schematic in ngspice, fingers as instances, with 50 fF of wiring on each output beside the bench's 0.5 pF |
+| IF bandwidth at ss_hot and ss_cold | at least 180 MHz (20% over 150 MHz) | the ifbw bench (the lower of the two LO signs) on the schematic in ngspice, fingers as instances, with 50 fF of wiring on each output beside the bench's 0.5 pF |
 | supply current at every corner | at most 1.42 mA (limit 1.5 mA) | loads, tail, tail diode and the reference, from the tables |
 | LO load at every corner | at most 2.0 pF on each LO input | Cgg of the two quad devices on one input from the tables |
 | LO feedthrough at tt and ff_hot | at most 0.0253 (0.8 of 0.0316) at mean + 3 sigma | the 40-sample Monte Carlo below |
@@ -50,7 +50,7 @@ The budget sums magnitudes as if every term met its worst sign at one grid corne
 
 ## Monte Carlo step
 
-`glamix size` ends with 40 samples (seeds 1 to 40) of the schematic at tt and at ff_hot, with the kit's mismatch sections of cornerMOSlv.lib, cornerRES.lib and cornerCAP.lib. Every finger is its own instance, as in the extracted netlist, so the length and width terms average over the fingers as they do at signoff. Each sample is one ngspice run with two dc sweeps: the static LO states (LO -0.2, 0 and +0.2 V by RF -50, 0 and +50 mV, which hold the output at zero input) and the 11 x 11 grid of the dc bench. Sweeps carry each solution to the next point, which takes a third of the time of an operating point per state. From them come the dc error as the bench computes it, the same error after an ideal removal of the output at zero input (named so wherever it is printed), the X, Y and output offsets of a least-squares fit, and the static feedthrough |O+ - O-| / (G A), which is 2 Vos/A for an RF-input offset. The sample with the largest static feedthrough at each corner is then run as the mix bench's transient, which confirms the static figure.
+`glamix size` ends with 40 samples (seeds 1 to 40) of the schematic at tt and at ff_hot, with the kit's mismatch sections of cornerMOSlv.lib, cornerRES.lib and cornerCAP.lib. Every finger is its own instance, as in the extracted netlist, so the length and width terms average over the fingers as they do at signoff. Each sample is one ngspice run with two dc sweeps: the static LO states (LO -0.2, 0 and +0.2 V by RF -50, 0 and +50 mV, which hold the output at zero input) and the 11 x 11 grid of the dc bench. Sweeps carry each solution to the next point, so one sample took 2.4 s on one thread at tt, against 8.4 s with an operating point per state. From them come the dc error as the bench computes it, the same error after an ideal removal of the output at zero input (named so wherever it is printed), the X, Y and output offsets of a least-squares fit, and the static feedthrough |O+ - O-| / (G A), which is 2 Vos/A for an RF-input offset. The sample with the largest static feedthrough at each corner is then run through the mix bench deck itself, which confirms the static figure.
 
 ## Reach
 
@@ -58,7 +58,7 @@ The budget sums magnitudes as if every term met its worst sign at one grid corne
 
 ## Result
 
-Made by `make sizing` at commit 443177a (the devices are the same as at 07a8b2d), from designs/gilbert/targets.toml: supply currents I_T = 600 uA and I_S = 660 uA, quad 24 fingers of 10 x 0.75 um, RF pair gm/ID 17 at 1 um, tail 12 at 1 um, sinks 10 at 6 um, 700 Ohm loads 4 um wide, margin 30 mV. The choice is V_LOCM = 0.56 V and V_RFCM = 0.38 V.
+Made by `make sizing` at commit 8fdaae7 (the devices are the same as at 07a8b2d), from designs/gilbert/targets.toml: supply currents I_T = 600 uA and I_S = 660 uA, quad 24 fingers of 10 x 0.75 um, RF pair gm/ID 17 at 1 um, tail 12 at 1 um, sinks 10 at 6 um, 700 Ohm loads 4 um wide, margin 30 mV. The choice is V_LOCM = 0.56 V and V_RFCM = 0.38 V.
 
 | device | role | W (um) | L (um) | fingers |
 |---|---|---|---|---|
