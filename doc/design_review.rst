@@ -154,6 +154,6 @@ These were found while the gm/ID tables were built and checked against direct op
    * - T4
      - Small output differences are not read well from the tables
      - medium
-     - Glamix's sizing at tt: the dc grid solved from the tables shows 2.6% of nonlinearity where ngspice shows 0.93% (the first Glamix sizing), and the small-signal full scale dG/dI_pair times gm_rf times (50 mV)^2 reads 112 uA where the nominal ngspice grid reads 83 uA, and 49 against 55 uA at ff_hot.
+     - Glamix's sizing at tt: the dc grid solved from the tables shows 3.07% of nonlinearity where ngspice shows 0.98%, and the small-signal full scale dG/dI_pair times gm_rf times (50 mV)^2 reads 112 uA where the nominal ngspice grid reads 83 uA, and 49 against 55 uA at ff_hot.
      - The budget takes the nonlinearity and the full scale from one nominal ngspice dc grid of the schematic at each budget corner, and the other terms from the tables.
-     - A listed miss in ``tests/test_budget.py`` compares the tables' full scale with the nominal grid at tt.
+     - Two listed misses in ``tests/test_budget.py`` compare the tables' nonlinearity and full scale with the nominal grid at tt.

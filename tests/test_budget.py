@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from glamix import budget, characterise, equations, montecarlo
+from glamix import budget, characterise, equations, kit, montecarlo, spice
 from glamix.budget import BudgetError
 from glamix.netlist import load_sizing
 from glamix.sizing import gilbert
@@ -52,6 +52,19 @@ def test_resistor_sigma_written_out():
     assert equations.resistor_sigma(2.0, 9.7) == pytest.approx(0.003835, rel=2e-3)
 
 
+def test_resistor_sigma_against_200_resistors_of_one_run(tmp_path):
+    # 1 mA through each of 200 loads of 2 x 9.7 um, kit mismatch on, seed 3: the spread of
+    # their voltages is that of R, which the formula puts at 0.3835%
+    lines = ["rppd mismatch", kit.model_lines(mismatch=True), ".option seed=3"]
+    for index in range(200):
+        lines += [f"X{index} a{index} 0 0 rppd w=2u l=9.7u", f"I{index} 0 a{index} 1m"]
+    lines += [".control", "op"] + [f"echo rv: $&v(a{index})" for index in range(200)] + [".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", tmp_path / "rppd", raw=False).log
+    values = numpy.array([float(line.split()[1]) for line in log.splitlines() if line.startswith("rv:")])
+    assert values.size == 200
+    assert values.std(ddof=1) / values.mean() == pytest.approx(equations.resistor_sigma(2.0, 9.7), rel=0.15)
+
+
 def test_resistor_sigma_falls_with_area():
     assert equations.resistor_sigma(4.0, 19.4) < equations.resistor_sigma(2.0, 9.7) / 1.9
     with pytest.raises(equations.EquationError):
@@ -83,6 +96,17 @@ def test_a_broken_current_fails(sizing, tables):
     with pytest.raises(BudgetError, match="full_scale"):
         budget.offset_budget(tables, TT, quad, rf, sink, (4.0, 10.0), 2 * quad.current, point["M5"]["gm"],
                              sink.current, 1.0, 0.0, -1e-6)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the dc grid solved from the tables reads 3.07% of "
+                   "nonlinearity at tt against 0.98% from the nominal ngspice grid, because the tables interpolate "
+                   "linearly in VDS; glamix size takes the ngspice figure")
+def test_table_nonlinearity_against_the_nominal_grid(sizing, tables, nominal):
+    circuit = gilbert.Circuit(sizing["devices"], tables, TT, sizing["bias"]["ibias_ua"] * 1e-6)
+    bias = sizing["bias"]
+    grid = numpy.array([[circuit.output(circuit.solve(bias["v_locm"], bias["v_rfcm"], float(x), float(y)))
+                         for y in montecarlo.GRID] for x in montecarlo.GRID])
+    assert montecarlo.dc_error(grid)["error_pct"] == pytest.approx(nominal.error_pct, rel=0.5)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the tables' small-signal full scale, dG/dI_pair times gm_rf "

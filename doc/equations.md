@@ -107,12 +107,12 @@ The gate sigma of a device is its current error of "Mismatch" over its gm/ID. G,
 
     sigma_R / R = sqrt((1.5 % / sqrt(W L))^2 + (0.01 um / (W sqrt(L)))^2 + (0.01 um / (L sqrt(W)))^2)
 
-with W and L in um. It reads 0.40% for 200 resistors of 2 x 9.7 um in one ngspice run, against 0.38% from the formula (``tests/test_budget.py`` holds the hand value).
+with W and L in um. `tests/test_budget.py` runs 200 resistors of 2 x 9.7 um in one ngspice run (seed 3) and holds their spread within 15% of the formula's 0.38%.
 
 At a grid corner the signs of the X and Y terms are free, so the magnitudes add. The error of one sample is taken as the nonlinearity plus |O| + |ox| + |oy|, and its mean + 3 sigma is that of a sum of folded normals,
 
     NL + sqrt(2/pi) sum(sigma_i) + 3 sqrt((1 - 2/pi) sum(sigma_i^2))
 
-(``glamix.equations.folded_3sigma``). The sum assumes that every term meets its worst sign at the same corner, so it stands above the Monte Carlo (doc/sizing.md). After an output-offset trim at zero input, the constant part of O is gone. What is left is the quad's share that changes with Vx, c times the quad term, and half a trim step. The nonlinearity comes from a nominal ngspice dc grid of the schematic, because the tables' linear interpolation in VDS gives the quad's small drain-voltage changes steps that read as 2.6% of nonlinearity where ngspice reads 0.93% (first Glamix sizing, tt).
+(``glamix.equations.folded_3sigma``). The sum assumes that every term meets its worst sign at the same corner, so it stands above the Monte Carlo (doc/sizing.md). After an output-offset trim at zero input, the constant part of O is gone. What is left is the quad's share that changes with Vx, c times the quad term, and half a trim step. The nonlinearity comes from a nominal ngspice dc grid of the schematic, because the tables' linear interpolation in VDS gives the quad's small drain-voltage changes steps that read as 3.07% of nonlinearity where ngspice reads 0.98% (the committed sizing at tt, a listed miss in `tests/test_budget.py`).
 
 The feedthrough budget takes the Y offset as the RF-input offset of "LO feedthrough", with the quad's share added in quadrature, and its mean + 3 sigma as that of a folded normal, 2.60 times the one-sigma ratio.

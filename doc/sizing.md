@@ -50,7 +50,7 @@ The budget sums magnitudes as if every term met its worst sign at one grid corne
 
 ## Monte Carlo step
 
-`glamix size` ends with 40 samples (seeds 1 to 40) of the schematic at tt and at ff_hot, with the kit's mismatch sections of cornerMOSlv.lib, cornerRES.lib and cornerCAP.lib. Every finger is its own instance, as in the extracted netlist, so the length and width terms average over the fingers as they do at signoff. Each sample is one ngspice run with two dc sweeps: the static LO states (LO -0.2, 0 and +0.2 V by RF -50, 0 and +50 mV, which hold the output at zero input) and the 11 x 11 grid of the dc bench. Sweeps carry each solution to the next point, so one sample took 2.4 s on one thread at tt, against 8.4 s with an operating point per state. From them come the dc error as the bench computes it, the same error after an ideal removal of the output at zero input (named so wherever it is printed), the X, Y and output offsets of a least-squares fit, and the static feedthrough |O+ - O-| / (G A), which is 2 Vos/A for an RF-input offset. The sample with the largest static feedthrough at each corner is then run through the mix bench deck itself, which confirms the static figure.
+`glamix size` ends with 40 samples (seeds 1 to 40) of the schematic at tt and at ff_hot, with the kit's mismatch sections of cornerMOSlv.lib, cornerRES.lib and cornerCAP.lib. Every finger is its own instance, as in the extracted netlist, so the length and width terms average over the fingers as they do at signoff. Each sample is one ngspice run with two dc sweeps: the static LO states (LO -0.2, 0 and +0.2 V by RF -50, 0 and +50 mV, which hold the output at zero input) and the 11 x 11 grid of the dc bench. Sweeps carry each solution to the next point. With an operating point per state instead, the sizing step took 385.7 s in the CI run of commit 55d5b4c, against 217.1 s with the sweeps in the CI run of 4e75847 (`.ci/run` on two cores; the first run shared the machine with other work). From them come the dc error as the bench computes it, the same error after an ideal removal of the output at zero input (named so wherever it is printed), the X, Y and output offsets of a least-squares fit, and the static feedthrough |O+ - O-| / (G A), which is 2 Vos/A for an RF-input offset. The sample with the largest static feedthrough at each corner is then run through the mix bench deck itself, which confirms the static figure.
 
 ## Reach
 
