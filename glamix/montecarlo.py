@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from glamix import kit, spectrum, spice
+from glamix import kit, netlist, spectrum, spice
 
 GROUPS = {
     "quad": ("M1", "M2", "M3", "M4"),
@@ -16,6 +16,7 @@ GROUPS = {
     "sink": ("M8", "M9"),
     "bias": ("MB1", "MB2", "MB3"),
     "load": ("RLP", "RLN"),
+    "trim": (),
 }
 FULL_SCALE = 0.05       # V, both inputs of the dc grid
 GRID = numpy.round(numpy.arange(-5, 6) * 0.01, 6)     # the dc bench's 11 points per input
@@ -26,6 +27,8 @@ MIX_IF, MIX_LO = 1e6, 100e6
 MIX_SETTLE, MIX_WINDOW = 50e-9, 1e-6
 _VALUES = re.compile(r"^\s*mc_(\w+)\s*:\s*(.*)$", re.MULTILINE)
 _PARAMS = re.compile(r"^\.param vlocm=\S+ vrfcm=\S+", re.MULTILINE)
+_INSTANCE = re.compile(r"^x1 vdd 0 lop lon rfp rfn ifp ifn ibias .*$", re.MULTILINE)
+BENCH_TRIM_NETS = {name: name.lower() for name in netlist.trim_ports(netlist.MOST_TRIM_BITS)}
 BENCHES = Path(__file__).resolve().parents[1] / "benches" / "gilbert"
 
 
@@ -67,6 +70,7 @@ def expanded_cell(sizing, mismatched=None):
         raise MonteCarloError(f"unknown device group {sorted(unknown)}; known: {', '.join(GROUPS)}")
     chosen = set(GROUPS) if mismatched is None else set(mismatched)
     on = {name for group in chosen for name in GROUPS[group]}
+    on |= {name for name, device in sizing["devices"].items() if device.get("role") in chosen}
     lines = [f".subckt {sizing['cell']} {' '.join(sizing['ports'])}"]
     for name, device in sizing["devices"].items():
         flag = 1 if name in on else 0
@@ -105,12 +109,15 @@ def bench_deck(name, sizing, corner, lines, wiring=0.0):
     body, found = _PARAMS.subn(f".param vlocm={bias['v_locm']:g} vrfcm={bias['v_rfcm']:g}", body)
     if found != 1:
         raise MonteCarloError(f"{path} has no .param line that starts with vlocm and vrfcm")
+    body, found = _INSTANCE.subn(netlist.instance(sizing, BENCH_TRIM_NETS), body)
+    if found != 1:
+        raise MonteCarloError(f"{path} has no instance line of the cell")
     if wiring:
         for output in ("cp ifp", "cn ifn"):
             if f"{output} 0 0.5p" not in body:
                 raise MonteCarloError(f"{path} has no line '{output} 0 0.5p' to add the wiring to")
             body = body.replace(f"{output} 0 0.5p", f"{output} 0 {0.5e-12 + wiring:g}")
-    return "\n".join([title] + lines + [body.replace("{vdd}", f"{corner.vdd:g}")])
+    return "\n".join([title] + lines + [f".param vdd={corner.vdd:g}", body])
 
 
 def header(sizing, corner, seed, mismatched):
@@ -125,7 +132,7 @@ def header(sizing, corner, seed, mismatched):
         f"blon lon 0 v={bias['v_locm']:g} - v(x) / 2",
         f"brfp rfp 0 v={bias['v_rfcm']:g} + v(y) / 2",
         f"brfn rfn 0 v={bias['v_rfcm']:g} - v(y) / 2",
-        f"x1 vdd 0 lop lon rfp rfn ifp ifn ibias {sizing['cell']}",
+        netlist.instance(sizing),
         "cp ifp 0 0.5p",
         "cn ifn 0 0.5p",
     ])

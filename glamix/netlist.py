@@ -6,7 +6,8 @@ import jinja2
 
 PORTS = ["VDD", "VSS", "LOP", "LON", "RFP", "RFN", "IFP", "IFN", "IBIAS"]
 MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3}
-ROLE_ORDER = ["quad", "rf_pair", "tail", "sink", "bias", "load"]
+ROLE_ORDER = ["quad", "rf_pair", "tail", "sink", "bias", "load", "trim"]
+MOST_TRIM_BITS = 8
 TEMPLATES = Path(__file__).parent / "templates"
 
 
@@ -28,14 +29,80 @@ def _number(device, name, key, positive=True):
     return value
 
 
+def trim_ports(bits):
+    """Sign first, then the magnitude bits from the largest."""
+    return ["TSIGN"] + [f"TRIM{bit}" for bit in reversed(range(bits))]
+
+
+def ports_of(sizing):
+    trim = sizing.get("trim")
+    return PORTS + (trim_ports(trim["bits"]) if trim else [])
+
+
+def instance(sizing, trim_nets=None):
+    """The bench's instance line, with every trim bit tied to trim_nets (VSS when None)."""
+    trim = sizing.get("trim")
+    tied = []
+    if trim:
+        names = trim_ports(trim["bits"])
+        tied = [(trim_nets or {}).get(name, "0") for name in names]
+    return " ".join(["x1 vdd 0 lop lon rfp rfn ifp ifn ibias"] + tied + [sizing["cell"]])
+
+
+def _trim_bits(sizing, source):
+    trim = sizing["trim"]
+    if not isinstance(trim, dict):
+        raise SizingError(f"{source}: trim must be a table")
+    bits = trim.get("bits")
+    if isinstance(bits, bool) or not isinstance(bits, int) or not 1 <= bits <= MOST_TRIM_BITS:
+        raise SizingError(f"{source}: trim bits must be a whole number from 1 to {MOST_TRIM_BITS}, got {bits!r}")
+    return bits
+
+
+def _check_trim(sizing, source):
+    """The DAC's devices must agree with its bits: 2**k units on bit k, one enable and one dump switch a bit."""
+    trim = sizing["trim"]
+    bits = _trim_bits(sizing, source)
+    diodes = trim.get("diode_units")
+    if isinstance(diodes, bool) or not isinstance(diodes, int) or diodes < 1:
+        raise SizingError(f"{source}: trim diode_units must be a whole number, got {diodes!r}")
+    devices = {name: device for name, device in sizing["devices"].items() if device["role"] == "trim"}
+    units = {}
+    switches = {"enable": {}, "dump": {}}
+    for name, device in devices.items():
+        drain, gate = device["nets"][:2]
+        if gate == "ND" and drain.startswith("U"):
+            units[drain] = units.get(drain, 0) + 1
+        if gate.startswith("TRIM"):
+            kind = "dump" if device["model"].endswith("pmos") else "enable"
+            switches[kind].setdefault(gate, []).append(name)
+    found_diodes = sum(1 for device in devices.values() if device["nets"][:2] == ["ND", "ND"])
+    if found_diodes != diodes:
+        raise SizingError(f"{source}: the trim reference has {found_diodes} diode units, its record says {diodes}")
+    wanted = {f"U{bit}": 2 ** bit for bit in range(bits)}
+    for net in sorted(set(units) | set(wanted)):
+        if units.get(net, 0) != wanted.get(net, 0):
+            raise SizingError(f"{source}: trim bit {net[1:]} has {units.get(net, 0)} unit devices, but "
+                              f"{bits} trim bits want {wanted.get(net, 0)}")
+    names = [f"TRIM{bit}" for bit in range(bits)]
+    for kind, found in switches.items():
+        for gate in sorted(set(found) | set(names)):
+            if len(found.get(gate, [])) != (1 if gate in names else 0):
+                raise SizingError(f"{source}: trim bit {gate} has {len(found.get(gate, []))} {kind} switches, but "
+                                  f"{bits} trim bits want {1 if gate in names else 0}")
+
+
 def check_sizing(sizing, source="sizing"):
     if not isinstance(sizing, dict):
         raise SizingError(f"{source}: the top level must be a table")
     for key in ("cell", "ports", "devices"):
         if key not in sizing:
             raise SizingError(f"{source}: key {key!r} is missing")
-    if list(sizing["ports"]) != PORTS:
-        raise SizingError(f"{source}: ports must be {' '.join(PORTS)}, got {sizing['ports']!r}")
+    if "trim" in sizing:
+        _trim_bits(sizing, source)
+    wanted = ports_of(sizing)
+    if list(sizing["ports"]) != wanted:
+        raise SizingError(f"{source}: ports must be {' '.join(wanted)}, got {sizing['ports']!r}")
     devices = sizing["devices"]
     if not isinstance(devices, dict) or not devices:
         raise SizingError(f"{source}: devices must be a non-empty table")
@@ -56,6 +123,10 @@ def check_sizing(sizing, source="sizing"):
             fingers = device.get("ng")
             if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
                 raise SizingError(f"{source}: device {name}: ng must be a whole number of fingers, got {fingers!r}")
+    if "trim" in sizing:
+        _check_trim(sizing, source)
+    elif any(device["role"] == "trim" for device in devices.values()):
+        raise SizingError(f"{source}: devices of role trim need a trim table with their bits")
     return sizing
 
 

@@ -129,7 +129,7 @@ def deck(sizing, process, drives):
         f"vlon lon 0 {bias['v_locm']:g}",
         f"vrfp rfp 0 {bias['v_rfcm']:g}",
         f"vrfn rfn 0 {bias['v_rfcm']:g}",
-        "x1 vdd 0 lop lon rfp rfn ifp ifn ibias gilbert",
+        netlist.instance(sizing),
         ".control",
         "op",
         "print " + " ".join(f"{probe(name, model)}[{quantity}]" for name, model in mos for quantity in ("ids", "gm")),

@@ -14,12 +14,13 @@ def cell_text():
 
 def bench_deck(name, cell, vdd=1.2, process="tt", models=True):
     """A bench made runnable as signoff runs it: models and the cell after the title line."""
-    title, body = (BENCHES / f"{name}.sp").read_text().replace("{vdd}", str(vdd)).split("\n", 1)
-    parts = [title, kit.model_lines(process) if models else "", cell, body]
+    title, body = (BENCHES / f"{name}.sp").read_text().split("\n", 1)
+    parts = [title, kit.model_lines(process) if models else "", f".param vdd={vdd}", cell, body]
     return "\n".join(parts)
 
 
-INSTANCE = "x1 vdd 0 lop lon rfp rfn ifp ifn ibias gilbert"
+INSTANCE = netlist.instance(netlist.load_sizing(SIZING))
+BENCH_INSTANCE = netlist.instance(netlist.load_sizing(SIZING), {port: port.lower() for port in netlist.trim_ports(4)})
 
 
 def cell_deck(title, sources, control, process="tt"):

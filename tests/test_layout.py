@@ -7,6 +7,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from glamix import netlist
+from glamix.sizing import trim
+
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "designs" / "gilbert" / "sizing.json"
 
@@ -56,6 +59,78 @@ def test_transistors_equal_sizing(layout):
     wanted = Counter((device["model"], round(device["w"], 3), round(device["l"], 3), device["ng"])
                      for device in sizing["devices"].values() if device["model"] != "rppd")
     assert Counter(transistors(layout)) == wanted
+
+
+def test_trim_units_in_one_row(layout):
+    sizing = json.loads(SIZING.read_text())
+    trim = [device for device in sizing["devices"].values()
+            if device["role"] == "trim" and device["model"] == "sg13_lv_nmos"]
+    diodes = {device["nets"][0] for device in trim if device["nets"][0] == device["nets"][1]}
+    units = [device for device in trim if device["nets"][1] in diodes]
+    size = {(device["w"], device["l"]) for device in units}
+    assert len(size) == 1
+    w, l = size.pop()
+    rows = Counter()
+    top = layout.top_cell()
+    for instance in top.each_inst():
+        gates = (region(layout, instance.cell, GATPOLY) & region(layout, instance.cell, ACTIV)).merged()
+        boxes = [polygon.bbox() for polygon in gates.each()]
+        if len(boxes) == 1 and (boxes[0].height() * layout.dbu, boxes[0].width() * layout.dbu) == pytest.approx((w, l)):
+            rows[round(instance.dbbox().bottom, 3)] += 1
+    assert list(rows.values()) == [len(units)]
+
+
+def test_trim_pmos_beside_column_rows(layout):
+    sizing = json.loads(SIZING.read_text())
+    pmos = [device for device in sizing["devices"].values() if device["model"] == "sg13_lv_pmos"]
+    trim = {(device["w"], device["l"], device["ng"]) for device in pmos if device["role"] == "trim"}
+    own = {(device["w"], device["l"], device["ng"]) for device in pmos if device["role"] != "trim"}
+    assert not trim & own
+    guests, rows = [], []
+    for instance in layout.top_cell().each_inst():
+        gates = (region(layout, instance.cell, GATPOLY) & region(layout, instance.cell, ACTIV)).merged()
+        if gates.is_empty() or (gates - region(layout, instance.cell, PSD)).merged().count():
+            continue
+        boxes = [polygon.bbox() for polygon in gates.each()]
+        size = (round(sum(box.height() for box in boxes) * layout.dbu, 3), round(boxes[0].width() * layout.dbu, 3),
+                len(boxes))
+        (guests if size in trim else rows).append(instance.dbbox())
+    assert guests
+    for guest in guests:
+        assert any(row.bottom <= guest.bottom and guest.top <= row.top for row in rows), guest
+
+
+def resized_trim(bits, dump_w=None):
+    """The sizing with its DAC rebuilt for another bit count, and optionally wider dump switches."""
+    sizing = json.loads(SIZING.read_text())
+    devices = sizing["devices"]
+    unit, switch, reference = devices["MTD0"], devices["MTE0"], devices["MTR"]
+    wanted = {"unit_w_um": unit["w"], "unit_l_um": unit["l"], "switch_w_um": switch["w"], "switch_l_um": switch["l"],
+              "reference_w_um": reference["w"], "diode_units": sizing["trim"]["diode_units"],
+              "dummies": sizing["trim"]["dummies"]}
+    found = trim.devices(bits, wanted, reference["l"])
+    for device in found.values():
+        if dump_w and device["model"] == "sg13_lv_pmos" and device["nets"][1].startswith("TRIM"):
+            device["w"] = dump_w
+    sizing["devices"] = dict({name: device for name, device in devices.items() if device["role"] != "trim"}, **found)
+    sizing["trim"] = dict(sizing["trim"], bits=bits)
+    sizing["ports"] = netlist.PORTS + netlist.trim_ports(bits)
+    return sizing
+
+
+@pytest.mark.parametrize("bits, dump_w", [(3, None), (5, None), (4, 6.0)])
+def test_other_trim_sizes_draw(tmp_path, bits, dump_w):
+    sizing = resized_trim(bits, dump_w)
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizing))
+    out = tmp_path / "gilbert.gds"
+    done = draw(path, out)
+    assert done.returncode == 0, done.stderr + done.stdout
+    drawn = db.Layout()
+    drawn.read(str(out))
+    wanted = Counter((device["model"], round(device["w"], 3), round(device["l"], 3), device["ng"])
+                     for device in sizing["devices"].values() if device["model"] != "rppd")
+    assert Counter(transistors(drawn)) == wanted
 
 
 def test_loads_equal_sizing(layout):

@@ -165,7 +165,7 @@ def test_the_mix_transient_is_the_mix_bench_at_the_sizing_common_modes():
     deck = montecarlo.mix_deck(sizing, montecarlo.Corner("ff_hot", "ff", 1.32, 125.0, "bcs", "bcs"), 3)
     assert deck.splitlines()[0] == bench.splitlines()[0]
     assert ".option seed=3" in deck and "cornerMOSlv.lib mos_ff_mismatch" in deck
-    assert ".param vlocm=0.6 vrfcm=0.4 ibias=20u" in deck and "vdd vdd 0 1.32" in deck
+    assert ".param vlocm=0.6 vrfcm=0.4 ibias=20u" in deck and ".param vdd=1.32" in deck
     tran = next(line for line in bench.splitlines() if line.startswith("tran "))
     assert tran in deck.splitlines()
 

@@ -33,9 +33,11 @@ def test_currents_add_up_at_the_source_nodes(point):
 
 
 def test_supply_current_by_hand(point):
-    _, values = point
+    sizing, values = point
     loads = sum(current(values, name) for name in ("M1", "M2", "M3", "M4"))
-    by_hand = current(values, "M7") + current(values, "MB3") + loads + 20e-6  # the bench feeds IBIAS from VDD
+    trim = sum(current(values, name) for name, device in sizing["devices"].items()
+               if device["role"] == "trim" and device["model"] == "sg13_lv_pmos")
+    by_hand = current(values, "M7") + current(values, "MB3") + trim + loads + 20e-6  # the bench feeds IBIAS from VDD
     assert values["idd"] == pytest.approx(by_hand, rel=0.005)
 
 

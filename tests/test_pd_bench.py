@@ -11,7 +11,7 @@ import numpy
 import pytest
 
 from glamix import phase, spice
-from benches import BENCHES, INSTANCE, ROOT, SIZING, bench_deck, bias, cell_deck, cell_text
+from benches import BENCH_INSTANCE, BENCHES, ROOT, SIZING, bench_deck, bias, cell_deck, cell_text
 
 POST = ROOT / "benches" / "gilbert" / "pd_post.py"
 TRAN = "tran 50p 15n 0 50p"
@@ -131,7 +131,7 @@ def test_longer_settling_moves_the_ratio_little(tmp_path, figures):
 # A SWAPPED OUTPUT
 def test_swapped_output_fails_the_row(tmp_path):
     folder = tmp_path / "swapped"
-    run_bench(folder, lambda deck: replaced(deck, INSTANCE, INSTANCE.replace("ifp ifn", "ifn ifp")))
+    run_bench(folder, lambda deck: replaced(deck, BENCH_INSTANCE, BENCH_INSTANCE.replace("ifp ifn", "ifn ifp")))
     code, printed, error = post(folder)
     assert code == 0, error
     assert printed["i0rc_v"] < 0

@@ -8,9 +8,16 @@ vlop lop 0 {vlocm + vlo / 2}
 vlon lon 0 {vlocm - vlo / 2}
 vrfp rfp 0 dc {vrfcm} ac 0.5
 vrfn rfn 0 dc {vrfcm} ac 0.5 180
-x1 vdd 0 lop lon rfp rfn ifp ifn ibias gilbert
+x1 vdd 0 lop lon rfp rfn ifp ifn ibias tsign trim3 trim2 trim1 trim0 gilbert
 cp ifp 0 0.5p
 cn ifn 0 0.5p
+
+* Trim at code zero: the DAC's reference runs, its outputs are off
+vtsign tsign 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
 
 * -3 dB from the 1 MHz gain at each LO sign, the lower one reported
 .control

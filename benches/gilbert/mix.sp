@@ -8,9 +8,16 @@ vlop lop 0 pulse({vlocm - 0.1} {vlocm + 0.1} 0 0.2n 0.2n 4.8n 10n)
 vlon lon 0 pulse({vlocm + 0.1} {vlocm - 0.1} 0 0.2n 0.2n 4.8n 10n)
 vrfp rfp 0 sin({vrfcm} 25m 101meg)
 vrfn rfn 0 sin({vrfcm} -25m 101meg)
-x1 vdd 0 lop lon rfp rfn ifp ifn ibias gilbert
+x1 vdd 0 lop lon rfp rfn ifp ifn ibias tsign trim3 trim2 trim1 trim0 gilbert
 cp ifp 0 0.5p
 cn ifn 0 0.5p
+
+* Trim at code zero: the DAC's reference runs, its outputs are off
+vtsign tsign 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
 
 * Spectrum by mix_post.py from the written waveform
 * The 400 ps step limit and the 50 ns of settling come from convergence.py.

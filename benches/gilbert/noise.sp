@@ -9,9 +9,16 @@ vlon lon 0 {vlocm - 0.1}
 vy y 0 dc 0 ac 1
 brfp rfp 0 v={vrfcm} + v(y) / 2
 brfn rfn 0 v={vrfcm} - v(y) / 2
-x1 vdd 0 lop lon rfp rfn ifp ifn ibias gilbert
+x1 vdd 0 lop lon rfp rfn ifp ifn ibias tsign trim3 trim2 trim1 trim0 gilbert
 cp ifp 0 0.5p
 cn ifn 0 0.5p
+
+* Trim at code zero: the DAC's reference runs, its outputs are off
+vtsign tsign 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
 
 .control
 * vy is v(rfp) - v(rfn), so the input noise is referred to the differential RF voltage.

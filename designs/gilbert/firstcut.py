@@ -88,7 +88,7 @@ def deck(sizing, corner, v_locm, v_rfcm, state="balanced"):
         f"vlon lon 0 {v_locm - drive[0] / 2}",
         f"vrfp rfp 0 {v_rfcm + drive[1] / 2}",
         f"vrfn rfn 0 {v_rfcm - drive[1] / 2}",
-        "x1 vdd 0 lop lon rfp rfn ifp ifn ibias gilbert",
+        netlist.instance(sizing),
         "cp ifp 0 0.5p",
         "cn ifn 0 0.5p",
         f".save all {saves}",

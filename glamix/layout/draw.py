@@ -30,6 +30,7 @@ STRAP_POLY = (0.10, 0.90)
 STRAP_CONT = (0.45, 0.61)
 STRAP_METAL1 = (0.40, 0.69)
 STRAP_METAL2 = (0.37, 0.72)
+STRAP_WIDTH = 0.5  # a short gate's strap is widened so that it holds a contact
 POLY_END = 0.18  # gate poly beyond the active area, as the PCell draws it
 CONT = 0.16
 CONT_SPACE = 0.20
@@ -124,6 +125,19 @@ def stack(canvas, lower, upper, x0, y0, x1, y1):
         vias(canvas, names[(metals[level], metals[level + 1])], x0, y0, x1, y1)
 
 
+def riser(canvas, x, width, track, bar):
+    """A Metal3 riser centred on x between a Metal2 track and a Metal2 bar, with Via2 at both ends."""
+    x0, x1 = x - width / 2, x + width / 2
+    canvas.box("Metal3", x0, min(track[0], bar[0]), x1, max(track[1], bar[1]))
+    vias(canvas, "Via2", x0, track[0], x1, track[1])
+    vias(canvas, "Via2", x0, bar[0], x1, bar[1])
+
+
+def bar_places(bottom, top):
+    """Source bar along the top of the active area, drain bar along its bottom."""
+    return {"s": (top - 0.10 - BAR, top - 0.10), "d": (bottom + 0.10, bottom + 0.10 + BAR)}
+
+
 class Transistor:
     """A kit MOS PCell with its gates strapped above and its source and drain on Metal2 bars."""
 
@@ -153,6 +167,9 @@ class Transistor:
     def _strap_gates(self, canvas, gates):
         top = self.active.top
         x0, x1 = gates[0].left, gates[-1].right
+        if x1 - x0 < STRAP_WIDTH:
+            middle = (x0 + x1) / 2
+            x0, x1 = middle - STRAP_WIDTH / 2, middle + STRAP_WIDTH / 2
         canvas.box("GatPoly", x0, top + STRAP_POLY[0], x1, top + STRAP_POLY[1])
         pitch = CONT + CONT_SPACE
         count = int((x1 - x0 - 0.14 - CONT) // pitch) + 1
@@ -166,8 +183,7 @@ class Transistor:
         canvas.box("Metal2", x0, top + STRAP_METAL2[0], x1, top + STRAP_METAL2[1])
 
     def _bars(self, canvas, stripes):
-        bottom, top = self.active.bottom, self.active.top
-        places = {"s": (top - 0.10 - BAR, top - 0.10), "d": (bottom + 0.10, bottom + 0.10 + BAR)}
+        places = bar_places(self.active.bottom, self.active.top)
         for terminal, (y0, y1) in places.items():
             canvas.box("Metal2", stripes[0].left - 0.10, y0, stripes[-1].right + 0.10, y1)
             self.terminals[terminal] = (y0, y1)

@@ -7,7 +7,7 @@ from scipy.optimize import brentq
 
 from glamix import kit, netlist, passives
 from glamix.files import read_toml
-from glamix.sizing import design
+from glamix.sizing import design, trim
 from glamix.sizing.errors import SizingRefused, TargetError
 from glamix.tables import TableError, Tables
 
@@ -100,6 +100,7 @@ def load_targets(path):
                                   f"the RF pair, got {fingers!r}")
             targets[role]["fingers"] = fingers
     targets["design"] = {key: raw[key] for key in ("design", "montecarlo") if key in raw}
+    targets["trim"] = trim.load_trim(raw, where) if "trim" in raw else None
     if targets["i_sink"] <= targets["i_tail"]:
         raise TargetError(f"{where}: sink_ua must exceed tail_ua, or the quad turns off under a hard RF drive")
     return targets
@@ -445,6 +446,11 @@ def size(targets_path, tables_folder="build/tables", limits_path=None, targets=N
                             "corners": by_corner})
     if wanted is not None:
         sizing["design"] = design.check(sizing, circuits, tables, wanted, work, jobs, log)
+        if sizing["design"]["trim"]["needed"]:
+            if targets["trim"] is None:
+                raise TargetError(f"{targets_path}: the sizing needs an output-offset trim, and section [trim] "
+                                  f"is missing")
+            sizing = trim.add_trim(sizing, targets["trim"], wanted["trim_step_pct"], circuits["tt"])
     return sizing
 
 

@@ -1,0 +1,297 @@
+import copy
+import json
+import re
+
+import pytest
+
+from glamix import kit, netlist, spice
+from glamix.sizing import gilbert, trim
+from glamix.sizing.errors import SizingRefused, TargetError
+from glamix.tables import Tables
+from benches import BENCHES, ROOT, SIZING, bench_deck, cell_text
+
+STUB = (ROOT / "tests" / "cases" / "dc_stub.spice").read_text()
+STUB_PARAMS = ".param k=20 bump_a=0 bump_b=0 offset=0 drift=0 step=1m"
+STEP = 1e-3
+FULL_SCALE = 20 * 0.05 ** 2
+TARGETS = ROOT / "designs" / "gilbert" / "targets.toml"
+LIMITS = ROOT / "signoff" / "gilbert.limits.toml"
+BUILT = ROOT / "build" / "tables"
+
+
+# SEARCH ON A STUB OF KNOWN OFFSET
+def stub_run(tmp_path, offset_steps, drift_steps=0.0, vdd=1.2, temp=27):
+    """The dc bench on the stub; drift_steps is the offset's change from 27 C to 125 C."""
+    assert STUB_PARAMS in STUB
+    drift = drift_steps * STEP / (125 - 27)
+    stub = STUB.replace(STUB_PARAMS, f".param k=20 bump_a=0 bump_b=0 offset={offset_steps * STEP:.9g} "
+                                     f"drift={drift:.9g} step={STEP:g}")
+    deck = bench_deck("dc", stub, vdd=vdd, models=False).replace("\n", f"\n.temp {temp:g}\n", 1)
+    tag = f"{offset_steps:g}_{drift_steps:g}_{vdd:g}_{temp:g}"
+    return spice.run(deck, tmp_path / tag, raw=False)
+
+
+@pytest.mark.parametrize("offset, code", [(5.3, 5), (5.7, 6), (-5.3, -5), (-5.7, -6), (0.0, 0), (0.4, 0), (0.6, 1)])
+def test_search_finds_the_nearest_code(tmp_path, offset, code):
+    printed = stub_run(tmp_path, offset).printed
+    assert printed["trim_code"] == code
+    assert printed["trim_saturated"] == 0
+    assert printed["trim_offset_untrimmed_mv"] == pytest.approx(offset * STEP * 1e3, abs=1e-6)
+    assert printed["trim_offset_left_mv"] == pytest.approx((offset - code) * STEP * 1e3, abs=1e-6)
+    assert printed["error_pct"] == pytest.approx(abs(offset - code) * STEP / FULL_SCALE * 100, abs=1e-4)
+    assert printed["error_untrimmed_pct"] == pytest.approx(abs(offset) * STEP / FULL_SCALE * 100, abs=1e-4)
+
+
+@pytest.mark.parametrize("offset", [15.2, -15.2, 20.0, -20.0])
+def test_offset_beyond_the_range_saturates_and_counts(tmp_path, offset):
+    result = stub_run(tmp_path, offset)
+    printed = result.printed
+    sign = 1 if offset > 0 else -1
+    assert printed["trim_code"] == 15 * sign
+    assert printed["trim_saturated"] == 1
+    assert "trim saturated" in result.log
+    left = offset - 15 * sign
+    assert printed["error_pct"] == pytest.approx(abs(left) * STEP / FULL_SCALE * 100, abs=1e-4)
+    assert printed["error_pct"] > 0
+
+
+@pytest.mark.parametrize("offset", [14.8, -14.8])
+def test_offset_just_inside_the_range_does_not_saturate(tmp_path, offset):
+    printed = stub_run(tmp_path, offset).printed
+    assert printed["trim_code"] == 15 * (1 if offset > 0 else -1)
+    assert printed["trim_saturated"] == 0
+
+
+@pytest.mark.parametrize("offset, drift", [(3.2, 4.0), (-3.2, -4.0), (3.2, -4.0)])
+def test_code_found_at_27_c_is_held_at_the_hot_corner(tmp_path, offset, drift):
+    printed = stub_run(tmp_path, offset, drift, vdd=1.08, temp=125).printed
+    hot = offset + drift
+    assert printed["trim_code"] == round(hot)
+    assert printed["trim_code_calibration"] == round(offset)
+    assert printed["trim_drift_offset_mv"] == pytest.approx((hot - round(offset)) * STEP * 1e3, abs=1e-6)
+    assert printed["error_pct"] == pytest.approx(abs(hot - round(hot)) * STEP / FULL_SCALE * 100, abs=1e-4)
+    assert printed["error_drift_pct"] == pytest.approx(abs(hot - round(offset)) * STEP / FULL_SCALE * 100, abs=1e-4)
+
+
+def test_tt_run_reports_its_own_code_as_the_calibration(tmp_path):
+    printed = stub_run(tmp_path, 2.2, 4.0).printed
+    assert printed["trim_code_calibration"] == printed["trim_code"] == 2
+    assert printed["error_drift_pct"] == printed["error_pct"]
+
+
+def test_pd_bench_searches_as_the_dc_bench():
+    dc = (BENCHES / "dc.sp").read_text()
+    block = dc[dc.index("  * sign first"):dc.index("  * grid with the code")]
+    dedented = "\n".join(line[2:] if line.startswith("  ") else line for line in block.split("\n"))
+    assert dedented.rstrip() in (BENCHES / "pd.sp").read_text()
+
+
+# SEARCH ON A MISMATCH SAMPLE OF THE CELL
+def sample_deck(title, body, seed):
+    parts = [title, kit.model_lines("tt", "typ", "typ", mismatch=True), f".option seed={seed}", ".temp 27",
+             ".param vdd=1.2", cell_text(), body]
+    return "\n".join(parts)
+
+
+EXHAUSTIVE = """
+.param tsign=0 trim3=0 trim2=0 trim1=0 trim0=0
+vdd vdd 0 1.2
+ibias vdd ibias 20u
+vlop lop 0 {lop}
+vlon lon 0 {lop}
+vrfp rfp 0 {rfp}
+vrfn rfn 0 {rfp}
+x1 vdd 0 lop lon rfp rfn ifp ifn ibias tsign trim3 trim2 trim1 trim0 gilbert
+vtsign tsign 0 {{tsign * 1.2}}
+vtrim3 trim3 0 {{trim3 * 1.2}}
+vtrim2 trim2 0 {{trim2 * 1.2}}
+vtrim1 trim1 0 {{trim1 * 1.2}}
+vtrim0 trim0 0 {{trim0 * 1.2}}
+.control
+{runs}
+.endc
+.end
+"""
+
+
+def exhaustive(tmp_path, seed):
+    """Output offset at Vx = Vy = 0 for every signed code, one operating point each."""
+    runs = []
+    for code in range(-15, 16):
+        sign, magnitude = int(code > 0), abs(code)
+        runs.append(f"alterparam tsign = {sign}")
+        runs += [f"alterparam trim{bit} = {(magnitude >> bit) & 1}" for bit in range(4)]
+        runs += ["reset", "op", f"let residual_{code + 15} = v(ifp) - v(ifn)", f"print residual_{code + 15}"]
+    bias = json.loads(SIZING.read_text())["bias"]
+    body = EXHAUSTIVE.format(lop=bias["v_locm"], rfp=bias["v_rfcm"], runs="\n".join(runs))
+    printed = spice.run(sample_deck("gilbert every trim code", body, seed), tmp_path / "exhaustive", raw=False).printed
+    return {code: printed[f"residual_{code + 15}"] for code in range(-15, 16)}
+
+
+@pytest.mark.parametrize("seed", [8])
+def test_search_against_every_code_on_one_sample(tmp_path, seed):
+    title, body = (BENCHES / "dc.sp").read_text().split("\n", 1)
+    printed = spice.run(sample_deck(title, body, seed), tmp_path / "bench", raw=False).printed
+    residuals = exhaustive(tmp_path, seed)
+    best = min(residuals, key=lambda code: abs(residuals[code]))
+    found = int(printed["trim_code"])
+    assert found == best or (abs(found - best) == 1 and abs(residuals[best]) < abs(residuals[found]))
+    assert printed["trim_offset_left_mv"] == pytest.approx(residuals[found] * 1e3, abs=1e-3)
+    assert printed["trim_offset_untrimmed_mv"] == pytest.approx(residuals[0] * 1e3, abs=1e-3)
+
+
+# DAC STEP AT TT AGAINST THE HAND CALCULATION
+STEP_BODY = """
+.param tsign=0 trim3=0
+vdd vdd 0 1.2
+ibias vdd ibias 20u
+vlop lop 0 {lop}
+vlon lon 0 {lop}
+vrfp rfp 0 {rfp}
+vrfn rfn 0 {rfp}
+x1 vdd 0 lop lon rfp rfn ifp ifn ibias tsign trim3 0 0 0 gilbert
+vtsign tsign 0 {{tsign * 1.2}}
+vtrim3 trim3 0 {{trim3 * 1.2}}
+.control
+op
+let ifp_0 = v(ifp)
+let ifn_0 = v(ifn)
+print ifp_0 ifn_0
+alterparam trim3 = 1
+reset
+op
+let ifp_low = v(ifp)
+let ifn_low = v(ifn)
+print ifp_low ifn_low
+alterparam tsign = 1
+reset
+op
+let ifp_high = v(ifp)
+let ifn_high = v(ifn)
+print ifp_high ifn_high
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def steps(tmp_path_factory):
+    bias = json.loads(SIZING.read_text())["bias"]
+    deck = "\n".join(["gilbert trim step", kit.model_lines("tt"), cell_text(),
+                      STEP_BODY.format(lop=bias["v_locm"], rfp=bias["v_rfcm"])])
+    return spice.run(deck, tmp_path_factory.mktemp("step"), raw=False).printed
+
+
+def test_dac_step_against_unit_current_times_load(steps):
+    """Eight units into one load: the drop there against unit current times R_L, and the sign bit's sense."""
+    sizing = json.loads(SIZING.read_text())
+    hand = sizing["trim"]["unit_ua"] * 1e-6 * sizing["predicted"]["tt"]["r_load_ohm"]
+    high = (steps["ifp_0"] - steps["ifp_high"]) / 8
+    low = (steps["ifn_0"] - steps["ifn_low"]) / 8
+    assert high == pytest.approx(hand, rel=0.10)
+    assert low == pytest.approx(hand, rel=0.10)
+
+    # TSIGN high lowers V(IFP) - V(IFN), TSIGN low raises it
+    differential = (steps["ifp_0"] - steps["ifn_0"])
+    assert steps["ifp_high"] - steps["ifn_high"] < differential - 4 * hand
+    assert steps["ifp_low"] - steps["ifn_low"] > differential + 4 * hand
+
+
+def test_dac_step_is_under_one_percent_of_full_scale(steps):
+    sizing = json.loads(SIZING.read_text())
+    full_scale = sizing["design"]["budget"]["tt"]["full_scale_ua"] * 1e-6 * sizing["predicted"]["tt"]["r_load_ohm"]
+    differential = ((steps["ifp_0"] - steps["ifn_0"]) - (steps["ifp_high"] - steps["ifn_high"])) / 8
+    assert 0 < differential < 0.01 * full_scale
+
+
+# DAC SIZING
+@pytest.fixture(scope="module")
+def sizing_and_circuit():
+    if not (BUILT / "manifest.json").is_file():
+        pytest.fail(f"no full tables at {BUILT}; make tables builds them")
+    sizing = json.loads(SIZING.read_text())
+    sizing["devices"] = {name: device for name, device in sizing["devices"].items() if device["role"] != "trim"}
+    sizing["ports"] = netlist.PORTS
+    sizing.pop("trim")
+    targets = gilbert.load_targets(TARGETS)
+    typical = next(corner for corner in gilbert.corners_from_limits(LIMITS) if corner.name == "tt")
+    circuit = gilbert.Circuit(sizing["devices"], Tables(BUILT), typical, targets["i_reference"])
+    return sizing, circuit, targets["trim"]
+
+
+def test_committed_dac_equals_a_fresh_sizing(sizing_and_circuit):
+    sizing, circuit, wanted = sizing_and_circuit
+    fresh = trim.add_trim(copy.deepcopy(sizing), wanted, 1.0, circuit)
+    committed = json.loads(SIZING.read_text())
+    assert fresh["trim"] == committed["trim"]
+    assert fresh["ports"] == committed["ports"]
+    assert {name: device for name, device in fresh["devices"].items() if device["role"] == "trim"} == \
+        {name: device for name, device in committed["devices"].items() if device["role"] == "trim"}
+
+
+def test_step_just_over_its_target_is_refused(sizing_and_circuit):
+    sizing, circuit, wanted = sizing_and_circuit
+    record, _ = trim.size_trim(sizing, wanted, 1.0, circuit)
+    with pytest.raises(SizingRefused, match="trim step"):
+        trim.size_trim(sizing, wanted, record["step_pct_tt"] * 0.999, circuit)
+    trim.size_trim(sizing, wanted, record["step_pct_tt"] * 1.001, circuit)
+
+
+def test_supply_just_over_its_target_is_refused(sizing_and_circuit):
+    sizing, circuit, wanted = sizing_and_circuit
+    worst = max(sizing["design"]["supply_ma"].values())
+    record, _ = trim.size_trim(sizing, wanted, 1.0, circuit)
+    for target, refused in ((worst + record["supply_ua"] * 1e-3 - 1e-4, True),
+                            (worst + record["supply_ua"] * 1e-3 + 1e-4, False)):
+        changed = copy.deepcopy(sizing)
+        changed["design"]["targets"]["supply_ma"] = target
+        if refused:
+            with pytest.raises(SizingRefused, match="supply current"):
+                trim.add_trim(changed, wanted, 1.0, circuit)
+        else:
+            trim.add_trim(changed, wanted, 1.0, circuit)
+
+
+def test_range_just_past_the_full_code_takes_another_bit():
+    assert trim.bits_for(15 * 0.7, 0.7) == 4
+    assert trim.bits_for(15 * 0.7 * 1.001, 0.7) == 5
+    assert trim.bits_for(0.1, 0.7) == 1
+    with pytest.raises(TargetError, match="positive"):
+        trim.bits_for(8.0, 0.0)
+
+
+def test_range_past_the_most_bits_is_refused(sizing_and_circuit):
+    sizing, circuit, wanted = sizing_and_circuit
+    wide = copy.deepcopy(sizing)
+    wide["design"]["trim"]["range_ua"] = 1e3
+    with pytest.raises(SizingRefused, match="trim range"):
+        trim.size_trim(wide, wanted, 1.0, circuit)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "section \\[trim\\] is missing"),
+    ("[trim]\nunit_w_um = 2.0\n", "must be a number"),
+    ("[trim]\nunit_w_um = 2\nunit_l_um = 8\ndiode_units = 6.5\nreference_w_um = 3.7\nswitch_w_um = 2\n"
+     "switch_l_um = 0.13\ndummies = 0\n", "whole number"),
+    ("[trim]\nunit_w_um = 2\nunit_l_um = 8\ndiode_units = 6\nreference_w_um = 3.7\nswitch_w_um = 2\n"
+     "switch_l_um = 0.13\ndummies = 1\n", "even"),
+    ("[trim]\nunit_w_um = 2\nunit_l_um = 80\ndiode_units = 6\nreference_w_um = 3.7\nswitch_w_um = 2\n"
+     "switch_l_um = 0.13\ndummies = 0\n", "outside"),
+])
+def test_garbled_trim_targets_fail(tmp_path, text, message):
+    from glamix.files import read_toml
+    path = tmp_path / "trim.toml"
+    path.write_text(text)
+    with pytest.raises(TargetError, match=message):
+        trim.load_trim(read_toml(path, "targets file", TargetError), str(path))
+
+
+# BENCHES CARRY THE PORTS
+@pytest.mark.parametrize("name", ["supply", "dc", "mix", "ifbw", "pd", "noise"])
+def test_every_bench_ties_every_trim_port(name):
+    text = (BENCHES / f"{name}.sp").read_text()
+    sizing = json.loads(SIZING.read_text())
+    nets = [port.lower() for port in netlist.trim_ports(sizing["trim"]["bits"])]
+    assert netlist.instance(sizing, {port: port.lower() for port in netlist.trim_ports(4)}) in text
+    for net in nets:
+        assert re.search(rf"^v{net} {net} 0 ", text, re.MULTILINE), net
