@@ -107,6 +107,7 @@ vtrim3 trim3 0 {{trim3 * 1.2}}
 vtrim2 trim2 0 {{trim2 * 1.2}}
 vtrim1 trim1 0 {{trim1 * 1.2}}
 vtrim0 trim0 0 {{trim0 * 1.2}}
+.nodeset v(ifp)=0.95 v(ifn)=0.95 v(ibias)=0.36
 .control
 {runs}
 .endc
@@ -295,3 +296,11 @@ def test_every_bench_ties_every_trim_port(name):
     assert netlist.instance(sizing, {port: port.lower() for port in netlist.trim_ports(4)}) in text
     for net in nets:
         assert re.search(rf"^v{net} {net} 0 ", text, re.MULTILINE), net
+
+
+def test_full_code_covers_the_wanted_range(steps):
+    """The differential step, not the single-ended one, sets the range that the search can null."""
+    sizing = json.loads(SIZING.read_text())
+    differential = ((steps["ifp_0"] - steps["ifn_0"]) - (steps["ifp_high"] - steps["ifn_high"])) / 8
+    reach = differential * (2 ** sizing["trim"]["bits"] - 1) / sizing["predicted"]["tt"]["r_load_ohm"]
+    assert reach >= sizing["trim"]["wanted_range_ua"] * 1e-6

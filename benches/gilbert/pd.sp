@@ -21,6 +21,11 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
+* Initial guesses near the tt operating point of sizing.json, on the bench's
+* own nodes only. Without them every operating point of the search fell back
+* to gmin stepping, about a second each on the extracted netlist.
+.nodeset v(ifp)={vdd - 0.25} v(ifn)={vdd - 0.25} v(ibias)=0.36
+
 .control
 set numdgt=10
 option noinit

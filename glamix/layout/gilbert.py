@@ -236,6 +236,9 @@ def place_trim(plan, hosts):
         host = free.pop(0)
         chunk = fill(plan, host, pending)
         if chunk:
+            # Switches on the outputs go last, next to the host, to keep IFP and IFN short.
+            outputs = {plan.devices[name]["nets"][1] for name in plan.members("load")}
+            chunk.sort(key=lambda name: bool(outputs & set(plan.devices[name]["nets"][:3])))
             draw_array(plan, chunk, host, "left")
 
 
@@ -250,7 +253,9 @@ def draw_array(plan, names, host, side):
 
     # DEVICES
     devices = []
-    x = host.start + (ARRAY_LEAD if shared else 0.0)
+    # Left arrays stand against their host, so their tracks to the channel stay short.
+    start = host.start + host.room - array_width(plan, names) if side == "left" else host.start
+    x = start + (ARRAY_LEAD if shared else 0.0)
     for name in names:
         device = plan.devices[name]
         body = "VSS" if device["model"].endswith("nmos") else "VDD"
