@@ -78,7 +78,7 @@ Findings of the design review
      - high
      - 40 mismatch samples at tt give mean + 3 sigma of 30% on the extracted first cut against 5%, mostly from the quad's output offset.
      - Offset budget per term in Glamix, a larger quad and loads traded against IF bandwidth and ff_hot gain, and an output-offset trim only where the best sizing is close.
-     - Partly. ``glamix.budget`` computes the output, X and Y offsets and the nonlinearity (each term against a one-group Monte Carlo in ``tests/test_budget.py``), and ``glamix reach`` shows that no sizing inside the IF bandwidth and LO load targets reaches 4% untrimmed (``doc/gilbert.md``, "Reach"). Glamix's sizing therefore sizes for an output-offset trim: 3.3% at tt and 2.9% at ff_hot after an ideal removal with half a trim step, over 40 samples of the schematic. On the extracted netlist, untrimmed, dc_transfer_error_mc reads 7.71% (mean 3.46%, sigma 1.42%) (``signoff run`` of commit fb967ef) and stays pending until the trim of issue 11.
+     - Covered. ``glamix.budget`` computes the output, X and Y offsets and the nonlinearity (each term against a one-group Monte Carlo in ``tests/test_budget.py``), and ``glamix reach`` shows that no sizing inside the IF bandwidth and LO load targets reaches 4% untrimmed (``doc/gilbert.md``, "Reach"). The cell therefore has a four-bit sign-magnitude trim DAC, which the dc and pd benches set per sample by a successive-approximation search at zero input. On the extracted netlist dc_transfer_error_mc reads 3.05% after the trim against 7.03% untrimmed, and with the code of 27 C and 1.2 V held, 4.56% at ss_hot and 4.85% at ff_hot (``signoff run`` of commit f831cf5, TR4).
    * - DR11
      - ngspice runs use two threads
      - medium
@@ -104,7 +104,7 @@ Cases of the second review
      - high
      - Held. Without mismatch the dc row reads 0.86 to 2.65%. With 40 mismatch samples at tt on the extracted netlist the error is 11.6% on average with a sigma of 6.1%, so mean + 3 sigma is 30.0% against 5%, and 39 of 40 samples miss.
      - The own row dc_transfer_error_mc holds mean + 3 sigma of 40 samples to 5%. The circuit fix (quad and RF pair offset in the sizing budget) belongs to Glamix's sizing.
-     - Own row dc_transfer_error_mc in ``signoff/gilbert.toml``, run by every signoff run; unmet and listed as gilbert:spec:dc_transfer_error_mc. With Glamix's sizing it reads 7.71% untrimmed (``signoff run`` of commit fb967ef), and the sizing's Monte Carlo reads 3.3% at tt after an ideal removal of the output offset with half a trim step, which the trim of issue 11 is to make real.
+     - Covered. Own row dc_transfer_error_mc in ``signoff/gilbert.toml``, run by every signoff run, now after the output-offset trim: 3.05% at mean + 3 sigma (``signoff run`` of commit f831cf5). The untrimmed figure stays printed as the stretch row dc_transfer_error_mc_untrimmed (7.03%), and the own row dc_transfer_error_mc_drift holds the code of 27 C and 1.2 V at ss_hot and ff_hot.
    * - R2.2
      - LO feedthrough mismatch is sampled at one corner
      - high
@@ -157,3 +157,43 @@ These were found while the gm/ID tables were built and checked against direct op
      - Glamix's sizing at tt: the dc grid solved from the tables shows 3.07% of nonlinearity where ngspice shows 0.98%, and the small-signal full scale dG/dI_pair times gm_rf times (50 mV)^2 reads 112 uA where the nominal ngspice grid reads 83 uA, and 49 against 55 uA at ff_hot.
      - The budget takes the nonlinearity and the full scale from one nominal ngspice dc grid of the schematic at each budget corner, and the other terms from the tables.
      - Two listed misses in ``tests/test_budget.py`` compare the tables' nonlinearity and full scale with the nominal grid at tt.
+
+Findings of the trim work
+-------------------------
+
+These were found while the output-offset trim was built (``doc/gilbert.md``, "Output-offset trim").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 7 25 22 22
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - TR1
+     - Each operating point of the trim search fell back to gmin stepping
+     - medium
+     - On the extracted netlist of a tt sample, one operating point took about 1 s and a dc run with its search and grids 12.9 s, against 1.9 s for the untrimmed bench. Switched-off bits also left their unit drains floating, and the schematic run took 23 s. With 125 dc runs, that would have added about 15 minutes to CI on two cores.
+     - A bit that is off dumps its units' current into VDD through a PMOS (MTQ3 to MTQ0), so no node of the DAC floats. The search sets the bit sources with ``alter`` instead of ``alterparam`` and ``reset``, which would parse the deck and the kit's models again at every step. The dc and pd benches give ``.nodeset`` guesses on their own nodes (IFP, IFN, IBIAS).
+     - Five operating points and a grid of the same tt sample took 2.8 s with the nodesets against 7.4 s without. In the signoff run of commit f831cf5, with six runs in parallel, a dc run took 4.0 s on average at tt, 11.7 s at ss_hot and 5.1 s at ff_hot. CI prints the time of the whole signoff step.
+   * - TR2
+     - The trim rows cost IF bandwidth
+     - medium
+     - With the trim arrays at the far left of the left column, the IFP and IFN tracks crossed about 400 um of the bias and quad rows. The IF bandwidth at ss_hot fell from 256 to 220 MHz (``signoff run`` of the working tree of commit bd0bdee).
+     - Each array stands against its host row, and the switches on IFP and IFN sit next to the host, so their tracks cross only the host.
+     - ``signoff sim signoff/gilbert.toml ifbw --corner ss_hot`` read 250.6 MHz after the change. The signoff run of the closing commit reports the row at every corner.
+   * - TR3
+     - The trim step across the outputs is smaller than the unit current times the load
+     - low
+     - At tt on the schematic, eight units lower IFP by 3.91 mV but IFP - IFN by only 3.61 mV, because the quad's output conductance couples part of the drop to IFN. The tables also read the unit current 6% high (0.745 against 0.699 uA).
+     - The range is checked on the differential step: 15 steps of 0.452 mV make 9.68 uA through 700 Ohm, against the 8.83 uA that sizing.json asks for.
+     - ``tests/test_trim.py`` holds the step at one output within 10% of unit current times the load, and the full code on the differential step above the wanted range.
+   * - TR4
+     - The code found at 27 C and 1.2 V leaves the hot corners with less margin
+     - medium
+     - Holding the calibration code at ss_hot and ff_hot leaves up to 0.81 mV of output offset, because the offset and the full scale move with temperature and supply, so dc_transfer_error_mc_drift reads 4.56% and 4.85% against 5%, where a search at the corner gives 2.90% and 2.75% (``signoff run`` of commit f831cf5). The quad's gm falls with temperature, so its share of the offset shrinks while the DAC's current does not.
+     - None yet. The margin is small but the row is met. A trim whose current tracks the offset's drift, or a calibration at two temperatures, would add margin.
+     - Own row dc_transfer_error_mc_drift, 40 samples at each of ss_hot and ff_hot in every signoff run.

@@ -41,10 +41,10 @@ The specification is `signoff/gilbert.limits.toml` with `spec/proof.toml`, copie
 | path | contents |
 |---|---|
 | glamix/ | the package: kit and ngspice runs, characterisation and gm/ID tables, charts, design equations, the offset budget, the schematic Monte Carlo, the sizing proof, netlist writer, command line |
-| glamix/sizing/ | sizing of the Gilbert cell from targets, tables and the limits' corners, its design targets and the reach scan |
+| glamix/sizing/ | sizing of the Gilbert cell from targets, tables and the limits' corners, its design targets, its trim DAC and the reach scan |
 | glamix/layout/ | the KLayout generator of build/gds/gilbert.gds |
 | designs/gilbert/ | the design targets of Glamix, the sizing.json that `glamix size` writes from them, the generated netlist, and the first-cut script that wrote the earlier sizing |
-| benches/gilbert/ | ngspice benches that signoff runs (supply, dc) |
+| benches/gilbert/ | ngspice benches that signoff runs (supply, dc, mix, ifbw, pd, noise), their post scripts, and the studies of run time, convergence and trim codes |
 | signoff/ | signoff configuration, locked limits, pending list, crossing corners |
 | doc/ | design note, notes on the tables, equations and sizing, the generated proof table, and the project's design review table |
 | tests/ | pytest cases; inputs written here live in tests/cases, with the table excerpt and its generator, and planted faults in tests/faults |

@@ -2,6 +2,8 @@
 
 The cell `gilbert` is a four-quadrant CMOS Gilbert multiplier for a 1.2 V supply, sized by `glamix size` (doc/sizing.md). A PMOS RF pair (M5, M6) steers the 600 uA tail current of M7 into the two source nodes SA and SB of an NMOS quad (M1 to M4), which the LO inputs switch. The NMOS sinks M8 and M9 pull 660 uA out of each source node, so each quad pair carries the difference between its sink and its half of the tail, 360 uA at balance. The quad drains meet at the 700 Ohm rppd loads RLP and RLN, which return to VDD, and the product appears as the differential voltage IFP - IFN. A bias branch takes the 20 uA reference that the block sinks from IBIAS (MB1), mirrors it into the sinks, and through MB2 and the PMOS diode MB3 sets the gate PB of the tail, so the ratio of sink to tail current is fixed by geometry.
 
+A sign-magnitude current DAC on the outputs trims the output offset that mismatch leaves. Its unit currents are copied from the bias branch, and the trim bits TSIGN and TRIM3 to TRIM0 are ports at CMOS levels, so a calibration at zero input sets them once per part.
+
 The first cut (`designs/gilbert/firstcut.py`, `make firstcut`) is kept as the script that wrote the earlier sizing.json. It is no longer the signed-off cell.
 
 ## Ports
@@ -13,10 +15,12 @@ The first cut (`designs/gilbert/firstcut.py`, `make firstcut`) is kept as the sc
 | RFP, RFN | input | RF, gates of M5 and M6, common mode V_RFCM |
 | IFP, IFN | output | differential product on the loads |
 | IBIAS | input | 20 uA reference current, sunk by the block |
+| TSIGN | input | trim sign, VSS or VDD; high steers the trim current from IFP, which lowers IFP - IFN |
+| TRIM3 to TRIM0 | input | trim magnitude, VSS or VDD, TRIM3 the largest bit (8 units) |
 
 ## Sizes
 
-designs/gilbert/sizing.json is written by `glamix size designs/gilbert/targets.toml` (`make sizing`, commit fb967ef). Every MOS device is drawn in fingers of 10 um, and every finger is an instance of its own in the extracted netlist.
+designs/gilbert/sizing.json is written by `glamix size designs/gilbert/targets.toml` (`make sizing`). The core devices are those of commit fb967ef, and the trim devices were added at commit bd0bdee. Every MOS device is drawn in fingers of 10 um, and every finger is an instance of its own in the extracted netlist.
 
 | device | role | model | W (um) | L (um) | fingers | D G S B |
 |---|---|---|---|---|---|---|
@@ -33,6 +37,13 @@ designs/gilbert/sizing.json is written by `glamix size designs/gilbert/targets.t
 | MB2 | bias | sg13_lv_nmos | 20 | 6 | 2 | PB IBIAS VSS VSS |
 | MB3 | bias | sg13_lv_pmos | 20 | 1 | 2 | PB PB VDD VDD |
 | RLP, RLN | load | rppd | 4 | 10.53 | | VDD to IFP, VDD to IFN, bulk VSS |
+| MTR | trim reference | sg13_lv_pmos | 3.7 | 1 | 1 | ND PB VDD VDD |
+| MTD0 to MTD5 | trim diode units | sg13_lv_nmos | 2 | 8 | 1 each | ND ND VSS VSS |
+| MTUk_n | trim units, 2^k on bit k | sg13_lv_nmos | 2 | 8 | 1 each | Uk ND VSS VSS |
+| MTE3 to MTE0 | trim enable switches | sg13_lv_nmos | 2 | 0.13 | 1 | D TRIMk Uk VSS |
+| MTQ3 to MTQ0 | trim dump switches | sg13_lv_pmos | 2 | 0.13 | 1 | Uk TRIMk VDD VDD |
+| MTSP, MTSN | trim sign switches | sg13_lv_nmos | 2 | 0.13 | 1 | IFP TSIGN D VSS, IFN TSIGNB D VSS |
+| MTIN, MTIP | sign inverter | sg13_lv_nmos, sg13_lv_pmos | 2 | 0.13 | 1 | TSIGNB TSIGN VSS VSS, TSIGNB TSIGN VDD VDD |
 
 V_LOCM = 0.56 V and V_RFCM = 0.38 V come from Glamix's headroom search over the five corners in the balanced and exclusive-OR states. The smallest margin is 36.7 mV, on M6 at ff_hot in an exclusive-OR state (doc/sizing.md, "Result").
 
@@ -90,7 +101,7 @@ The dc transfer error over mismatch is set by offsets, not by the cell's nonline
 
 The command's conclusion: 6 of 14 sizings meet every target other than the dc error. The least untrimmed budget among them is 11.65% of full scale at mean + 3 sigma (24 quad fingers, loads 4 um wide), against 4%. The untrimmed cell cannot meet the target, so the sizing is for an output-offset trim: the least budget after the trim is 3.99% (24 quad fingers, loads 2 um wide).
 
-The untrimmed error falls as the quad and the loads grow, but not far enough. The largest quad that still meets the IF bandwidth and the LO load has 24 fingers, and there the budget reads 11.7% untrimmed with 4 um loads against the target of 4%. Even 32 fingers, which miss both, read 10.2%. Two things hold it there. The loads' and the quad's output offsets stay at several % of full scale, because each quad pair must carry more than half the tail current (I_S > I_T). The quad's drain and gate capacitance also cap its size through the IF bandwidth and the LO load. After the trim, 24 fingers are the fewest that the budget holds within 4% (3.99%), so the scan leaves one quad size. The 40-sample Monte Carlo of the chosen sizing agrees: 7.9% at tt and 9.8% at ff_hot, untrimmed. **The untrimmed cell cannot meet the target, so Glamix sizes for an output-offset trim.** After an ideal removal of the output offset at zero input and half a 1% trim step, the same samples read 3.3% at tt and 2.9% at ff_hot, inside the target of 4%. The budget reads 4.0% and 3.4%. sizing.json states the range that the trim must cover, 8.83 uA at the output (3.5 sigma of the output offset, 2.52 uA in the budget and 2.17 uA over the samples). The trim itself is issue 11.
+The untrimmed error falls as the quad and the loads grow, but not far enough. The largest quad that still meets the IF bandwidth and the LO load has 24 fingers, and there the budget reads 11.7% untrimmed with 4 um loads against the target of 4%. Even 32 fingers, which miss both, read 10.2%. Two things hold it there. The loads' and the quad's output offsets stay at several % of full scale, because each quad pair must carry more than half the tail current (I_S > I_T). The quad's drain and gate capacitance also cap its size through the IF bandwidth and the LO load. After the trim, 24 fingers are the fewest that the budget holds within 4% (3.99%), so the scan leaves one quad size. The 40-sample Monte Carlo of the chosen sizing agrees: 7.9% at tt and 9.8% at ff_hot, untrimmed. **The untrimmed cell cannot meet the target, so Glamix sizes for an output-offset trim.** After an ideal removal of the output offset at zero input and half a 1% trim step, the same samples read 3.3% at tt and 2.9% at ff_hot, inside the target of 4%. The budget reads 4.0% and 3.4%. sizing.json states the range that the trim must cover, 8.83 uA at the output (3.5 sigma of the output offset, 2.52 uA in the budget and 2.17 uA over the samples). The trim below covers it.
 
 ### Monte Carlo of the sizing step
 
@@ -104,23 +115,66 @@ The untrimmed error falls as the quad and the loads grow, but not far enough. Th
 | lo_ft_ratio from the static LO states | 0.0202 | 0.0189 | at most 0.0253 |
 | worst sample's transient (seed 8) against its static figure | 0.0218 against 0.0244 | 0.0208 against 0.0227 | |
 
+## Output-offset trim
+
+The trim is a sign-magnitude current DAC that draws its current from IFP or IFN, which lowers that output by the current times R_L. MTR, a PMOS on PB at MB3's length, copies the bias branch into a diode of six unit NMOS (node ND). Fifteen more units of the same size (2/8 um) mirror it, in groups of 8, 4, 2 and 1 for the bits TRIM3 to TRIM0, so the unit current is a ratio of like devices. A bit that is set steers its units' current through MTEk to the node D, and a bit that is clear dumps it into VDD through the PMOS MTQk, so the units never leave saturation and no node of the DAC floats. MTSP connects D to IFP when TSIGN is high, and MTSN connects it to IFN through the inverter's TSIGNB otherwise. The DAC draws the same 15 uA from VDD at every code.
+
+### Bits
+
+`glamix size` chooses the bits (doc/sizing.md, "Trim DAC"). The tables give a unit current of 0.745 uA, a step of 0.90% of the 83.1 uA full scale at tt. Three bits would reach 5.2 uA and four reach 11.2 uA, against the 8.83 uA that the Monte Carlo asks for, so the DAC has four magnitude bits and a sign. A fifth bit would halve the step, but its 16 units would pass the supply target of 1.42 mA.
+
+The step was simulated on the schematic at tt with eight units on (`tests/test_trim.py` at commit f831cf5):
+
+| figure | value |
+|---|---|
+| unit current, plain width ratio (20 uA x 3.7/20 / 6) | 0.617 uA |
+| unit current in sizing.json, from the tables | 0.745 uA |
+| step at the output that the current leaves | 0.489 mV, 6.2% under the tables' unit current times 699.9 Ohm |
+| step of IFP - IFN | 0.452 mV, 0.78% of the 58.2 mV full scale |
+| full code of IFP - IFN | 6.78 mV, 9.68 uA through R_L against 8.83 uA wanted |
+
+The step across the outputs is 8% smaller than at one output, because the quad's output conductance passes part of the drop on to the other output (TR3 in doc/design_review.rst). The tables read the unit current 6% high, mostly because MTR and the units see drain voltages between the tables' grid points. The test holds the single-ended step within 10% of the unit current times R_L, and the full code of the differential step above the wanted range.
+
+### Calibration in the benches
+
+The dc and pd benches search the code of each run at Vx = Vy = 0 before they measure. The sign comes first, from the untrimmed offset: TSIGN is set when IFP - IFN is positive. The bits follow from TRIM3 down, each kept while the offset keeps its sign. A last step takes one code more when that leaves the smaller offset, so the search ends within half a step of zero on a monotonic DAC. `tests/test_trim.py` compares it with all 31 codes on sample 8. An offset beyond the full code ends at code 15 with `trim_saturated = 1` and the line "trim saturated", and the grid then measures with that code, so the figure counts the offset that is left. Each run prints `trim_code` (positive when TSIGN is high), `trim_offset_untrimmed_mv` and `trim_offset_left_mv`.
+
+The bits are set with `alter` on the bench's bit sources rather than with `alterparam`, because `alterparam` needs a `reset`, which parses the deck and the kit's models again at each of the search's seven operating points. `alter` changes only the source, so the sample's mismatch stays as it is. The dc and pd benches also give `.nodeset` guesses on IFP, IFN and IBIAS. Without them each operating point fell back to gmin stepping (TR1).
+
+The dc bench then measures the 11 x 11 grid with the code (`error_pct`) and with code zero (`error_untrimmed_pct`). A part is calibrated once, at test, so the bench searches a second time at 27 C and 1.2 V (`alter vdd` and `option temp`), restores the corner's supply and temperature, and measures the grid with that code held (`error_drift_pct`, `trim_code_calibration`, `trim_drift_offset_mv`). A signoff run has one process, so this calibration runs on the sample's own process. `benches/gilbert/trim_codes.py` compared it with the tt code on the schematic at commit bd0bdee (40 seeds, one instance per finger). The code found at 27 C and 1.2 V on the ss process differs from the tt code in 2 of 40 samples, and on the ff process in 3, each by one step.
+
+### Measured
+
+`signoff run signoff/gilbert.toml -j 6` at commit f831cf5 (extracted, 40 samples at each corner):
+
+| row | corner | mean | sigma | mean + 3 sigma | limit |
+|---|---|---|---|---|---|
+| dc_transfer_error_mc, trimmed at the corner | tt | 1.83% | 0.41% | 3.05% | 5% |
+| dc_transfer_error_mc_drift, code of 27 C and 1.2 V held | ss_hot | 2.17% | 0.80% | 4.56% | 5% |
+| dc_transfer_error_mc_drift, code of 27 C and 1.2 V held | ff_hot | 2.16% | 0.90% | 4.85% | 5% |
+| dc_transfer_error_mc_untrimmed (stretch) | tt | 3.32% | 1.24% | 7.03% | 5% |
+
+Over the 40 samples at tt the codes run from -5 to +5, no sample saturates, and the offset falls from -2.44 to 2.51 mV untrimmed to -0.24 to 0.19 mV. Searched at the hot corners themselves, the error would be 2.90% (ss_hot) and 2.75% (ff_hot), and untrimmed it is 9.16% and 8.10%. With the calibration code held, up to 0.81 mV of offset is left at the hot corners, so the drift row has the least margin of the binding and own rows (TR4). The nominal corners all find code 0.
+
 ## Layout
 
 `glamix layout` draws build/gds/gilbert.gds from sizing.json with the kit's SG13_dev PCells, so the netlist and the layout always come from one file. The NMOS devices stand in one column, the PMOS devices and the loads in another, and a channel of vertical Metal3 trunks, one per net, runs between them. Each device has its gates strapped in poly above its active area and its sources and drains gathered on Metal2 bars, which run to the trunks (on Metal4 from the right column). Every NMOS row has a ptap1 strip beside it, joined to a closed ptap1 ring around the core that is tied to VSS, which keeps every N+ area within the 20 um of LU.b. The PMOS devices share one NWell with ntap1 strips between the rows, tied to VDD. The rppd loads sit on the substrate below the NWell. The ports are labelled on their Metal3 trunks in the top cell.
 
-The matched groups are simple rows in this cut. The common-centroid quad, the RF pair and sink arrays with dummies, and the interdigitated loads replace them in a later issue, and each group is drawn by its own placement function so that it can change alone. The bounding box is 63,983 um2 (signoff run of commit fb967ef, below), against the stretch row of 10,000 um2 and 22,259 um2 for the first cut. Each device is one row, so the 93-finger RF pair and the 67-finger sinks set the width. The estimate of the reach scan, 3.65 times the gate area of 11,534 um2 (the first cut's ratio), is 42,100 um2. Even the gate area alone is over the stretch row: the sinks take 8,040 um2 of it, because their matching sets the feedthrough next to the RF pair's (doc/sizing.md).
+The trim DAC uses the free width that the right-aligned NMOS rows leave on their left. Its 21 units stand in one row against MB1, in the order MTD x3, MTU3 x4, MTU2 x2, MTU1, MTU0, MTU1, MTU2 x2, MTU3 x4, MTD x3, so that every bit and the diode are centred on the same point. Their gates (ND) and sources share Metal2 straps, and each drain rises on Metal3 to a Metal2 track that crosses MB1 between its drain and source bars on its way to the trunk. The NMOS switches stand in two more such rows against MB2 and M1, with the sign switches next to the host, so the IFP and IFN tracks cross only the host (TR2 in doc/design_review.rst). The trim PMOS sit in the NWell to the right of MB3 and M7. The trim adds twelve 0.6 um trunks to the channel and no height.
+
+The matched groups are simple rows in this cut. The common-centroid quad, the RF pair and sink arrays with dummies, and the interdigitated loads replace them in a later issue, and each group is drawn by its own placement function so that it can change alone. The bounding box is 65,548 um2 (603.0 x 108.7 um, signoff run of commit f831cf5), against the stretch row of 10,000 um2, 63,983 um2 before the trim and 22,259 um2 for the first cut. Each device is one row, so the 93-finger RF pair and the 67-finger sinks set the width. The estimate of the reach scan, 3.65 times the gate area of 11,534 um2 (the first cut's ratio), is 42,100 um2. Even the gate area alone is over the stretch row: the sinks take 8,040 um2 of it, because their matching sets the feedthrough next to the RF pair's (doc/sizing.md).
 
 ## Benches
 
-The benches are ngspice decks under benches/gilbert that signoff runs on the extracted netlist. Each drives the cell around V_LOCM = 0.56 V and V_RFCM = 0.38 V, the common modes of sizing.json, with 0.5 pF on each output, and the differential output is IFP - IFN.
+The benches are ngspice decks under benches/gilbert that signoff runs on the extracted netlist. Each drives the cell around V_LOCM = 0.56 V and V_RFCM = 0.38 V, the common modes of sizing.json, with 0.5 pF on each output, and the differential output is IFP - IFN. The mix, ifbw and noise benches hold the trim at code zero, and the supply bench at its full code, although the DAC draws the same current at every code.
 
 | bench | analysis | figures |
 |---|---|---|
-| supply | operating point | idd_ma |
-| dc | DC sweep of both inputs, 11 x 11 points within +/-50 mV | error_pct, k_per_v |
+| supply | operating point, trim at its full code | idd_ma |
+| dc | trim search at zero input, then DC sweeps of both inputs, 11 x 11 points within +/-50 mV, with the code, untrimmed and with the code of 27 C and 1.2 V | error_pct, k_per_v, error_untrimmed_pct, error_drift_pct, trim_code, trim_offset_untrimmed_mv, trim_offset_left_mv, trim_saturated, trim_code_calibration, trim_drift_offset_mv |
 | mix | transient, 100 MHz square LO of 0.4 V peak-to-peak differential with 0.2 ns edges, 101 MHz RF of 50 mV peak differential | conv_gain_db, lo_ft_ratio, lo_ft_dbc |
 | ifbw | AC from RF to IF with the LO held at +0.2 V and at -0.2 V | f3db_mhz, gain_1mhz |
-| pd | four static exclusive-OR points, then five transients with both inputs square at 100 MHz | kpd_ratio, i0rc_v, kpd_v_per_rad |
+| pd | trim search at zero input, four static exclusive-OR points, then five transients with both inputs square at 100 MHz | kpd_ratio, i0rc_v, kpd_v_per_rad, trim_code |
 | noise | .noise at 1 MHz with the LO held at +0.2 V | vin_nv, vout_nv, gain |
 
 The mix deck writes IFP - IFN, and mix_post.py takes exactly 1 us after 50 ns of settling, resamples it at 10 ps and computes the 1 MHz and 100 MHz lines with a numpy DFT at those frequencies (glamix/spectrum.py). We do not use ngspice's fourier command, because its default grid folds the 201 MHz product onto the IF. The conversion gain is the IF line over 50 mV and the feedthrough is the LO line over the IF line.
@@ -152,23 +206,28 @@ The noise bench drives the RF pair from one AC source through behavioural source
 
 ## Measured rows
 
-DRC, LVS and extraction pass. The rows below were measured on the extracted netlist ("c" parasitics) by `signoff run signoff/gilbert.toml -j 7` at commit fb967ef (with only the documents changed in the working tree). The CI run of the closing commit repeats it on two cores.
+DRC, LVS and extraction pass. The rows below were measured on the extracted netlist ("c" parasitics) by `signoff run signoff/gilbert.toml -j 6` at commit f831cf5, which ended SIGNOFF PASS. The CI run of the closing commit repeats it on two cores.
 
 | corner | supply current (mA, at most 1.5) | conversion gain (dB, at least 0) | IF bandwidth (MHz, at least 150) | dc error (%, at most 5) | kpd_ratio (0.8 to 1.2) | input noise (nV/rtHz, stretch 15) |
 |---|---|---|---|---|---|---|
-| tt | 1.356 | 6.43 | 311 | 0.98 | 0.969 | 4.33 |
-| ss_hot | 1.356 | 4.50 | 256 | 0.74 | 0.940 | 5.77 |
-| ss_cold | 1.301 | 8.19 | 266 | 1.47 | 0.978 | 3.60 |
-| ff_cold | 1.363 | 7.37 | 383 | 1.00 | 0.981 | 3.45 |
-| ff_hot | 1.402 | 3.78 | 361 | 0.61 | 0.949 | 5.51 |
+| tt | 1.371 | 6.43 | 303 | 1.01 | 0.968 | 4.33 |
+| ss_hot | 1.371 | 4.50 | 251 | 0.74 | 0.939 | 5.77 |
+| ss_cold | 1.315 | 8.19 | 260 | 1.47 | 0.977 | 3.60 |
+| ff_cold | 1.380 | 7.37 | 372 | 1.00 | 0.980 | 3.45 |
+| ff_hot | 1.419 | 3.78 | 352 | 0.62 | 0.949 | 5.51 |
 
 | row | corner | samples | mean | sigma | mean + 3 sigma | limit |
 |---|---|---|---|---|---|---|
-| lo_feedthrough (V/V) | tt | 40 | 0.0044 | 0.0035 | 0.0151 | 0.0316 |
-| lo_feedthrough_ff_hot (V/V) | ff_hot | 40 | 0.0045 | 0.0033 | 0.0146 | 0.0316 |
-| dc_transfer_error_mc (%) | tt | 40 | 3.46 | 1.42 | 7.71 | 5 |
+| lo_feedthrough (V/V) | tt | 40 | 0.0053 | 0.0040 | 0.0174 | 0.0316 |
+| lo_feedthrough_ff_hot (V/V) | ff_hot | 40 | 0.0052 | 0.0038 | 0.0166 | 0.0316 |
+| dc_transfer_error_mc (%) | tt | 40 | 1.83 | 0.41 | 3.05 | 5 |
+| dc_transfer_error_mc_drift (%) | ss_hot | 40 | 2.17 | 0.80 | 4.56 | 5 |
+| dc_transfer_error_mc_drift (%) | ff_hot | 40 | 2.16 | 0.90 | 4.85 | 5 |
+| dc_transfer_error_mc_untrimmed (%, stretch) | tt | 40 | 3.32 | 1.24 | 7.03 | 5 |
 
-Every binding row is met except dc_transfer_error_mc, which reads 7.71% of full scale against 5% untrimmed. The first cut read 30.0%, and the schematic Monte Carlo of the sizing step predicted 7.85%. The sizing is made for the output-offset trim of issue 11, so that row stays pending. Against the first cut (CI run of 405cd73) the gain at ff_hot fell from 5.87 to 3.78 dB, with 3.68 dB predicted by the sizing, and the IF bandwidth rose from 190 to 256 MHz at its lowest. The feedthrough at tt fell from 0.0156 to 0.0151, and the supply current rose from 1.187 to 1.402 mA at its highest (1.404 mA predicted). The stretch rows: feedthrough 0.0151 (tt) and 0.0146 (ff_hot) against 0.0056, missed; input noise 5.77 nV/rtHz at ss_hot against 15, met; area 63,983 um2 against 10,000 um2, missed.
+Every binding row and every own row is met. The supply current includes the DAC's 15 uA, and the supply bench holds the trim at its full code. The IF bandwidth at ss_hot is 251 MHz against 256 MHz before the trim, because of the sign switches and their tracks on the outputs. The dc error without mismatch is that of code 0, which the search finds at every nominal corner.
+
+The mismatch rows moved more than the circuit did. The untrimmed error at tt reads 7.03% against 7.71% before the trim (commit fb967ef), and the feedthrough 0.0174 against 0.0151 at tt and 0.0166 against 0.0146 at ff_hot, while the nominal feedthrough stays at 0.0011 at tt. A run of the working tree of commit bd0bdee, whose only differences in the cell were the places of the trim arrays, read 7.82% and 0.0144. The likely cause, not yet shown, is that a seed's random draws follow the order of the instances in the extracted netlist, which the trim devices changed, so each run drew a different set of 40 samples. The stretch rows: feedthrough 0.0174 (tt) and 0.0166 (ff_hot) against 0.0056, missed; input noise 5.77 nV/rtHz at ss_hot against 15, met; the untrimmed dc error 7.03% against 5%, missed; area 65,548 um2 against 10,000 um2, missed.
 
 ## Crossings
 
@@ -189,7 +248,8 @@ The lowest conversion gain of all runs is 2.91 dB at ss, 125 C, 1.08 V with low-
 
 ## Open items
 
-- dc_transfer_error_mc is unmet untrimmed (pending); the output-offset trim that the sizing is made for is issue 11.
+- dc_transfer_error_mc_drift is met with the least margin of all rows (4.85% at ff_hot against 5%), because the offset that the trim cancels at 27 C moves with temperature (TR4).
 - The area stretch row is missed by a factor of six, and one mix run takes longer than the architecture's 20 s.
-- The common-centroid layout, its matching check and the layout margins are not built.
+- The common-centroid layout of the core groups, its matching check and the layout margins are not built.
 - The three layout and circuit faults are not planted.
+- The optional second DAC on the folded nodes SA and SB, which would null the RF side's imbalance and lower the feedthrough, is not built.

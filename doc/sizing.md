@@ -100,6 +100,16 @@ Design targets of the same run:
 
 All figures are mean + 3 sigma unless named sigma. The transient of the worst sample reads 9 to 11% below its static figure, so the static states judge the feedthrough from the safe side. The output offset has a sigma of 2.52 uA at the output in the budget and 2.17 uA over the samples (1.52 mV on the 700 Ohm load at tt), so the trim must cover 8.83 uA either way (3.5 sigma, `trim.range_ua` in sizing.json). Over the 40 samples it spans -5.4% to 6.3% of full scale at tt and -7.1% to 7.8% at ff_hot.
 
-## Not yet in the sizing
+## Trim DAC
 
-The output-offset trim itself is issue 11: the budget and the Monte Carlo size the cell for it and state its range, but the cell has no trim yet, so the signed-off dc_transfer_error_mc row stays open.
+When the sizing needs a trim, `glamix size` ends by sizing the DAC from section [trim] of targets.toml (`glamix/sizing/trim.py`). The designer gives the unit device (2/8 um), the number of diode units (6), the reference PMOS's width (3.7 um, at MB3's length) and the switches (2/0.13 um). Glamix reads the reference current from the tables with MTR at the drain voltage of the diode, and the unit current with the units at the drain voltage that the switches leave them (0.69 V at tt). It then takes the fewest bits whose full code reaches the range in sizing.json. The sizing is refused if one step is 1% of the tt full scale or more, if more than 8 bits are needed, or if the supply target is passed with the DAC at its standing current.
+
+| figure | value |
+|---|---|
+| reference current (MTR) | 4.05 uA |
+| unit current | 0.745 uA |
+| bits | 4, full code 11.2 uA against 8.83 uA wanted |
+| step at tt | 0.90% of the 83.1 uA full scale |
+| DAC supply | 15.2 uA at every code, 1.4188 mA predicted at ff_hot against 1.42 mA |
+
+These are the predictions in sizing.json. The simulated step is smaller (doc/gilbert.md, "Output-offset trim").
