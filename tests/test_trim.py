@@ -93,7 +93,7 @@ def sample_deck(title, body, seed):
     return "\n".join(parts)
 
 
-EXHAUSTIVE = """
+SOURCES = """
 .param tsign=0 trim3=0 trim2=0 trim1=0 trim0=0
 vdd vdd 0 1.2
 ibias vdd ibias 20u
@@ -108,7 +108,8 @@ vtrim2 trim2 0 {{trim2 * 1.2}}
 vtrim1 trim1 0 {{trim1 * 1.2}}
 vtrim0 trim0 0 {{trim0 * 1.2}}
 .nodeset v(ifp)=0.95 v(ifn)=0.95 v(ibias)=0.36
-.control
+"""
+EXHAUSTIVE = SOURCES + """.control
 {runs}
 .endc
 .end
@@ -142,18 +143,7 @@ def test_search_against_every_code_on_one_sample(tmp_path, seed):
 
 
 # DAC STEP AT TT AGAINST THE HAND CALCULATION
-STEP_BODY = """
-.param tsign=0 trim3=0
-vdd vdd 0 1.2
-ibias vdd ibias 20u
-vlop lop 0 {lop}
-vlon lon 0 {lop}
-vrfp rfp 0 {rfp}
-vrfn rfn 0 {rfp}
-x1 vdd 0 lop lon rfp rfn ifp ifn ibias tsign trim3 0 0 0 gilbert
-vtsign tsign 0 {{tsign * 1.2}}
-vtrim3 trim3 0 {{trim3 * 1.2}}
-.control
+STEP_BODY = SOURCES + """.control
 op
 let ifp_0 = v(ifp)
 let ifn_0 = v(ifn)
