@@ -30,18 +30,15 @@ def mean_3sigma(values):
     return statistics.mean(values) + 3 * statistics.stdev(values)
 
 
-def main():
-    options = arguments()
-    sizing = netlist.load_sizing(ROOT / "designs" / "gilbert" / "sizing.json")
-    corners = {corner.name: corner for corner in gilbert.corners_from_limits(ROOT / "signoff" / "gilbert.limits.toml")}
-    seeds = range(options.seeds[0], options.seeds[1] + 1)
-    folder = Path(options.out)
-    with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        jobs = {(name, seed): pool.submit(run, sizing, corners[name], seed, folder) for name in CORNERS for seed in seeds}
-        found = {key: job.result() for key, job in jobs.items()}
-
-    # tt code against the code found at 27 C and 1.2 V on each hot corner's process
-    lines = ["| seed | tt code | ss_hot calibration | ff_hot calibration | ss_hot code | ff_hot code |", "|---|---|---|---|---|---|"]
+def summary(found, seeds):
+    """The study's text from {(corner, seed): printed figures}; a missing corner, seed or figure fails."""
+    seeds = list(seeds)
+    for name in CORNERS:
+        for seed in seeds:
+            if (name, seed) not in found:
+                raise KeyError(f"no run of seed {seed} at {name}")
+    lines = ["| seed | tt code | ss_hot calibration | ff_hot calibration | ss_hot code | ff_hot code |",
+             "|---|---|---|---|---|---|"]
     differ = {"ss_hot": 0, "ff_hot": 0}
     for seed in seeds:
         tt = found["tt", seed]["trim_code"]
@@ -52,22 +49,35 @@ def main():
             row.append(calibration)
         row += [found[name, seed]["trim_code"] for name in ("ss_hot", "ff_hot")]
         lines.append("| " + " | ".join(f"{value:g}" for value in row) + " |")
-    summary = [f"Seeds {seeds[0]} to {seeds[-1]}, schematic with one instance per finger.", ""]
+    text = [f"Seeds {seeds[0]} to {seeds[-1]}, schematic with one instance per finger.", ""]
     for name in CORNERS:
         figures = {key: mean_3sigma([found[name, seed][key] for seed in seeds])
                    for key in ("error_pct", "error_untrimmed_pct", "error_drift_pct")}
         codes = [found[name, seed]["trim_code"] for seed in seeds]
         saturated = sum(found[name, seed]["trim_saturated"] for seed in seeds)
-        summary.append(f"- {name}: mean + 3 sigma error {figures['error_pct']:.2f}% trimmed, "
-                       f"{figures['error_untrimmed_pct']:.2f}% untrimmed, {figures['error_drift_pct']:.2f}% with the "
-                       f"27 C code held; codes {min(codes):g} to {max(codes):g}, {saturated:g} saturated")
+        text.append(f"- {name}: mean + 3 sigma error {figures['error_pct']:.2f}% trimmed, "
+                    f"{figures['error_untrimmed_pct']:.2f}% untrimmed, {figures['error_drift_pct']:.2f}% with the "
+                    f"27 C code held; codes {min(codes):g} to {max(codes):g}, {saturated:g} saturated")
     for name, count in differ.items():
-        summary.append(f"- {name}: the code found at 27 C and 1.2 V on the {name} process differs from the tt code "
-                       f"in {count} of {len(seeds)} samples")
-    text = "\n".join(summary + [""] + lines) + "\n"
+        text.append(f"- {name}: the code found at 27 C and 1.2 V on the {name} process differs from the tt code "
+                    f"in {count} of {len(seeds)} samples")
+    return "\n".join(text + [""] + lines) + "\n", differ
+
+
+def main():
+    options = arguments()
+    sizing = netlist.load_sizing(ROOT / "designs" / "gilbert" / "sizing.json")
+    corners = {corner.name: corner for corner in gilbert.corners_from_limits(ROOT / "signoff" / "gilbert.limits.toml")}
+    seeds = range(options.seeds[0], options.seeds[1] + 1)
+    folder = Path(options.out)
+    with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        jobs = {(name, seed): pool.submit(run, sizing, corners[name], seed, folder) for name in CORNERS for seed in seeds}
+        found = {key: job.result() for key, job in jobs.items()}
+    text, _ = summary(found, seeds)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "trim_codes.md").write_text(text)
     print(text)
 
 
-main()
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,48 @@
+import importlib.util
+
+import pytest
+
+from benches import BENCHES
+
+SPEC = importlib.util.spec_from_file_location("trim_codes", BENCHES / "trim_codes.py")
+trim_codes = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(trim_codes)
+
+
+def figures(code, calibration=None, error=2.0):
+    return {"trim_code": code, "trim_code_calibration": code if calibration is None else calibration,
+            "error_pct": error, "error_untrimmed_pct": 2 * error, "error_drift_pct": error, "trim_saturated": 0}
+
+
+def found_for(ss_calibration, ff_calibration):
+    found = {}
+    for seed, tt in ((1, 3), (2, -2), (3, 0)):
+        found["tt", seed] = figures(tt, error=1.0 + seed)
+        found["ss_hot", seed] = figures(tt, ss_calibration.get(seed, tt))
+        found["ff_hot", seed] = figures(tt, ff_calibration.get(seed, tt))
+    return found
+
+
+@pytest.mark.parametrize("ss, ff, counts", [({}, {}, (0, 0)), ({1: 4}, {}, (1, 0)), ({}, {2: -1, 3: 1}, (0, 2))])
+def test_codes_that_differ_from_tt_are_counted_per_corner(ss, ff, counts):
+    _, differ = trim_codes.summary(found_for(ss, ff), [1, 2, 3])
+    assert (differ["ss_hot"], differ["ff_hot"]) == counts
+
+
+def test_spread_and_code_range_are_read_in_either_order():
+    text, _ = trim_codes.summary(found_for({}, {}), [1, 2, 3])
+    assert "codes -2 to 3" in text
+    values = [2.0, 3.0, 4.0]
+    expected = sum(values) / 3 + 3 * (sum((v - 3.0) ** 2 for v in values) / 2) ** 0.5
+    assert f"error {expected:.2f}% trimmed" in text
+
+
+def test_missing_run_or_figure_fails():
+    found = found_for({}, {})
+    del found["ff_hot", 2]
+    with pytest.raises(KeyError, match="seed 2 at ff_hot"):
+        trim_codes.summary(found, [1, 2, 3])
+    found = found_for({}, {})
+    del found["ss_hot", 1]["trim_code_calibration"]
+    with pytest.raises(KeyError):
+        trim_codes.summary(found, [1, 2, 3])
