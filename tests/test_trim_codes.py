@@ -46,3 +46,12 @@ def test_missing_run_or_figure_fails():
     del found["ss_hot", 1]["trim_code_calibration"]
     with pytest.raises(KeyError):
         trim_codes.summary(found, [1, 2, 3])
+
+
+@pytest.mark.parametrize("code, levels", [(-5, (0, 0, 1, 0, 1)), (6, (1, 0, 1, 1, 0)), (0, (0, 0, 0, 0, 0))])
+def test_held_code_sets_sign_and_bits(code, levels):
+    deck = (BENCHES / "dc.sp").read_text()
+    held = trim_codes.held_deck(deck, code, 1.08)
+    for source, level in zip(("vtsign", "vtrim3", "vtrim2", "vtrim1", "vtrim0"), levels):
+        assert f"alter {source} dc = {1.08 * level:g}\n" in held
+    assert held.count(".control") == 1 and "foreach" not in held

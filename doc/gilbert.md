@@ -141,7 +141,16 @@ The dc and pd benches search the code of each run at Vx = Vy = 0 before they mea
 
 The bits are set with `alter` on the bench's bit sources rather than with `alterparam`, because `alterparam` needs a `reset`, which parses the deck and the kit's models again at each of the search's seven operating points. `alter` changes only the source, so the sample's mismatch stays as it is. The dc and pd benches also give `.nodeset` guesses on IFP, IFN and IBIAS. Without them each operating point fell back to gmin stepping (TR1).
 
-The dc bench then measures the 11 x 11 grid with the code (`error_pct`) and with code zero (`error_untrimmed_pct`). A part is calibrated once, at test, so the bench searches a second time at 27 C and 1.2 V (`alter vdd` and `option temp`), restores the corner's supply and temperature, and measures the grid with that code held (`error_drift_pct`, `trim_code_calibration`, `trim_drift_offset_mv`). A signoff run has one process, so this calibration runs on the sample's own process. `benches/gilbert/trim_codes.py` compared it with the tt code on the schematic at commit bd0bdee (40 seeds, one instance per finger). The code found at 27 C and 1.2 V on the ss process differs from the tt code in 2 of 40 samples, and on the ff process in 3, each by one step.
+The dc bench then measures the 11 x 11 grid with the code (`error_pct`) and with code zero (`error_untrimmed_pct`). A part is calibrated once, at test, so the bench searches a second time at 27 C and 1.2 V (`alter vdd` and `option temp`), restores the corner's supply and temperature, and measures the grid with that code held (`error_drift_pct`, `trim_code_calibration`, `trim_drift_offset_mv`). A signoff run has one process, so this calibration runs on the sample's own process, where the issue asks for the code found at tt. `benches/gilbert/trim_codes.py` measures both. It searches every seed at tt, ss_hot and ff_hot with the dc bench, and then holds each seed's tt code at ss_hot and ff_hot. Run with `--netlist` on the extracted netlist of the signoff run of commit f831cf5 (`python3 benches/gilbert/trim_codes.py --netlist build/signoff/gilbert/spec/dc/tt/cells.spice`, 40 seeds), it reproduces that run's figures exactly, so its samples are signoff's:
+
+| figure, mean + 3 sigma of 40 | ss_hot | ff_hot |
+|---|---|---|
+| code searched at the corner | 2.90% | 2.75% |
+| code of 27 C and 1.2 V on the sample's process held (the signoff row) | 4.56% | 4.85% |
+| tt code held | 4.32% | 4.95% |
+| untrimmed | 9.16% | 8.10% |
+
+The code of 27 C differs from the tt code in 4 of 40 samples at ss and 3 at ff, each by one step. The tt code held also meets the limit, with 0.05% to spare at ff_hot. This check is not part of CI, and signoff/pending keeps it open as a tool row.
 
 ### Measured
 
@@ -248,7 +257,7 @@ The lowest conversion gain of all runs is 2.91 dB at ss, 125 C, 1.08 V with low-
 
 ## Open items
 
-- dc_transfer_error_mc_drift is met with the least margin of all rows (4.85% at ff_hot against 5%), because the offset that the trim cancels at 27 C moves with temperature (TR4).
+- dc_transfer_error_mc_drift is met with the least margin of all rows (4.85% at ff_hot against 5%), because the offset that the trim cancels at 27 C moves with temperature (TR4). Holding the tt code instead, which signoff cannot do within one run, reads 4.95% in our own check, which CI does not run.
 - The area stretch row is missed by a factor of six, and one mix run takes longer than the architecture's 20 s.
 - The common-centroid layout of the core groups, its matching check and the layout margins are not built.
 - The three layout and circuit faults are not planted.
