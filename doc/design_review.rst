@@ -194,6 +194,6 @@ These were found while the output-offset trim was built (``doc/gilbert.md``, "Ou
    * - TR4
      - The code found at 27 C and 1.2 V leaves the hot corners with less margin
      - medium
-     - Holding the calibration code at ss_hot and ff_hot leaves up to 0.81 mV of output offset, because the offset and the full scale move with temperature and supply, so dc_transfer_error_mc_drift reads 4.56% and 4.85% against 5%, where a search at the corner gives 2.90% and 2.75% (``signoff run`` of commit f831cf5). The quad's gm falls with temperature, so its share of the offset shrinks while the DAC's current does not.
+     - Holding the calibration code at ss_hot and ff_hot leaves up to 0.81 mV of output offset, because the offset and the full scale move with temperature and supply, so dc_transfer_error_mc_drift reads 4.56% and 4.85% against 5%, where a search at the corner gives 2.90% and 2.75% (``signoff run`` of commit f831cf5). A likely cause, not yet shown, is that the quad's gm falls with temperature, so its share of the offset shrinks while the DAC's current does not.
      - None yet. The margin is small but the row is met. A trim whose current tracks the offset's drift, or a calibration at two temperatures, would add margin.
      - Own row dc_transfer_error_mc_drift, 40 samples at each of ss_hot and ff_hot in every signoff run. The issue's own definition, the tt code held, reads 4.32% and 4.95% in ``benches/gilbert/trim_codes.py --netlist`` on the extracted netlist of commit f831cf5, outside CI (tool row checks:gilbert_drift_tt_code in ``signoff/pending``).
