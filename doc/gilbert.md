@@ -123,7 +123,7 @@ The trim is a sign-magnitude current DAC that draws its current from IFP or IFN,
 
 `glamix size` chooses the bits (doc/sizing.md, "Trim DAC"). The tables give a unit current of 0.745 uA, a step of 0.90% of the 83.1 uA full scale at tt. Three bits would reach 5.2 uA and four reach 11.2 uA, against the 8.83 uA that the Monte Carlo asks for, so the DAC has four magnitude bits and a sign. A fifth bit would halve the step, but its 16 units would pass the supply target of 1.42 mA.
 
-The step was simulated on the schematic at tt with eight units on (`tests/test_trim.py` at commit f831cf5):
+The step was simulated on the schematic at tt with eight units on. The figures come from one run of the deck of the `steps` fixture in `tests/test_trim.py`, started by hand at commit f831cf5, and `python3 -m pytest tests/test_trim.py` holds them in every CI run:
 
 | figure | value |
 |---|---|
@@ -141,7 +141,7 @@ The dc and pd benches search the code of each run at Vx = Vy = 0 before they mea
 
 The bits are set with `alter` on the bench's bit sources rather than with `alterparam`, because `alterparam` needs a `reset`, which parses the deck and the kit's models again at each of the search's seven operating points. `alter` changes only the source, so the sample's mismatch stays as it is. The dc and pd benches also give `.nodeset` guesses on IFP, IFN and IBIAS. Without them each operating point fell back to gmin stepping (TR1).
 
-The dc bench then measures the 11 x 11 grid with the code (`error_pct`) and with code zero (`error_untrimmed_pct`). A part is calibrated once, at test, so the bench searches a second time at 27 C and 1.2 V (`alter vdd` and `option temp`), restores the corner's supply and temperature, and measures the grid with that code held (`error_drift_pct`, `trim_code_calibration`, `trim_drift_offset_mv`). A signoff run has one process, so this calibration runs on the sample's own process, where the issue asks for the code found at tt. `benches/gilbert/trim_codes.py` measures both. It searches every seed at tt, ss_hot and ff_hot with the dc bench, and then holds each seed's tt code at ss_hot and ff_hot. Run with `--netlist` on the extracted netlist of the signoff run of commit f831cf5 (`python3 benches/gilbert/trim_codes.py --netlist build/signoff/gilbert/spec/dc/tt/cells.spice`, 40 seeds), it reproduces that run's figures exactly, so its samples are signoff's:
+The dc bench then measures the 11 x 11 grid with the code (`error_pct`) and with code zero (`error_untrimmed_pct`). A part is calibrated once, at test, so the bench searches a second time at 27 C and 1.2 V (`alter vdd` and `option temp`), restores the corner's supply and temperature, and measures the grid with that code held (`error_drift_pct`, `trim_code_calibration`, `trim_drift_offset_mv`). A signoff run has one process, so this calibration runs on the sample's own process, where the issue asks for the code found at tt. `benches/gilbert/trim_codes.py` measures both. It searches every seed at tt, ss_hot and ff_hot with the dc bench, and then holds each seed's tt code at ss_hot and ff_hot. Run with `--netlist` on the extracted netlist of the signoff run of commit f831cf5 (`python3 benches/gilbert/trim_codes.py --netlist build/signoff/gilbert/spec/dc/tt/cells.spice`, the script of commit f339ab8, 40 seeds), it reproduces that run's figures exactly, so its samples are signoff's:
 
 | figure, mean + 3 sigma of 40 | ss_hot | ff_hot |
 |---|---|---|

@@ -112,4 +112,4 @@ When the sizing needs a trim, `glamix size` ends by sizing the DAC from section 
 | step at tt | 0.90% of the 83.1 uA full scale |
 | DAC supply | 15.2 uA at every code, 1.4188 mA predicted at ff_hot against 1.42 mA |
 
-These are the predictions in sizing.json. The simulated step is smaller (doc/gilbert.md, "Output-offset trim").
+These are the predictions in sizing.json, written by `make sizing` and committed at bd0bdee. The simulated step is smaller (doc/gilbert.md, "Output-offset trim").
