@@ -176,7 +176,7 @@ These were found while the output-offset trim was built (``doc/gilbert.md``, "Ou
    * - TR1
      - Each operating point of the trim search fell back to gmin stepping
      - medium
-     - Timing runs by hand on the extracted deck of a tt sample from the signoff run of the working tree of commit bd0bdee: one operating point took about 1 s and a dc run with its search and grids 12.9 s, against 1.9 s for the untrimmed bench (signoff run of commit 348e52a). Switched-off bits also left their unit drains floating, and the schematic run took 23 s. With 125 dc runs, that would have added about 15 minutes to CI on two cores.
+     - Timing runs outside CI, of the extracted deck of a tt sample from the signoff run of the working tree of commit bd0bdee: one operating point took about 1 s and a dc run with its search and grids 12.9 s, against 1.9 s for the untrimmed bench (signoff run of commit 348e52a). Switched-off bits also left their unit drains floating, and the schematic run took 23 s. With 125 dc runs, that would have added about 15 minutes to CI on two cores.
      - A bit that is off dumps its units' current into VDD through a PMOS (MTQ3 to MTQ0), so no node of the DAC floats. The search sets the bit sources with ``alter`` instead of ``alterparam`` and ``reset``, which would parse the deck and the kit's models again at every step. The dc and pd benches give ``.nodeset`` guesses on their own nodes (IFP, IFN, IBIAS).
      - Five operating points and a grid of the same tt sample took 2.8 s with the nodesets against 7.4 s without. In the signoff run of commit f831cf5, with six runs in parallel, a dc run took 4.0 s on average at tt, 11.7 s at ss_hot and 5.1 s at ff_hot. CI prints the time of the whole signoff step.
    * - TR2
@@ -188,7 +188,7 @@ These were found while the output-offset trim was built (``doc/gilbert.md``, "Ou
    * - TR3
      - The trim step across the outputs is smaller than the unit current times the load
      - low
-     - At tt on the schematic (the deck of the ``steps`` fixture in ``tests/test_trim.py``, run by hand at commit f831cf5), eight units lower IFP by 3.91 mV but IFP - IFN by only 3.61 mV, because the quad's output conductance couples part of the drop to IFN. The tables also read the unit current 6% high (0.745 against 0.699 uA).
+     - At tt on the schematic (the deck of the ``steps`` fixture in ``tests/test_trim.py``, one run outside CI at commit f831cf5), eight units lower IFP by 3.91 mV but IFP - IFN by only 3.61 mV, because the quad's output conductance couples part of the drop to IFN. The tables also read the unit current 6% high (0.745 against 0.699 uA).
      - The range is checked on the differential step: 15 steps of 0.452 mV make 9.68 uA through 700 Ohm, against the 8.83 uA that sizing.json asks for.
      - ``tests/test_trim.py`` holds the step at one output within 10% of unit current times the load, and the full code on the differential step above the wanted range.
    * - TR4

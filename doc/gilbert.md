@@ -123,7 +123,7 @@ The trim is a sign-magnitude current DAC that draws its current from IFP or IFN,
 
 `glamix size` chooses the bits (doc/sizing.md, "Trim DAC"). The tables give a unit current of 0.745 uA, a step of 0.90% of the 83.1 uA full scale at tt. Three bits would reach 5.2 uA and four reach 11.2 uA, against the 8.83 uA that the Monte Carlo asks for, so the DAC has four magnitude bits and a sign. A fifth bit would halve the step, but its 16 units would pass the supply target of 1.42 mA.
 
-The step was simulated on the schematic at tt with eight units on. The figures come from one run of the deck of the `steps` fixture in `tests/test_trim.py`, started by hand at commit f831cf5, and `python3 -m pytest tests/test_trim.py` holds them in every CI run:
+The step was simulated on the schematic at tt with eight units on. The figures come from one run, outside CI, of the deck of the `steps` fixture in `tests/test_trim.py` at commit f831cf5. In every CI run, `python3 -m pytest tests/test_trim.py` checks the single-ended step within 10% of the hand calculation and the full code against the wanted range:
 
 | figure | value |
 |---|---|
