@@ -196,6 +196,19 @@ def test_port_without_label_fails(tmp_path):
     assert done.stderr.strip() == "glamix check matching: cell gilbert has no label for port RFP"
 
 
+def test_sign_port_without_label_fails(tmp_path):
+    with pytest.raises(matching.MatchingError, match="^cell gilbert has no label for port TSIGN$"):
+        run_check(tmp_path, drop_label="TSIGN")
+
+
+def test_sign_port_shorted_to_trim3_fails(tmp_path):
+    path = tmp_path / "gilbert.gds"
+    matching_cells.write(path, shorts=[("TSIGN", "TRIM3")])
+    done = command(path, "--report", tmp_path / "report.txt")
+    assert done.returncode != 0
+    assert done.stderr.strip() == "glamix check matching: labels TRIM3 and TSIGN name one net in cell gilbert"
+
+
 def test_wrong_cell_fails(tmp_path):
     path = tmp_path / "gilbert.gds"
     matching_cells.write(path, cell="other")

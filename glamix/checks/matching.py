@@ -10,7 +10,8 @@ import klayout.db as db
 from glamix.checks import read_gds
 
 LIMIT = 0.05   # um, greatest centroid separation of a group or a pairing
-PORTS = ("VDD", "VSS", "LOP", "LON", "RFP", "RFN", "IFP", "IFN", "IBIAS", "TRIM3", "TRIM2", "TRIM1", "TRIM0")
+PORTS = ("VDD", "VSS", "LOP", "LON", "RFP", "RFN", "IFP", "IFN", "IBIAS", "TSIGN", "TRIM3", "TRIM2", "TRIM1",
+         "TRIM0")
 BITS = (3, 2, 1, 0)
 
 # KIT LAYERS
@@ -360,7 +361,11 @@ def rows(group, pieces):
 
 
 def interleaved(order):
-    """The members' letters change at least twice along the row, so no member stands in one block (AABB)."""
+    """True when the row's letters, dummies (X) left out, change at least twice from one piece to the next.
+
+    ABBA and ABAB pass and AABB fails, so a member can still stand in one block, as B does in ABBA. A piece of
+    no member reads ? and counts as a letter too.
+    """
     letters = [letter for letter in order if letter != "X"]
     return sum(1 for first, second in zip(letters, letters[1:]) if first != second) >= 2
 

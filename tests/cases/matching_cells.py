@@ -3,7 +3,7 @@ import klayout.db as db
 ACTIV, GATPOLY, CONT, PSD, SALBLOCK, NWELL, POLYRES = (1, 0), (5, 0), (6, 0), (14, 0), (28, 0), (31, 0), (128, 0)
 METAL1, VIA1, METAL2, METAL2_TEXT = (8, 0), (19, 0), (10, 0), (10, 25)
 
-PORTS = ["VDD", "VSS", "LOP", "LON", "RFP", "RFN", "IFP", "IFN", "IBIAS", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
+PORTS = ["VDD", "VSS", "LOP", "LON", "RFP", "RFN", "IFP", "IFN", "IBIAS", "TSIGN", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
 INTERNAL = ["SA", "SB", "TAIL", "PB", "ND", "U3", "U2", "U1", "U0", "DOUT", "JP", "JN"]
 
 PITCH = 3.0          # unit to unit in a row
@@ -64,6 +64,13 @@ class Drawing:
         self.riser(x - 0.6, -0.25, first)
         self.riser(x + 0.6, RESISTOR_LENGTH + 0.25, second)
 
+    def strap(self, first, second):
+        """Metal1 from one net's track to another's left of every row, with Via1 at both ends."""
+        low, high = sorted((self.tracks[first], self.tracks[second]))
+        self.box(METAL1, -1.9, low, -1.7, high + 0.2)
+        self.box(VIA1, -1.9, low, -1.7, low + 0.2)
+        self.box(VIA1, -1.9, high, -1.7, high + 0.2)
+
     def ring(self, x0, y0, x1, y1, width, gap, implant):
         """A closed tap ring, or one with a gap of `gap` um in its right side."""
         pieces = [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1), (x0, y0 + width, x0 + width, y1 - width)]
@@ -78,12 +85,13 @@ class Drawing:
                 self.box(PSD, *piece)
 
 
-def write(path, orders=None, shifts=None, lengths=None, gaps=None, drop_label=None, cell="gilbert"):
+def write(path, orders=None, shifts=None, lengths=None, gaps=None, drop_label=None, shorts=(), cell="gilbert"):
     """A miniature multiplier cell with every matched group; returns the x of each row's first unit.
 
     orders replaces a row's order, shifts moves every unit of a letter, or one unit by its index, by dx um
     ({row: {letter or index: dx}}),
-    lengths sets the gate length of single units ({row: {index: um}}), gaps opens the "ptap" or "ntap" ring.
+    lengths sets the gate length of single units ({row: {index: um}}), gaps opens the "ptap" or "ntap" ring,
+    shorts joins the tracks of each pair of nets.
     """
     orders, shifts, lengths, gaps = orders or {}, shifts or {}, lengths or {}, gaps or {}
     drawing = Drawing(cell)
@@ -122,5 +130,7 @@ def write(path, orders=None, shifts=None, lengths=None, gaps=None, drop_label=No
         drawing.box(METAL2, -2.0, y, right, y + 0.2)
         if net in PORTS and net != drop_label:
             drawing.top.shapes(drawing.layout.layer(*METAL2_TEXT)).insert(db.DText(net, db.DTrans(-1.5, y + 0.1)))
+    for first, second in shorts:
+        drawing.strap(first, second)
     drawing.layout.write(str(path))
     return origins
