@@ -100,7 +100,8 @@ extracted: layout xschem
 pytest: install $(TABLES) extracted
 	$(TIMED) pytest $(PYTHON) -m pytest -q
 
-signoff: netlist layout xschem
+# size comes first, because signoff holds the committed sizing.json equal to the one it writes.
+signoff: size netlist layout xschem
 	$(TIMED) signoff bash -c 'set -o pipefail; signoff run signoff/gilbert.toml | tee build/signoff.txt && tail -n 1 build/signoff.txt | grep -Eq "^SIGNOFF (PASS|OPEN)( |$$)"'
 
 test: tables size netlist layout checks pytest proof signoff
