@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy
@@ -15,6 +16,8 @@ FULL_SCALE = 0.05       # V, both inputs of the dc grid
 GRID = numpy.round(numpy.arange(-5, 6) * 0.01, 6)     # the dc bench's 11 points per input
 GRID_FILE = "dc_grid.txt"
 UNTRIMMED_FILE = "dc_untrimmed.txt"
+CALIBRATION_FLAG = "trim_at_calibration"
+LOG_FILES = ("run.log", "deck.log")     # signoff's run, then glamix.spice's
 
 
 def axis(points):
@@ -92,13 +95,39 @@ def read_grid(path, points=len(GRID)):
     return grid
 
 
+def calibrated(folder):
+    """Whether the dc bench ran at its calibration point, from the 0/1 flag that it printed in its log."""
+    folder = Path(folder)
+    logs = [folder / name for name in LOG_FILES if (folder / name).is_file()]
+    if len(logs) != 1:
+        found = " and ".join(log.name for log in logs) if logs else "no log"
+        raise MeasureError(f"{folder} holds {found}; the dc bench's flag is read from exactly one of "
+                           f"{', '.join(LOG_FILES)}")
+    log = logs[0]
+    values = re.findall(rf"(?im)^[ \t]*{CALIBRATION_FLAG}[ \t]*=[ \t]*(.*?)[ \t]*$", log.read_text(errors="replace"))
+    if not values:
+        raise MeasureError(f"{log} prints no {CALIBRATION_FLAG}")
+    if len(values) > 1:
+        raise MeasureError(f"{log} prints {CALIBRATION_FLAG} {len(values)} times, not once")
+    try:
+        flag = float(values[0])
+    except ValueError:
+        flag = None
+    if flag not in (0.0, 1.0):
+        raise MeasureError(f"{log}: {CALIBRATION_FLAG} = {values[0][:40]!r} is not 0 or 1")
+    return flag == 1.0
+
+
 def dc_figures(folder):
-    """K and the dc error of the trimmed grid, and the untrimmed error where the bench wrote that grid."""
+    """K and the dc error of the trimmed grid, and the untrimmed error when the bench ran at its calibration point."""
     folder = Path(folder)
     trimmed = dc_error(read_grid(folder / GRID_FILE))
     found = {"k_per_v": trimmed["k"], "error_pct": trimmed["error_pct"]}
-    if (folder / UNTRIMMED_FILE).exists():
-        found["error_untrimmed_pct"] = dc_error(read_grid(folder / UNTRIMMED_FILE))["error_pct"]
+    untrimmed = folder / UNTRIMMED_FILE
+    if calibrated(folder):
+        found["error_untrimmed_pct"] = dc_error(read_grid(untrimmed))["error_pct"]
+    elif untrimmed.exists():
+        raise MeasureError(f"{untrimmed} is present, but the dc bench did not calibrate and never writes it there")
     return found
 
 

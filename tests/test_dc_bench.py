@@ -71,19 +71,31 @@ def write_grid(path, k=20.0, rows=None, header=" v-sweep v(x) v(y) vout"):
     path.write_text("\n".join([header] + (points if rows is None else rows(points))) + "\n")
 
 
+def write_log(folder, flag, name="deck.log"):
+    """The lines of a dc bench's log around its calibration flag; flag None leaves the flag out."""
+    lines = ["Circuit: gilbert DC transfer surface", "trim_code = 3.0000000000e+00", "trim_saturated = 0.0000000000e+00",
+             "trim_offset_left_mv = -1.2000000000e-02"]
+    if flag is not None:
+        lines.append(f"trim_at_calibration = {flag}")
+    (folder / name).write_text("\n".join(lines + ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]) + "\n")
+
+
 def post(folder):
     done = run_post("dc_post.py", folder)
     return done.returncode, printed(done.stdout), done.stderr
 
 
 def test_post_places_points_by_their_inputs(tmp_path):
+    write_log(tmp_path, "0.0000000000e+00")
     write_grid(tmp_path / measures.GRID_FILE, rows=lambda points: points[::-1])
     code, figures, _ = post(tmp_path)
     assert code == 0 and figures["k_per_v"] == pytest.approx(20, rel=1e-9) and figures["error_pct"] < 1e-6
     assert "error_untrimmed_pct" not in figures
 
 
-def test_post_reads_the_untrimmed_grid_where_written(tmp_path):
+@pytest.mark.parametrize("log", ["run.log", "deck.log"])
+def test_post_reads_the_untrimmed_grid_where_written(tmp_path, log):
+    write_log(tmp_path, "1.0000000000e+00", log)
     write_grid(tmp_path / measures.GRID_FILE)
     bump = expected_error(20, 1e-3, 0.0)
     write_grid(tmp_path / measures.UNTRIMMED_FILE,
@@ -101,12 +113,14 @@ def test_post_reads_the_untrimmed_grid_where_written(tmp_path):
     (lambda points: points[:5] + [" 0 0 -0.05 nan"] + points[6:], "is nan"),
 ])
 def test_post_fails_on_a_garbled_grid(tmp_path, rows, message):
+    write_log(tmp_path, "0.0000000000e+00")
     write_grid(tmp_path / measures.GRID_FILE, rows=rows)
     code, figures, stderr = post(tmp_path)
     assert code == 1 and figures == {} and message in stderr
 
 
 def test_post_fails_on_another_header(tmp_path):
+    write_log(tmp_path, "0.0000000000e+00")
     write_grid(tmp_path / measures.GRID_FILE, header=" v-sweep v(y) v(x) vout")
     code, figures, stderr = post(tmp_path)
     assert code == 1 and figures == {} and "expected the header" in stderr
@@ -115,10 +129,70 @@ def test_post_fails_on_another_header(tmp_path):
 def test_post_fails_without_its_grid_or_on_a_garbled_untrimmed_one(tmp_path):
     code, figures, stderr = post(tmp_path)
     assert code == 1 and figures == {} and "dc_grid.txt is missing" in stderr
+    write_log(tmp_path, "1.0000000000e+00")
     write_grid(tmp_path / measures.GRID_FILE)
     write_grid(tmp_path / measures.UNTRIMMED_FILE, rows=lambda points: points[1:])
     code, figures, stderr = post(tmp_path)
     assert code == 1 and figures == {} and "dc_untrimmed.txt holds 120 of the 121" in stderr
+
+
+# CALIBRATION FLAG
+@pytest.mark.parametrize("log", ["run.log", "deck.log"])
+def test_post_fails_when_calibrated_without_the_untrimmed_grid(tmp_path, log):
+    write_log(tmp_path, "1.0000000000e+00", log)
+    write_grid(tmp_path / measures.GRID_FILE)
+    code, figures, stderr = post(tmp_path)
+    assert code == 1 and figures == {} and "dc_untrimmed.txt is missing" in stderr
+
+
+@pytest.mark.parametrize("log", ["run.log", "deck.log"])
+def test_post_fails_on_an_untrimmed_grid_off_calibration(tmp_path, log):
+    write_log(tmp_path, "0.0000000000e+00", log)
+    write_grid(tmp_path / measures.GRID_FILE)
+    write_grid(tmp_path / measures.UNTRIMMED_FILE)
+    code, figures, stderr = post(tmp_path)
+    assert code == 1 and figures == {} and "did not calibrate" in stderr
+
+
+@pytest.mark.parametrize("flag, untrimmed", [("0.0000000000e+00", False), ("1.0000000000e+00", True)])
+def test_post_gives_the_untrimmed_figure_only_when_calibrated(tmp_path, flag, untrimmed):
+    write_log(tmp_path, flag)
+    write_grid(tmp_path / measures.GRID_FILE)
+    if untrimmed:
+        write_grid(tmp_path / measures.UNTRIMMED_FILE, k=10.0)
+    code, figures, stderr = post(tmp_path)
+    assert code == 0, stderr
+    assert ("error_untrimmed_pct" in figures) == untrimmed and figures["k_per_v"] == pytest.approx(20, rel=1e-9)
+
+
+@pytest.mark.parametrize("lines, message", [
+    ({}, "no log"),
+    ({"deck.log": None}, "prints no trim_at_calibration"),
+    ({"deck.log": ""}, "is not 0 or 1"),
+    ({"deck.log": "nan"}, "is not 0 or 1"),
+    ({"deck.log": "1x"}, "is not 0 or 1"),
+    ({"deck.log": "1.0000000001e+00"}, "is not 0 or 1"),
+    ({"deck.log": "-1.000000000e-10"}, "is not 0 or 1"),
+    ({"deck.log": "5.0000000000e-01"}, "is not 0 or 1"),
+    ({"run.log": "1.0000000000e+00", "deck.log": "1.0000000000e+00"}, "run.log and deck.log"),
+])
+def test_post_fails_on_a_missing_or_garbled_flag(tmp_path, lines, message):
+    for name, flag in lines.items():
+        write_log(tmp_path, flag, name)
+    write_grid(tmp_path / measures.GRID_FILE)
+    write_grid(tmp_path / measures.UNTRIMMED_FILE)
+    code, figures, stderr = post(tmp_path)
+    assert code == 1 and figures == {} and message in stderr
+
+
+def test_post_fails_on_a_flag_printed_twice(tmp_path):
+    write_log(tmp_path, "1.0000000000e+00")
+    with open(tmp_path / "deck.log", "a") as log:
+        log.write("trim_at_calibration = 0.0000000000e+00\n")
+    write_grid(tmp_path / measures.GRID_FILE)
+    write_grid(tmp_path / measures.UNTRIMMED_FILE)
+    code, figures, stderr = post(tmp_path)
+    assert code == 1 and figures == {} and "2 times, not once" in stderr
 
 
 # BENCHES USE THE SIZED COMMON MODES
@@ -128,6 +202,16 @@ def test_bench_common_modes_equal_sizing(name):
     values = dict(re.findall(r"(\w+)=([0-9.]+u?)", text.split("\n")[1]))
     assert float(values["vlocm"]) == bias()["v_locm"]
     assert float(values["vrfcm"]) == bias()["v_rfcm"]
+
+
+# CALIBRATION FLAG OF THE SIZED CELL
+@pytest.mark.parametrize("vdd, temp, calibrated", [(1.2, 27, 1), (1.08, 27, 0), (1.2, 125, 0)])
+def test_dc_bench_flags_its_calibration_point(tmp_path, vdd, temp, calibrated):
+    deck = bench_deck("dc", cell_text(), vdd=vdd).replace("\n", f"\n.temp {temp:g}\n", 1)
+    result = run_with_post("dc", deck, tmp_path / f"{vdd:g}_{temp:g}")
+    assert result.printed["trim_at_calibration"] == calibrated
+    assert ("error_untrimmed_pct" in result.printed) == bool(calibrated)
+    assert (result.folder / measures.UNTRIMMED_FILE).exists() == bool(calibrated)
 
 
 # HAND CALCULATION ON THE SIZED CELL

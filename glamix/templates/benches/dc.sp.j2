@@ -41,7 +41,10 @@ let trim_offset_left_mv = vout[60] * 1000
 print trim_offset_left_mv
 wrdata {{ grid_file }} v(x) v(y) vout
 
-* Untrimmed, at the calibration point only
+* Untrimmed, at the calibration point only. dc_post.py reads the flag to
+* know whether dc_untrimmed.txt is due.
+let trim_at_calibration = $at_calibration
+print trim_at_calibration
 if $at_calibration eq 1
   {{ trimming.clear("  ") | trim }}
   {{ dc_sweep }}
