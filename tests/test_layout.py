@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from glamix import netlist
+from glamix.checks import matching
 from glamix.layout import gilbert
 from glamix.sizing import trim
 
@@ -16,6 +17,8 @@ SIZING = ROOT / "designs" / "gilbert" / "sizing.json"
 
 ACTIV, GATPOLY, PSD, POLYRES = (1, 0), (5, 0), (14, 0), (128, 0)
 METAL3, METAL3_TEXT = (30, 0), (30, 25)
+QUAD = ("M1", "M2", "M3", "M4")
+FAULT_M1_W = 144.0   # um, M1 in tests/faults/quad_switch_0p6.patch
 
 
 def draw(sizing_path, out):
@@ -24,12 +27,17 @@ def draw(sizing_path, out):
 
 
 @pytest.fixture(scope="module")
-def layout(tmp_path_factory):
+def layout_gds(tmp_path_factory):
     out = tmp_path_factory.mktemp("layout") / "gilbert.gds"
     done = draw(SIZING, out)
     assert done.returncode == 0, done.stderr
+    return out
+
+
+@pytest.fixture(scope="module")
+def layout(layout_gds):
     drawn = db.Layout()
-    drawn.read(str(out))
+    drawn.read(str(layout_gds))
     return drawn
 
 
@@ -255,11 +263,48 @@ def test_layout_script_imports_without_drawing():
     assert done.stdout.strip() == "False"
 
 
+# QUAD FINGERS BY THEIR NETS
+def quad_fingers(gds):
+    """Gate width in um of every finger of M1 to M4, each finger found by its gate, drain and source nets.
+
+    The width is the gate's extent along y, which is the Activ under the GatPoly stripe, so the length across x
+    is checked as well to catch a gate drawn the other way round.
+    """
+    drawn, cell = matching.read(gds, "gilbert")
+    pieces = matching.extract(drawn, cell)
+    internal = matching.internal_nets(pieces)
+    devices = json.loads(SIZING.read_text())["devices"]
+    members = []
+    for name in QUAD:
+        drain, gate, source, _ = devices[name]["nets"]
+        members.append((name, gate, drain, internal[source]))
+    found = {}
+    for member in matching.transistors(pieces, "nmos", members, {}):
+        for piece in member.pieces:
+            assert piece.length == pytest.approx(devices[member.name]["l"]), (member.name, piece)
+            assert piece.area == pytest.approx(piece.length * (piece.top - piece.bottom)), (member.name, piece)
+        found[member.name] = sorted(round(piece.top - piece.bottom, 3) for piece in member.pieces)
+    return found
+
+
+def equal_fingers(devices, widths):
+    """ng fingers of width w/ng for each quad member, w taken from widths."""
+    return {name: [round(widths[name] / devices[name]["ng"], 3)] * devices[name]["ng"] for name in QUAD}
+
+
+def test_quad_fingers_equal_sizing(layout_gds):
+    devices = json.loads(SIZING.read_text())["devices"]
+    assert quad_fingers(layout_gds) == equal_fingers(devices, {name: devices[name]["w"] for name in QUAD})
+
+
 def test_unbalanced_quad_is_drawn(tmp_path):
-    """A quad member at 0.6 of its width, as the quad_switch_0p6 fault writes it, is drawn, not refused."""
-    done, out = draw_changed(tmp_path, lambda devices: devices["M1"].update(w=144.0))
+    """M1 at 0.6 of its width, as the quad_switch_0p6 fault writes it, keeps its fingers, each narrower, and the
+    other members keep theirs."""
+    devices = json.loads(SIZING.read_text())["devices"]
+    assert [devices[name]["w"] for name in QUAD] == [240.0] * 4, "the fault replaces 240 um"
+    done, out = draw_changed(tmp_path, lambda changed: changed["M1"].update(w=FAULT_M1_W))
     assert done.returncode == 0, done.stderr + done.stdout
-    assert out.is_file()
+    assert quad_fingers(out) == equal_fingers(devices, {"M1": FAULT_M1_W, "M2": 240.0, "M3": 240.0, "M4": 240.0})
 
 
 def test_each_layout_run_has_its_own_temporary_folder(tmp_path, monkeypatch):
