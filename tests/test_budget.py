@@ -32,9 +32,9 @@ def sizing():
 
 
 @pytest.fixture(scope="module")
-def nominal(sizing):
+def nominal(sizing, tmp_path_factory):
     return montecarlo.run_static(sizing, montecarlo.Corner("tt", "tt", 1.2, 27.0), 1,
-                                 ROOT / "build" / "test_budget" / "nominal", mismatched=())
+                                 tmp_path_factory.mktemp("budget") / "nominal", mismatched=())
 
 
 @pytest.fixture(scope="module")
@@ -144,12 +144,13 @@ def test_x_offset_term_is_one_quad_device_over_50_mv(terms):
 
 # ONE-GROUP MONTE CARLO
 @pytest.fixture(scope="module")
-def groups(sizing):
+def groups(sizing, tmp_path_factory):
     corner = montecarlo.Corner("tt", "tt", 1.2, 27.0)
+    work = tmp_path_factory.mktemp("groups")
     found = {}
     for group in ("quad", "load", "rf_pair", "sink"):
         # Offsets only, so a 3 x 3 grid does; the 11 x 11 grid would take four times as long.
-        samples = montecarlo.run_many(sizing, [corner], SEEDS, ROOT / "build" / "test_budget", [group],
+        samples = montecarlo.run_many(sizing, [corner], SEEDS, work, [group],
                                       characterise.workers(), montecarlo.COARSE)
         found[group] = {key: float(numpy.std([getattr(sample, key) for sample in samples], ddof=1))
                         for key in ("offset_pct", "x_offset_pct", "y_offset_pct")}

@@ -7,7 +7,7 @@ import numpy
 import pytest
 
 from glamix import characterise, feedthrough, spice
-from benches import BENCHES, ROOT, bench_deck, cell_text, printed, run_post
+from benches import BENCHES, bench_deck, cell_text, printed, run_post
 
 sys.path.insert(0, str(BENCHES))
 import bench_time  # noqa: E402
@@ -181,15 +181,16 @@ def test_full_scale_if_against_the_mix_bench(schematic):
 
 # EXTRACTED CELL AGAINST THE MIX BENCH
 @pytest.fixture(scope="module")
-def extracted():
+def extracted(tmp_path_factory):
     if not bench_time.EXTRACTED.is_file():
         pytest.fail(f"{bench_time.EXTRACTED} is missing; `make extracted` writes it from the layout")
     jobs = [(bench, seed) for seed in (None, WORST_SEED, EARLIER_WORST_SEED) for bench in ("mix", "ft")]
+    runs = tmp_path_factory.mktemp("extracted")
 
     def run(job):
         bench, seed = job
         deck = bench_time.extracted_deck(bench, seed=seed)
-        folder = ROOT / "build" / "test_ft_bench" / f"{bench}_{seed or 'nominal'}"
+        folder = runs / f"{bench}_{seed or 'nominal'}"
         return bench_time.timed_run(bench, deck, folder)[0]
 
     with ThreadPoolExecutor(max_workers=characterise.workers()) as pool:
