@@ -9,6 +9,8 @@ TIMED := tools/timed
 # The package is run from this tree, so a copy of the project runs its own code.
 GLAMIX := $(PYTHON) -m glamix.cli
 TABLES := build/tables/manifest.json
+# Cores this make may use, as its CPU affinity allows
+JOBS := $(shell nproc)
 
 .PHONY: all install tables plot table-excerpt size sizing reach proof proof-doc bench-time netlist schematic xschem views layout checks extracted pytest signoff test clean
 
@@ -97,8 +99,9 @@ checks: layout
 extracted: layout xschem
 	$(TIMED) extract signoff extract signoff/gilbert.toml gilbert
 
+# One pytest worker per core. Each test file stays on one worker, so a module's fixtures run once.
 pytest: install $(TABLES) extracted
-	$(TIMED) pytest $(PYTHON) -m pytest -q
+	$(TIMED) pytest $(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile
 
 # size comes first, because signoff holds the committed sizing.json equal to the one it writes.
 signoff: size netlist layout xschem
