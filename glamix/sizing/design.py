@@ -121,10 +121,10 @@ def check(sizing, circuits, tables, design, work, jobs=1, log=print):
 
     record["gain_db"] = {name: round(value, 3) for name, value in check_gain(circuits, bias, design).items()}
 
-    ifbw = {}
-    for name in design["ifbw_corners"]:
-        found = montecarlo.run_ifbw(sizing, circuits[name].corner, work / f"ifbw_{name}", design["wiring"])
-        ifbw[name] = round(found, 2)
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        runs = {name: pool.submit(montecarlo.run_ifbw, sizing, circuits[name].corner, work / f"ifbw_{name}",
+                                  design["wiring"]) for name in design["ifbw_corners"]}
+        ifbw = {name: round(run.result(), 2) for name, run in runs.items()}
     record["ifbw_mhz"] = ifbw
     worst = min(ifbw, key=ifbw.get)
     if ifbw[worst] < design["ifbw_mhz"]:
@@ -141,11 +141,13 @@ def check(sizing, circuits, tables, design, work, jobs=1, log=print):
 
     # Nonlinearity and full scale come from a nominal ngspice grid, because
     # the tables misread both (T4 in doc/design_review.rst).
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        runs = {name: pool.submit(montecarlo.run_static, sizing, circuits[name].corner, design["seeds"][0],
+                                  work / f"nominal_{name}", mismatched=()) for name in design["budget_corners"]}
+        nominals = {name: run.result() for name, run in runs.items()}
     budgets = {}
-    for name in design["budget_corners"]:
+    for name, nominal in nominals.items():
         circuit = circuits[name]
-        nominal = montecarlo.run_static(sizing, circuit.corner, design["seeds"][0],
-                                        work / f"nominal_{name}", mismatched=())
         point = sizing["predicted"][name]["devices"]
         budgets[name] = budget.cell_budget(sizing, tables, circuit.corner, point, nominal.error_pct,
                                            design["trim_step_pct"] / 2,
