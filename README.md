@@ -21,6 +21,8 @@ make test     # tables, sizing, netlist, layout and its checks, then pytest, the
 
 CI extracts the cell with capacitance only. `signoff run signoff/gilbert.toml -D parasitics=rc` runs every check on the netlist extracted with wire resistance as well, which takes several times longer, and `python3 -m glamix.cli paths` prints the extracted resistance of the cell's matched supply, ground and source paths from such a netlist.
 
+`make pytest` runs one pytest worker per core that the process may use (`nproc`), and keeps each test file on one worker, so a module's fixtures run once. `glamix size`, `glamix proof` and `signoff run` also run as many ngspice processes as there are such cores, each with one thread.
+
 `.ci/run` does what CI does: it installs the Python package with its test extra, runs `make test`, prints the time of each step and prints `signoff/pending`.
 
 ## Tools
@@ -31,7 +33,7 @@ CI extracts the cell with capacitance only. `signoff run signoff/gilbert.toml -D
 | ngspice 45 | operating points and benches, always with `PDK=ihp-sg13g2` and one thread per run, set by `set num_threads=1` in every copied .spiceinit and in the [spice] init of signoff/gilbert.toml, because ngspice 45 ignores OMP_NUM_THREADS |
 | xschem 3.4 | the schematic, symbol and testbench that Glamix writes, netlisted in batch mode with the kit's xschemrc and symbols |
 | KLayout | the layout generator, run as `klayout -zz -r` with the kit's SG13_dev PCells |
-| Python 3.11 | the `glamix` package; spicelib, numpy, scipy, pandas, jinja2 and klayout come from PyPI, and matplotlib for the charts (extra `plot`) |
+| Python 3.11 | the `glamix` package; spicelib, numpy, scipy, pandas, jinja2 and klayout come from PyPI, matplotlib for the charts (extra `plot`), and pytest with pytest-xdist for the tests (extra `test`) |
 
 The kit is `ihp-sg13g2` under `$PDK_ROOT`. The machine's default PDK is sky130A, so every run sets `PDK=ihp-sg13g2`.
 
@@ -39,7 +41,7 @@ The kit is `ihp-sg13g2` under `$PDK_ROOT`. The machine's default PDK is sky130A,
 
 `signoff run signoff/gilbert.toml` ends with one verdict line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which names each row that is not met or not built yet and why. `make test` fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
 
-The specification is `signoff/gilbert.limits.toml` with `spec/proof.toml`, copied unchanged from the project's lock. `signoff/gilbert.toml` adds the cell, its layout and schematic, the benches and the project's own rows.
+The specification is `signoff/gilbert.limits.toml` with `spec/proof.toml`, copied unchanged from the project's lock. `signoff/gilbert.toml` adds the cell, its layout and schematic, the benches and the project's own rows. Its rebuilt check holds the committed sizing.json, views and bench decks equal to the ones that `make test` builds again, so a sizing that `glamix size` no longer writes fails CI.
 
 ## Layout of the repository
 
