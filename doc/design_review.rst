@@ -3,7 +3,7 @@ Design review findings
 
 This table follows each finding of the plan's design review (DR1 to DR18) and each case of the second review of the plan (R2.1 to R2.3) into the project: the case that fails, how serious it is, the fix, and the test or run that covers it. A finding whose test or bench is not built yet is marked as not yet covered, and its row stays in ``signoff/pending``.
 
-The signed-off cell is Glamix's sizing (``designs/gilbert/sizing.json``). Unless an entry names another run, the figures of the "covered by" column come from the CI run of commit 0d89325 (``bash .ci/run`` on a clean clone with an empty HOME on two cores, ``taskset -c 0,1``), which ended SIGNOFF PASS. Commits 45aae12, 4cbc58c, 53c8c13 and dd9c16f, which some entries name, belong to an earlier branch of this work. That branch was committed again as 4c9a2ea on top of da543d9, and its own commits are not in the repository, so their figures are indicative. A failing case keeps the figures of the run that found it. Where that run was of the first cut, the hand-drawn sizing that Glamix's sizing replaced, the case says so. The first-cut figures of DR1 to DR10 and R2.1 to R2.3 were made by the first-cut script at commit d13c343, since retired, and by ``bash .ci/run`` on a clean clone of commit ffc8ebe, and the first-cut crossings of R2.3 by ``signoff sim signoff/crossings.toml supply dc --corner ff_hot_low_bcs`` (and ``ff_hot_low_wcs``) at commit 2149e25.
+The signed-off cell is Glamix's sizing (``designs/gilbert/sizing.json``). Unless an entry names another run, the figures of the "covered by" column come from the CI run of commit 5b156ec (``bash .ci/run`` on a clean clone with an empty HOME on two cores, ``taskset -c 0,1``), which ended SIGNOFF PASS. Commits 4cbc58c and dd9c16f, which the failing cases of RP1, RP2 and FT2 name, belong to an earlier branch of this work. That branch was committed again as 4c9a2ea on top of da543d9, and its own commits are not in the repository, so those figures are indicative and no covered claim rests on them. A failing case keeps the figures of the run that found it. Where that run was of the first cut, the hand-drawn sizing that Glamix's sizing replaced, the case says so. The first-cut figures of DR1 to DR10 and R2.1 to R2.3 were made by the first-cut script at commit d13c343, since retired, and by ``bash .ci/run`` on a clean clone of commit ffc8ebe, and the first-cut crossings of R2.3 by ``signoff sim signoff/crossings.toml supply dc --corner ff_hot_low_bcs`` (and ``ff_hot_low_wcs``) at commit 2149e25.
 
 Findings of the design review
 -----------------------------
@@ -23,13 +23,13 @@ Findings of the design review
      - high
      - The quad is not switched fully by the 0.4 V peak-to-peak LO. Its off device conducts, RF gm falls at 125 C and rppd is low at bcs, so a mix transient at ff_hot gave -1.2 to -2.4 dB against a 0 dB limit.
      - Gain is budgeted at ff_hot and ss_hot with the quad's switching efficiency from the tables.
-     - Partly. The mix bench runs at the five corners on the extracted netlist in every signoff run, row conversion_gain. It reads 3.77 dB (ff_hot) to 8.26 dB (ss_cold), 3.99 to 8.37 dB with wire resistance, and 3.00 dB at the crossing ss, 125 C, 1.08 V with bcs and wire resistance (``doc/gilbert.md``, "Crossings"). Conversion gain is now a target of the sizing: at least 3 dB at ff_hot and ss_hot, predicted from the static LO states solved from the tables with the switching efficiency that they carry (``glamix.sizing.design.check_gain``; 3.68 dB at ff_hot). The test of a gain just past the prediction, and an unreachable 20 dB that is refused at ff_hot with M1 to M6 named, are in ``tests/test_sizing.py``. The prediction is not yet compared with the mix bench at ff_hot.
+     - Partly. The mix bench runs at the five corners on the extracted netlist in every signoff run, row conversion_gain. It reads 3.77 dB (ff_hot) to 8.26 dB (ss_cold), 3.99 to 8.37 dB with wire resistance (the "rc" run of commit ec03e17 in ``doc/gilbert.md``, "Measured rows"), and 3.00 dB at the crossing ss, 125 C, 1.08 V with bcs and wire resistance (``doc/gilbert.md``, "Crossings"). Conversion gain is now a target of the sizing: at least 3 dB at ff_hot and ss_hot, predicted from the static LO states solved from the tables with the switching efficiency that they carry (``glamix.sizing.design.check_gain``; 3.68 dB at ff_hot). The test of a gain just past the prediction, and an unreachable 20 dB that is refused at ff_hot with M1 to M6 named, are in ``tests/test_sizing.py``. The prediction is not yet compared with the mix bench at ff_hot.
    * - DR2
      - Feedthrough budget leaves out most of the kit's mismatch
      - high
      - A 40-seed Monte Carlo at tt gave mean + 3 sigma of 0.038 to 0.063 against 0.0316, because mobility, length and width mismatch and the quad were left out.
      - Every mismatch term per pair, quad included, in the budget; sizing for 0.8 of the limit; Glamix's own Monte Carlo before layout.
-     - Covered for the sizing. ``glamix.budget`` holds every term per device and per pair, the quad's share included, and ``tests/test_budget.py`` holds the RF pair's and the sinks' Y offsets against a 40-sample Monte Carlo with the kit's mismatch on that group alone. The sizing targets 0.8 of the limit, and ``glamix size`` ends with a 40-sample Monte Carlo of the schematic at tt and ff_hot: 0.0202 and 0.0189 at mean + 3 sigma, with the worst sample's transient within 11% of its static figure (``doc/sizing.md``). On the extracted netlist the ft bench reads 0.0180 at tt and 0.0170 at ff_hot at mean + 3 sigma.
+     - Covered for the sizing. ``glamix.budget`` holds every term per device and per pair, the quad's share included, and ``tests/test_budget.py`` holds the RF pair's and the sinks' Y offsets against a 40-sample Monte Carlo with the kit's mismatch on that group alone. The sizing targets 0.8 of the limit, and ``glamix size`` ends with a 40-sample Monte Carlo of the schematic at tt and ff_hot: 0.0202 and 0.0189 at mean + 3 sigma, with the worst sample's transient within 11% of its static figure (``doc/sizing.md``). On the extracted netlist the ft bench reads 0.0137 at tt and 0.0133 at ff_hot at mean + 3 sigma.
    * - DR3
      - Tables have no temperature
      - high
@@ -47,13 +47,13 @@ Findings of the design review
      - high
      - Neither pair switches fully at the pd drive of +/-0.2 V, so the static exclusive-OR output is 0.56 to 0.83 of I_T R_L.
      - I0 is the current steered at the bench drive, from the tables for both pairs; the proof takes Kpd from the four static exclusive-OR points.
-     - Partly. Glamix predicts the four static exclusive-OR outputs from the tables with both pairs solved at the drive, and ``glamix proof`` holds 2 I0 Rc / pi from them against the same four states in ngspice for ten sizings at tt, ff and ss (``doc/proof.md`` at commit 7d9acf4, Kpd within 0.1%). The pd bench measures kpd_ratio at the five corners on the extracted netlist: 0.939 (ss_hot) to 0.980 (ff_cold), limit 0.8 to 1.2. ``tests/test_pd_bench.py`` holds its I0 Rc against the load resistance times the branch currents of the like-sign state.
+     - Partly. Glamix predicts the four static exclusive-OR outputs from the tables with both pairs solved at the drive, and ``glamix proof`` holds 2 I0 Rc / pi from them against the same four states in ngspice for ten sizings at tt, ff and ss (``doc/proof.md`` at commit 7d9acf4, Kpd within 0.1%). The pd bench measures kpd_ratio at the five corners on the extracted netlist: 0.877 (ss_hot) to 0.954 (ff_cold), limit 0.8 to 1.2. ``tests/test_pd_bench.py`` holds its I0 Rc against the load resistance times the branch currents of the like-sign state.
    * - DR6
      - CI cannot finish in 60 minutes
      - high
      - 85 mix runs at up to 54 s each take about 38 minutes on two cores.
      - Maximum timestep from a convergence test, short settling, few wide fingers, "c" parasitics, 20 s per run, times printed by a benchmark target.
-     - Partly. The mix bench uses a maximum step of 400 ps from the halving test (``doc/gilbert.md``, "Benches"), and since DR13 it runs only at the five corners. ``benches/gilbert/bench_time.py`` at commit 4c9a2ea timed one mix run at 38.2 s, so the 20 s budgeted per run is still missed. ``.ci/run`` prints the time of each step: the whole run took 32.2 min, signoff 22.2 min of it.
+     - Partly. The mix bench uses a maximum step of 400 ps from the halving test (``doc/gilbert.md``, "Benches"), and since DR13 it runs only at the five corners. ``python3 benches/gilbert/bench_time.py`` at commit 5b156ec timed one mix run at 52.7 s on one core (``doc/gilbert.md``, "Extraction with wire resistance"), so the 20 s budgeted per run is still missed. ``.ci/run`` prints the time of each step: ``make test`` took 36.4 min (2186.7 s), signoff 24.6 min (1475.1 s) of it.
    * - DR7
      - ngspice's fourier misreads the mix spectrum
      - medium
@@ -71,14 +71,14 @@ Findings of the design review
      - medium
      - The quad overdrive spans 0.114 to 0.182 V over the corners whatever its width, so a 0.13 to 0.14 V window refuses every design.
      - Window dropped; compression is checked by the dc bench at every corner.
-     - Covered. The dc bench (``benches/gilbert/dc.sp``) runs at the five corners on the extracted netlist in every signoff run, row dc_transfer_error: 0.62 to 1.47% (limit 5%). ``tests/test_dc_bench.py`` checks the bench's error figure against a hand calculation of K from its own operating points.
+     - Covered. The dc bench (``benches/gilbert/dc.sp``) runs at the five corners on the extracted netlist in every signoff run, row dc_transfer_error: 0.63 to 1.49% (limit 5%). ``tests/test_dc_bench.py`` checks the bench's error figure against a hand calculation of K from its own operating points.
 
    * - DR10
      - DC transfer error over mismatch is set by an output offset that sizing alone cannot remove
      - high
      - 40 mismatch samples at tt give mean + 3 sigma of 30% on the extracted first cut against 5%, mostly from the quad's output offset.
      - Offset budget per term in Glamix, a larger quad and loads traded against IF bandwidth and ff_hot gain, and an output-offset trim only where the best sizing is close.
-     - Covered. ``glamix.budget`` computes the output, X and Y offsets and the nonlinearity (each term against a one-group Monte Carlo in ``tests/test_budget.py``), and ``glamix reach`` shows that no sizing inside the IF bandwidth and LO load targets reaches 4% untrimmed (``doc/gilbert.md``, "Reach"). The cell therefore has a four-bit sign-magnitude trim DAC, which the dc and pd benches set per sample by a successive-approximation search at zero input. On the extracted netlist dc_transfer_error_mc reads 3.01% after the trim against 6.95% untrimmed, and with the code of 27 C and 1.2 V held, 3.03 to 4.85% at the four extreme corners (the CI run of commit dd9c16f (``bash .ci/run`` on a clean clone, empty HOME, two cores), TR4).
+     - Covered. ``glamix.budget`` computes the output, X and Y offsets and the nonlinearity (each term against a one-group Monte Carlo in ``tests/test_budget.py``), and ``glamix reach`` shows that no sizing inside the IF bandwidth and LO load targets reaches 4% untrimmed (``doc/gilbert.md``, "Reach"). The cell therefore has a four-bit sign-magnitude trim DAC, which the dc and pd benches set per sample by a successive-approximation search at zero input. On the extracted netlist dc_transfer_error_mc reads 3.28% after the trim against 7.92% untrimmed (dc_transfer_error_mc_untrimmed), and with the code of 27 C and 1.2 V held, 3.09 to 4.61% at the four extreme corners (dc_transfer_error_mc_drift, TR4).
    * - DR11
      - ngspice runs use two threads
      - medium
@@ -90,19 +90,19 @@ Findings of the design review
      - medium
      - The drift row first held, in each sample, the code found on the tt process at ss_hot and ff_hot. A part is calibrated once, at test, at 27 C and 1.2 V on its own die, so its process never changes between calibration and use. The project kept that definition as a 'tool:' row (checks:gilbert_drift_tt_code), although signoff was not at fault, and ran the drift row hot only. The design review reports a dc run of 40 extracted samples at da543d9, made by the review and not by the project, that read 3.25% at ss_cold and 3.04% at ff_cold with the 27 C code held, against 4.56% at ss_hot and 4.85% at ff_hot.
      - Every trim search (dc, pd and ft benches) runs at 27 C and 1.2 V on the run's own process and its code is held at the corner. The rows dc_transfer_error, dc_transfer_error_mc and dc_transfer_error_mc_drift all read the dc bench's error with that code, and the drift row runs at the four extreme corners. The tool row is gone, and ``benches/gilbert/trim_codes.py`` stays as a study of the tt code held, a case that no part sees.
-     - Row dc_transfer_error_mc_drift, 40 samples at each of ss_hot, ss_cold, ff_cold and ff_hot in every signoff run. In the CI run it read 4.38% (ss_hot), 3.53% (ss_cold), 3.09% (ff_cold) and 4.61% (ff_hot) at mean + 3 sigma against 5%, and with wire resistance 4.45%, 3.66%, 3.10% and 4.37% (``doc/gilbert.md``, "Measured rows"). ``tests/test_trim.py`` holds a stub's code found at 27 C at a hot corner, with the offset that the drift leaves.
+     - Row dc_transfer_error_mc_drift, 40 samples at each of ss_hot, ss_cold, ff_cold and ff_hot in every signoff run. In the CI run it read 4.38% (ss_hot), 3.53% (ss_cold), 3.09% (ff_cold) and 4.61% (ff_hot) at mean + 3 sigma against 5%, and with wire resistance 4.45%, 3.66%, 3.10% and 4.37% (the "rc" run of commit ec03e17 in ``doc/gilbert.md``, "Measured rows"). ``tests/test_trim.py`` holds a stub's code found at 27 C at a hot corner, with the offset that the drift leaves.
    * - DR13
      - The mix bench over mismatch takes most of the CI budget
      - high
      - A clean-clone CI run at da543d9 on two cores took 39 min (signoff 30 min, the spec group 29 min) against 60 min, because 80 mismatch runs of the 1 us mix transient took about 40 s each on the extracted cell, and the quad-width fault would add 40 more.
      - The feedthrough rows over mismatch read the ft bench (``benches/gilbert/ft.sp``): the RF input at its common mode, 20 ns of settling and 20 LO periods of record, and the sample's own full-scale IF from its static RF-to-IF slopes with the LO held each way. The mix bench runs at the five corners only.
-     - ``tests/test_ft_bench.py`` holds the ft figure to the mix bench's on the extracted cell, within 10% nominal at tt and within 5% on sample 37, the tt sample with the largest feedthrough on the layout of commit ec03e17. On the extracted cell of commit 0d89325 they read 0.0001651 against 0.0001600 nominal (3.2% high) and 0.011774 against 0.011731 on sample 37 (0.4% high). Sample 34, the worst before the trim DAC's dummies changed the draws, reads 0.003457 against 0.003225 (7.2% high) and stays in the test as a listed miss. In the CI run of commit dd9c16f the spec group took 993 s for 5 mix runs and 80 ft runs beside its other benches, against 29 min with 85 mix runs at da543d9.
+     - ``tests/test_ft_bench.py`` holds the ft figure to the mix bench's on the extracted cell, within 10% nominal at tt and within 5% on sample 37, the tt sample with the largest feedthrough on the layout of commit ec03e17. On the extracted cell of commit 0d89325 they read 0.0001651 against 0.0001600 nominal (3.2% high) and 0.011774 against 0.011731 on sample 37 (0.4% high). Sample 34, the worst before the trim DAC's dummies changed the draws, reads 0.003457 against 0.003225 (7.2% high) and stays in the test as a listed miss. In the CI run the spec group took 957 s for 5 mix runs and 80 ft runs beside its other benches, against 29 min with 85 mix runs at da543d9.
    * - DR16
      - The locked feedthrough row kept 85 mix runs in every signoff run
      - high
      - The locked lo_feedthrough row read mix.lo_ft_ratio over 40 samples, and a fault with fails = "spec:lo_feedthrough" runs that row alone, so the mix bench would run 5 + 40 + 40 times, 57 to 85 CPU minutes.
      - The locked row reads ft.lo_ft_ratio, defined so that the ft figure errs high. The budget allows 15 s per ft run with its trim search. Extraction with "rc" waits until one mix and one ft run are timed with it.
-     - ``make bench-time`` times one ft and one mix run on the extracted netlist in one invocation. At commit 4c9a2ea it printed 8.6 s for the ft run and 38.2 s for the mix run, a ratio of 0.225, inside the budget of 15 s. Every signoff run judges lo_feedthrough, lo_feedthrough_ff_hot and their stretch twins on the ft bench, and the fault quad_switch_0p6 runs the ft bench alone.
+     - ``make bench-time`` times one ft and one mix run on the extracted netlist in one invocation. At commit 5b156ec ``python3 benches/gilbert/bench_time.py`` on the "c" netlist printed 10.1 s for the ft run and 52.7 s for the mix run, a ratio of 0.191, inside the budget of 15 s (``doc/gilbert.md``, "Extraction with wire resistance"). Every signoff run judges lo_feedthrough, lo_feedthrough_ff_hot and their stretch twins on the ft bench, and the fault quad_switch_0p6 runs the ft bench alone.
    * - DR14
      - The layout is not matched, is mostly empty and is extracted without wire resistance
      - high
@@ -120,7 +120,7 @@ Findings of the design review
      - medium
      - The cell predicts 1.4188 mA at ff_hot against the sizing's 1.42 mA target, and a second DAC of the first one's kind adds 11.2 to 15.2 uA.
      - The second DAC takes its current from the tail, or I_S and I_T fall together by about 1%.
-     - Not yet covered: the second DAC is not built. With the first DAC sized from its operating point (TR5), the cell predicts 1.4191 mA at ff_hot (``designs/gilbert/sizing.json`` at commit 53c8c13).
+     - Not yet covered: the second DAC is not built. With the first DAC sized from its operating point (TR5), the cell predicts 1.4191 mA at ff_hot (``designs/gilbert/sizing.json``, which ``make size`` wrote again byte for byte in the CI run of commit 5b156ec).
    * - DR18
      - A feedthrough code found at 27 C leaves a fifth to a third of the feedthrough at the extreme corners
      - medium
@@ -152,7 +152,7 @@ Cases of the second review
      - high
      - Not simulated, because the mix bench is not written. By the case's estimate a cell at 0.030 at tt reaches about 0.034 at ff_hot.
      - Run the 40 mismatch samples at ff_hot as well as tt, in Glamix's Monte Carlo and on the extracted netlist, both held to 0.0316.
-     - Covered. Own row lo_feedthrough_ff_hot runs 40 samples of the ft bench at ff_hot in every signoff run: mean + 3 sigma 0.0170 against 0.0316, beside 0.0180 at tt. Glamix's Monte Carlo runs 40 samples at ff_hot and tt before layout: 0.0189 and 0.0202 on the schematic (``designs/gilbert/sizing.json``, written by ``make sizing`` at commit 8fdaae7).
+     - Covered. Own row lo_feedthrough_ff_hot runs 40 samples of the ft bench at ff_hot in every signoff run: mean + 3 sigma 0.0133 against 0.0316, beside 0.0137 at tt. Glamix's Monte Carlo runs 40 samples at ff_hot and tt before layout: 0.0189 and 0.0202 on the schematic (``designs/gilbert/sizing.json``, written by ``make sizing`` at commit 8fdaae7).
    * - R2.3
      - The crossings omit fast and hot at low supply, and the supply bench cannot show a dead core
      - medium
@@ -236,7 +236,7 @@ These were found while the output-offset trim was built (``doc/gilbert.md``, "Ou
    * - TR5
      - The DAC's narrow single fingers were sized from tables of 10 um fingers
      - medium
-     - The tables hold a 10 um finger, but the DAC's units (2/8 um) and MTR (3.7/1 um) are single narrow fingers. At their bias at tt a unit carries 30.2% less than the tables predict and MTR 4.4% more, while 10 um fingers at the same bias agree within 0.1%. Against the whole branch, MTR feeding six diode units, the table sizing read the reference 4.2% low and the unit 3.1% low, and it placed the units' drains at 0.69 V where the full code leaves 0.59 V (``tests/test_trim_finger.py`` at commit 45aae12).
+     - The tables hold a 10 um finger, but the DAC's units (2/8 um) and MTR (3.7/1 um) are single narrow fingers. At their bias at tt a unit carries 30.2% less than the tables predict and MTR 4.4% more, while 10 um fingers at the same bias agree within 0.1%. Against the whole branch, MTR feeding six diode units, the table sizing (``designs/gilbert/sizing.json`` of commit bd0bdee) read the reference 4.2% low and the unit 3.1% low, and it placed the units' drains at 0.69 V where the full code leaves 0.59 V. The deck of ``tests/test_trim_finger.py`` at commit 5b156ec reads these figures with that sizing.json, and the test's two comparisons of the branch with sizing.json fail on it (``doc/sizing.md``, "Trim DAC").
      - ``glamix size`` sizes the DAC from one ngspice operating point at tt of the bias branch and the drawn DAC at its full code, and takes the reference and the unit current from it. The drawn devices did not change, and the rebuilt netlist and schematic equal the committed ones.
      - ``tests/test_trim_finger.py``: the branch's reference and unit current within 2% of ``designs/gilbert/sizing.json``, and the 10 um fingers within 2% of the tables. The drawn fingers against the tables stay as listed misses.
    * - TR4
@@ -270,9 +270,9 @@ These were found while the ft bench was built (``doc/gilbert.md``, "Benches").
    * - FT2
      - Operating points away from the initial guesses fell back to gmin stepping
      - medium
-     - The benches guessed IFP and IFN at the corner's supply minus 0.25 V, while their trim searches ran at 1.2 V, so at the ss corners every operating point of the search took gmin stepping, and the ft bench's four static points did so at every corner. One ft run of sample 34 at tt took about 12 s with the four points and 7.3 s with one sweep, and a dc run of sample 2 at ss_cold 9.3 s against 4.1 s with the guesses moved (indicative runs outside CI, on the uncommitted working tree that became commit dd9c16f). The Monte Carlo's static runs started each sweep the same way, which took half the time of each run.
+     - The benches guessed IFP and IFN at the corner's supply minus 0.25 V, while their trim searches ran at 1.2 V, so at the ss corners every operating point of the search took gmin stepping, and the ft bench's four static points did so at every corner. One ft run of sample 34 at tt took about 12 s with the four points and 7.3 s with one sweep, and a dc run of sample 2 at ss_cold 9.3 s against 4.1 s with the guesses moved (indicative runs outside CI, on the uncommitted working tree that became commit dd9c16f of the earlier branch). The Monte Carlo's static runs started each sweep the same way, which took half the time of each run.
      - The guesses sit at the operating point of 27 C and 1.2 V, the static points of the ft and pd benches are one DC sweep each, and the Monte Carlo's static decks take their guesses from the sizing's prediction at the run's corner.
-     - The step times of the CI run: size 130 s against 192 s at da543d9, and a spec group of 884 s (14.7 min) against 29 min.
+     - The step times of the CI run: size 148.6 s against 192 s at da543d9, and a spec group of 957 s (16.0 min) against 29 min.
 
 Findings of the schematic
 -------------------------
@@ -322,7 +322,7 @@ These were found while the benches were generated from sizing.json and the sizin
      - high
      - With the guesses taken from the sizing's tt operating point (IFP and IFN 0.949 V, IBIAS 0.361 V) in place of 0.94 and 0.37 V, dc.error_pct on the extracted netlist at tt moved from 0.92284% to 0.96740% and K from 23.2173 to 23.2295 per volt. With reltol = 1e-6 both guesses read about 0.895%. At the default tolerance the figure depends on where the sweep starts by about 5% of itself (indicative runs of ``signoff sim signoff/gilbert.toml dc --corner tt --samples 0`` on the uncommitted working tree of branch i18-c, based on commit 4cbc58c).
      - None yet. The guesses stay at 0.94, 0.94 and 0.37 V, written once in the benches' shared template rather than taken from sizing.json, so that no signoff figure moves. A tighter reltol in the dc bench, with the figures measured again, would remove the dependence.
-     - Not covered, an open item in ``doc/gilbert.md``. The nominal dc row (1.47% worst against 5%) has far more margin than the effect, but the drift row at ff_hot (4.85% against 5%) has only 3% of itself. In this one case both default-tolerance figures read above the tight one, which does not show that the error always errs high.
+     - Not covered, an open item in ``doc/gilbert.md``. The nominal dc row (1.49% worst against 5%) has far more margin than the effect, but the drift row at ff_hot (4.61% against 5%) has a margin of only 8% of itself. In this one case both default-tolerance figures read above the tight one, which does not show that the error always errs high.
    * - RP2
      - The sizing's circuit solve returned states that had not settled
      - medium
@@ -381,7 +381,7 @@ These were found when the matched layout was extracted with wire resistance (``d
      - medium
      - One mix run took 290.0 s on the "rc" netlist against 38.2 s on the "c" netlist, and one ft run 67.1 s against 8.6 s (``benches/gilbert/bench_time.py --netlist`` at commit 4c9a2ea, one thread each). The "rc" netlist holds 6,470 resistors.
      - CI keeps parasitics = "c". ``signoff run signoff/gilbert.toml -D parasitics=rc`` runs every check with wire resistance outside CI.
-     - Not covered in CI. ``signoff run signoff/gilbert.toml -D parasitics=rc -j 6`` on a clean clone of commit ec03e17 ended SIGNOFF PASS after 5426 s on six cores (spec 2485 s, faults 2941 s, the quad-width fault's 40 ft runs one at a time), against 1332 s for the signoff step of CI on two cores. The row checks:gilbert_rc_extraction stays in ``signoff/pending`` with these times.
+     - Not covered in CI. At commit 5b156ec ``python3 benches/gilbert/bench_time.py --netlist`` on the "rc" and "c" netlists, one core each, timed one mix run at 300.4 s against 52.7 s and one ft run at 98.7 s against 10.1 s (``doc/gilbert.md``, "Extraction with wire resistance", times of this host on one day). ``signoff run signoff/gilbert.toml -D parasitics=rc -j 6`` on a clean clone of commit ec03e17 ended SIGNOFF PASS after 5426 s on six cores (spec 2485 s, faults 2941 s, the quad-width fault's 40 ft runs one at a time), against 1475 s for the signoff step of the CI run on two cores. The row checks:gilbert_rc_extraction stays in ``signoff/pending`` with these times.
 
 Findings of the layout checks
 -----------------------------

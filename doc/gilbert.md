@@ -6,7 +6,7 @@ A sign-magnitude current DAC on the outputs trims the output offset that mismatc
 
 The earlier sizing.json was written by a first-cut script, designs/gilbert/firstcut.py of commits d13c343 to da543d9, which git keeps. That sizing is not the signed-off cell.
 
-Commits 4cbc58c, 53c8c13, a1ce265, adc6e6c, dd9c16f and f589403, which some figures below name, belong to an earlier branch of this work. That branch was committed again as 4c9a2ea on top of da543d9, and its own commits are not in the repository, so their figures are indicative.
+Commits a1ce265, dd9c16f and f589403, which a few figures below name, belong to an earlier branch of this work. That branch was committed again as 4c9a2ea on top of da543d9, and its own commits are not in the repository, so their figures are indicative history and no covered claim rests on them.
 
 ## Ports
 
@@ -51,7 +51,7 @@ V_LOCM = 0.56 V and V_RFCM = 0.38 V come from Glamix's headroom search over the 
 
 ## Operating point at tt
 
-Schematic netlist, 27 C, 1.2 V, balanced inputs. Made at commit ec03e17 by `PDK=ihp-sg13g2 python3 -m glamix.cli op`, which also lists the trim devices. IDD is 1.372 mA and both outputs sit at 0.949 V. The devices below read as they did at commit fb967ef, before the trim DAC, when IDD was 1.356 mA. The 16.6 uA between the two is what MTR and the dump switches MTQ3 to MTQ0 carry with every trim bit clear.
+Schematic netlist, 27 C, 1.2 V, balanced inputs. Made at commit ec03e17 by `PDK=ihp-sg13g2 python3 -m glamix.cli op`, which also lists the trim devices. IDD is 1.372 mA and both outputs sit at 0.949 V. The devices below read as they did at commit fb967ef, before the trim DAC, when IDD was 1.356 mA. The difference is the DAC's current at code zero ("Output-offset trim").
 
 | device | ID (uA) | VGS (V) | VDS (V) | VDSsat (V) | margin (mV) | gm (mS) | gm/ID (1/V) |
 |---|---|---|---|---|---|---|---|
@@ -109,13 +109,13 @@ After the trim, 24 fingers are the fewest that the budget holds within 4%, so th
 
 ## Output-offset trim
 
-The trim is a sign-magnitude current DAC that draws its current from IFP or IFN, which lowers that output by the current times R_L. MTR, a PMOS on PB at MB3's length, copies the bias branch into a diode of six unit NMOS (node ND). Fifteen more units of the same size (2/8 um) mirror it, in groups of 8, 4, 2 and 1 for the bits TRIM3 to TRIM0, so the unit current is a ratio of like devices. MTR and every unit are single narrow fingers, unlike the 10 um fingers of the rest of the cell, so the tables do not describe them and the DAC is sized from an ngspice operating point (doc/sizing.md, "Trim DAC"). A bit that is set steers its units' current through MTEk to the node D, and a bit that is clear dumps it into VDD through the PMOS MTQk, so the units never leave saturation and no node of the DAC floats. MTSP connects D to IFP when TSIGN is high, and MTSN connects it to IFN through the inverter's TSIGNB otherwise. The DAC draws the same 15.5 uA from VDD at every code.
+The trim is a sign-magnitude current DAC that draws its current from IFP or IFN, which lowers that output by the current times R_L. MTR, a PMOS on PB at MB3's length, copies the bias branch into a diode of six unit NMOS (node ND). Fifteen more units of the same size (2/8 um) mirror it, in groups of 8, 4, 2 and 1 for the bits TRIM3 to TRIM0, so the unit current is a ratio of like devices. MTR and every unit are single narrow fingers, unlike the 10 um fingers of the rest of the cell, so the tables do not describe them and the DAC is sized from an ngspice operating point (doc/sizing.md, "Trim DAC"). A bit that is set steers its units' current through MTEk to the node D, and a bit that is clear dumps it into VDD through the PMOS MTQk, so the units never leave saturation and no node of the DAC floats. MTSP connects D to IFP when TSIGN is high, and MTSN connects it to IFN through the inverter's TSIGNB otherwise. The DAC draws 15.5 uA from VDD at its full code (`supply_ua` in sizing.json, MTR's 4.22 uA and 15 units of 0.752 uA). At code zero it draws 16.6 uA, because the dumped units' drains sit near VDD instead of at 0.59 V. `python3 -m glamix.cli op` at commit 5b156ec, which holds every trim bit clear, reads 4.2 uA in MTR and 6.6, 3.3, 1.7 and 0.8 uA in MTQ3 to MTQ0 at tt.
 
 ### Bits
 
 `glamix size` chooses the bits (doc/sizing.md, "Trim DAC"). ngspice gives a unit current of 0.752 uA, a step of 0.905% of the 83.1 uA full scale at tt. Three bits would reach 5.3 uA and four reach 11.3 uA, against the 8.83 uA that the Monte Carlo asks for, so the DAC has four magnitude bits and a sign. A fifth bit would halve the step, but its 16 units would pass the supply target of 1.42 mA.
 
-The step was simulated on the schematic at tt with eight units on. The figures come from one run, outside CI, of the deck of the `steps` fixture in `tests/test_trim.py` at commit 53c8c13. In every CI run, `python3 -m pytest tests/test_trim.py` checks the single-ended step within 10% of the hand calculation, the current of the eight units within 2% of sizing.json and the full code against the wanted range:
+The step was simulated on the schematic at tt with eight units on. The figures come from one run, outside CI, of the deck of the `steps` fixture in `tests/test_trim.py` at commit 5b156ec, built and printed by a script outside the repository. In every CI run, `python3 -m pytest tests/test_trim.py` checks the single-ended step within 10% of the hand calculation, the current of the eight units within 2% of sizing.json and the full code against the wanted range:
 
 | figure | value |
 |---|---|
@@ -132,9 +132,9 @@ The step across the outputs is 8% smaller than at one output, because the quad's
 
 A part is calibrated once, at test, at 27 C and 1.2 V on its own die, and keeps its code over supply and temperature. The dc, pd and ft benches therefore search the code at 27 C and 1.2 V on the run's own process and mismatch sample: they set the supply source to 1.2 V with `alter vdd` and the temperature with `option temp`, search, restore the corner's supply and temperature, and measure with the code held. At tt the run is already at the calibration point and nothing is changed.
 
-The search runs at Vx = Vy = 0. The sign comes first, from the untrimmed offset: TSIGN is set when IFP - IFN is positive. The bits follow from TRIM3 down, each kept while the offset keeps its sign. A last step takes one code more when that leaves the smaller offset, so the search ends within half a step of zero on a monotonic DAC. `tests/test_trim.py` compares it with all 31 codes on sample 8. An offset beyond the full code ends at code 15 with `trim_saturated = 1` and the line "trim saturated", and the bench then measures with that code, so the figure counts the offset that is left. Each run prints `trim_code` (positive when TSIGN is high), and the dc bench also `trim_offset_untrimmed_mv` (at 27 C and 1.2 V) and `trim_offset_left_mv` (at the run's corner, read from the centre of its grid). The three benches share the search's text, which a test holds equal.
+The search runs at Vx = Vy = 0. The sign comes first, from the untrimmed offset: TSIGN is set when IFP - IFN is positive. The bits follow from TRIM3 down, each kept while the offset keeps its sign. A last step takes one code more when that leaves the smaller offset, so the search ends within half a step of zero on a monotonic DAC. `tests/test_trim.py` compares it with all 31 codes on sample 8. An offset beyond the full code ends at code 15 with `trim_saturated = 1` and the line "trim saturated", and the bench then measures with that code, so the figure counts the offset that is left. Each run prints `trim_code` (positive when TSIGN is high), and the dc bench also `trim_offset_untrimmed_mv` (at 27 C and 1.2 V) and `trim_offset_left_mv` (at the run's corner, read from the centre of its grid). `glamix benches` renders the dc, pd and ft decks from one search macro (glamix/templates/benches/trim.j2), and signoff's rebuilt check holds each committed deck equal to its rebuild.
 
-The bits are set with `alter` on the bench's bit sources rather than with `alterparam`, because `alterparam` needs a `reset`, which parses the deck and the kit's models again at each of the search's seven operating points. `alter` changes only the source, so the sample's mismatch stays as it is. The benches give `.nodeset` guesses on IFP, IFN and IBIAS near the operating point at 27 C and 1.2 V, where every search runs. Guesses taken from the corner's supply, as the first trimmed benches had them, sent each operating point of the search at the ss corners into gmin stepping, and a dc run at ss_cold took 9.3 s against 4.1 s now (indicative runs of sample 2 outside CI, on the working tree that became commit dd9c16f, FT2). The static points of the ft and pd benches are one DC sweep each for the same reason.
+The bits are set with `alter` on the bench's bit sources rather than with `alterparam`, because `alterparam` needs a `reset`, which parses the deck and the kit's models again at each of the search's seven operating points. `alter` changes only the source, so the sample's mismatch stays as it is. The benches give `.nodeset` guesses on IFP, IFN and IBIAS near the operating point at 27 C and 1.2 V, where every search runs. Guesses taken from the corner's supply, as the first trimmed benches had them, sent each operating point of the search at the ss corners into gmin stepping, and a dc run at ss_cold took 9.3 s against 4.1 s now (FT2, runs of sample 2 outside CI on the working tree that became commit dd9c16f of the earlier branch, indicative). The static points of the ft and pd benches are one DC sweep each for the same reason.
 
 The dc bench measures the 11 x 11 grid with the code (`error_pct`), and at 27 C and 1.2 V also with code zero (`error_untrimmed_pct`). The rows dc_transfer_error (five corners, no mismatch), dc_transfer_error_mc (40 samples at tt) and dc_transfer_error_mc_drift (40 samples at each of the four extreme corners) all read `error_pct`, so every row measures the part as it is used after its calibration.
 
@@ -142,7 +142,7 @@ The dc bench measures the 11 x 11 grid with the code (`error_pct`), and at 27 C 
 
 ### Measured
 
-The trimmed rows are in "Measured rows" below. In the signoff step of the CI run of commit 0d89325 the codes at tt ran from -8 to +9 over the 40 samples, none saturated, and the offset at zero input fell from -3.57 to 3.82 mV untrimmed to -0.23 to 0.23 mV with the code. The hot corners leave the least margin, because the offset that the code cancels at 27 C moves more at 125 C than at -40 C, at either supply (TR4). The cold corners stay near the tt figure. The nominal corners all find code 0.
+The trimmed rows are in "Measured rows" below. In the signoff step of the CI run of commit 5b156ec the codes at tt ran from -8 to +9 over the 40 samples, none saturated, and the offset at zero input fell from -3.57 to 3.82 mV untrimmed to -0.23 to 0.23 mV with the code. The hot corners leave the least margin, because the offset that the code cancels at 27 C moves more at 125 C than at -40 C, at either supply (TR4). The cold corners stay near the tt figure. The nominal corners all find code 0.
 
 ## Schematic
 
@@ -158,7 +158,7 @@ The symbol carries the 14 ports in the order of [[cell]] in signoff/gilbert.toml
 
 `tests/test_schematic.py` holds xschem's netlist of the cell equal to designs/gilbert/gilbert.spice in devices, models, sizes and connections, and the testbench's netlist equal to the elements of benches/gilbert/dc.sp. The comparison (glamix/netcompare.py) renames nets by their ports, matches internal nets by first use, and fills in the defaults of the kit's symbols (m=1, ng=1, b=0). A wire moved, a finger dropped, a width changed, a unit instance dropped and a port missing each fail it, and an unreadable netlist fails with its line number. The testbench's error at tt equals the dc bench's untrimmed error on the same schematic.
 
-xschem's netlist of the cell is the LVS schematic (`schematic = "build/xschem/{cell}.spice"` in signoff/gilbert.toml), so every signoff run compares the drawn schematic with the layout. Signoff's rebuilt check holds the three committed files equal to the ones drawn again from sizing.json. With xschem's netlist as the LVS schematic, the extracted netlist equals, apart from its comments, the one extracted with Glamix's netlist (`signoff run signoff/gilbert.toml --only lvs,pex` at commit adc6e6c, against the CI run of commit dd9c16f).
+xschem's netlist of the cell is the LVS schematic (`schematic = "build/xschem/{cell}.spice"` in signoff/gilbert.toml), so every signoff run compares the drawn schematic with the layout. Signoff's rebuilt check holds the three committed files equal to the ones drawn again from sizing.json. With xschem's netlist as the LVS schematic, the extracted netlist equals the one extracted with Glamix's netlist byte for byte. At commit 5b156ec `signoff extract signoff/gilbert.toml gilbert` wrote the same file as the same command on a copy of signoff/gilbert.toml whose schematic is designs/gilbert/{cell}.spice.
 
 ## Layout
 
@@ -182,7 +182,7 @@ The RF pair (93 fingers each) and the sinks (67) have odd unit counts, which no 
 
 Each array row has a band of Metal2 tracks below its units, one per net, and a tap strip above them (ptap1 for NMOS, ntap1 for PMOS), next to the sources. Each unit rises on Metal3 from its drain bar, source bar and gate strap to its track, and the tracks run to the trunks, on Metal4 from the right column. The two nets of a pair sit at mirrored places in the band, and a band that holds a pair ends in a track of the rail, so both members see the same neighbours. In the quad and the RF pair one gate net runs between the two drain tracks and the other on both sides of them, and the two gates trade places from one row to the next. The first quad row's band reads SA, LON, IFN, LOP, IFP, LON, SB from the strip below, and the second SA, LOP, IFN, LON, IFP, LOP, SB. Each LO net then couples equally to IFP and IFN, and each has as many tracks as the other. The trunks are mirrored as well (SA, IFN, TAIL, IFP, SB), with the LO trunks two trunks away from the IF trunks. The bands are spaced 0.6 um, which cut the wiring capacitance of SA and SB from about 1,000 to 720 fF for 7% more area.
 
-The LO placement matters for the feedthrough rows. With the LO gates mirrored like the other pairs (LOP next to IFN and LON next to IFP) the nominal ft bench read lo_ft_ratio 0.0145 at ff_hot, and the signoff run of that layout failed lo_feedthrough_ff_hot with 0.0331 against 0.0316 (commit a1ce265). With the present order it reads 0.00022, against 0.00134 for the layout before the arrays (generator of commit f589403). Both nominal figures come from `signoff sim signoff/gilbert.toml ft --corner ff_hot --samples 0` on copies of the working tree, after `make layout` and `signoff run signoff/gilbert.toml --only pex`.
+The LO placement matters for the feedthrough rows. With the LO gates mirrored like the other pairs (LOP next to IFN and LON next to IFP) the nominal ft bench read lo_ft_ratio 0.0145 at ff_hot, and the signoff run of that layout failed lo_feedthrough_ff_hot with 0.0331 against 0.0316 (commit a1ce265), and the layout before the arrays read 0.00134 (generator of commit f589403). Those layouts exist only on the earlier branch, so the three figures are indicative. With the present order the nominal ft bench reads 0.00022 at ff_hot (`signoff sim signoff/gilbert.toml ft --corner ff_hot --samples 0` at commit 5b156ec, after `make layout xschem`).
 
 The loads stand in one row on the substrate below the NWell. Each load is two segments of half its length, joined at their upper heads on Metal2, and the outer pair (RLP) climbs over the link of the inner one. The lower heads go to VDD and to the output through the row's band. The segments add up to the sizing's length, which LVS compares after it merges them in series. Each joint adds two heads (35 ohm um over w, 17.5 ohm at 4 um), 2.5% of a load, which the extracted netlist carries into every bench.
 
@@ -225,7 +225,14 @@ The layout before the arrays (commit da543d9) was 65,548 um2 (603.0 x 108.7 um).
 
 CI and every signoff run extract the cell with capacitance only (parasitics = "c"), because the "rc" netlist makes each run several times slower. signoff/gilbert.toml sets parasitics from its variable `parasitics`, so `signoff run signoff/gilbert.toml -D parasitics=rc` extracts and judges the same cell with the resistance of every wire, contact and via (`signoff extract -D parasitics=rc signoff/gilbert.toml gilbert` writes that netlist alone). On the layout of commit ec03e17 the "rc" netlist holds 6,454 wire resistors and 1,043 capacitors, against 294 capacitors in the "c" netlist. The kit's extraction rules give 20 ohm for each contact and via cut and 0.103 ohm per square on Metal2 to Metal4. `glamix wiring`, which adds the capacitors of each net's nodes, gives the same IFP, IFN, SA, SB, LOP and LON capacitances on both netlists to 0.01 fF.
 
-Wire resistance makes every run slower. At commit 4c9a2ea, `python3 benches/gilbert/bench_time.py --netlist NETLIST --out FOLDER` on the "c" and on the "rc" netlist of the matched cell, one ngspice thread each and both at once on two cores, took 8.6 s and 67.1 s for one ft run with its trim search, and 38.2 s and 290.0 s for one mix run, which holds the trim at code zero and has no search. The whole `signoff run signoff/gilbert.toml -D parasitics=rc -j 6` of commit ec03e17 took 5426 s on six cores (spec 2485 s, faults 2941 s), against 1332 s for the signoff step of CI on two cores with "c", so CI keeps "c" (checks:gilbert_rc_extraction in signoff/pending).
+Wire resistance makes every run slower. At commit 5b156ec, `python3 benches/gilbert/bench_time.py --netlist NETLIST --out FOLDER` timed one ft run with its trim search and one mix run, which holds the trim at code zero and has no search, on the "c" netlist of `make extracted` and on the "rc" netlist of `signoff extract -D parasitics=rc signoff/gilbert.toml gilbert`. The two ran at once with one ngspice thread each, pinned to cores of their own (`taskset -c 6` and `taskset -c 7`), while other work used the other cores.
+
+| run | "c" (s) | "rc" (s) | "rc" over "c" |
+|---|---|---|---|
+| ft, one run with its trim search | 10.1 | 98.7 | 9.8 |
+| mix, one run | 52.7 | 300.4 | 5.7 |
+
+These times are of this host on the day of the run, whose 1-minute load was 2.1 at the start, 6.9 at one reading in between and 4.2 and 4.3 at the end of the two runs. The host's speed varies from day to day, so the times compare with each other and not with runs of other days. The whole `signoff run signoff/gilbert.toml -D parasitics=rc -j 6` of commit ec03e17 took 5426 s on six cores (spec 2485 s, faults 2941 s), against 1475 s for the signoff step of the CI run of commit 5b156ec on two cores with "c", so CI keeps "c" (checks:gilbert_rc_extraction in signoff/pending).
 
 The first "rc" extraction, of the layout of commit 4c9a2ea, found two faults in the layout, PX1 and PX2 in doc/design_review.rst. The load current ran through risers with one via cut at each end, so about 103 ohm of wiring stood in series with each 700 ohm load. With "rc" the IF bandwidth at ss_hot read 154.3 MHz and kpd_ratio 0.830, against 180.6 MHz and 0.877 on the "c" netlist, so each lost more than half its margin. The sinks' 1.3 mA also reach the VSS trunk through the tap strips and the ring, which held their sources 8 mV above the bias devices MB1 and MB2, whose sources had their own taps on the trunk. The sinks then ran about 8% low. The layout now gives the load band 1.25 um tracks with three rows of vias and 2.2 um risers with five cuts at each end, feeds each track on Metal4 midway between the two heads that it serves, and joins the sources of MB1 and MB2 to the tap strip above them instead of the trunk.
 
@@ -261,7 +268,7 @@ The nominal LO feedthrough of the ft bench rises about fourfold with wire resist
 
 ## Benches
 
-The benches are ngspice decks under benches/gilbert that signoff runs on the extracted netlist. Each drives the cell around V_LOCM = 0.56 V and V_RFCM = 0.38 V, the common modes of sizing.json, with 0.5 pF on each output, and the differential output is IFP - IFN. The mix, ifbw and noise benches hold the trim at code zero, and the supply bench at its full code, although the DAC draws the same current at every code. The dc, pd and ft benches search the code first, as a part is calibrated ("Calibration in the benches").
+The benches are ngspice decks under benches/gilbert that signoff runs on the extracted netlist. Each drives the cell around V_LOCM = 0.56 V and V_RFCM = 0.38 V, the common modes of sizing.json, with 0.5 pF on each output, and the differential output is IFP - IFN. The mix, ifbw and noise benches hold the trim at code zero, and the supply bench at its full code. The dc, pd and ft benches search the code first, as a part is calibrated ("Calibration in the benches").
 
 The decks are generated. `glamix benches` renders them from sizing.json with the templates in glamix/templates/benches, so the common modes, the bias current, the trim ports and the search over every trim bit follow the sizing. The trim search is one macro that the dc, pd and ft templates share. Their initial guesses (0.94 V on the outputs and 0.37 V on IBIAS) are held in that macro and not taken from the sizing's predicted tt nodes, because the dc sweep settles within ngspice's default tolerance of where it starts and the dc error moves with the guess. `make netlist` writes the decks to build/benches, `make views` copies them to benches/gilbert, and signoff's rebuilt check holds the committed decks equal to the rebuild. The dc error, the dc grid and the mix bench's frequencies, window and RF level are defined once, in glamix/measures.py, which dc_post.py, mix_post.py, ft_post.py (through glamix/feedthrough.py), trim_codes.py and the sizing's Monte Carlo use.
 
@@ -290,33 +297,33 @@ Going from 200 ps to 100 ps moved the figures by 0.008 dB and 0.85% (0.12% on th
 
 These figures are indicative: the record ran on the first cut, on an uncommitted working tree based on commit a1ea8e0, before the bench was committed in 405cd73.
 
-Glamix's sizing has 481 finger instances against the first cut's 113. The halving was run again at commit 4cbc58c on build/extracted/gilbert.spice (`make extracted`), with `python3 convergence.py --start 800p --steps 3 --all` and the same with `--seed 8`, the sample with the largest static feedthrough of the sizing step. Eight runs of other work shared the machine, so the times are relative only:
+Glamix's sizing has 481 finger instances against the first cut's 113. The halving was run again at commit 5b156ec on the netlist of `make extracted`, with `python3 benches/gilbert/convergence.py --start 800p --steps 3 --all` and the same with `--seed 8`, the sample with the largest static feedthrough of the sizing step. The two ran one after the other on one core (`taskset -c 6`) while other work used the other cores:
 
 | maximum step (ps) | gain (dB) | lo_ft_ratio | time (s) | gain, seed 8 (dB) | lo_ft_ratio, seed 8 | time (s) |
 |---|---|---|---|---|---|---|
-| 800 | 6.3258 | 0.0013466 | 60.0 | 6.2901 | 0.0019555 | 56.1 |
-| 400 | 6.4310 | 0.0010765 | 67.7 | 6.3953 | 0.0018590 | 64.3 |
-| 200 | 6.4615 | 0.0010535 | 81.4 | 6.4258 | 0.0018562 | 83.8 |
+| 800 | 6.3704 | 0.000071349 | 36.6 | 6.4264 | 0.0076011 | 30.5 |
+| 400 | 6.4743 | 0.00016 | 38.7 | 6.5302 | 0.00755 | 43.1 |
+| 200 | 6.5052 | 0.00031527 | 64.7 | 6.5612 | 0.0075017 | 62.6 |
 
-From 400 ps to 200 ps the gain moved by 0.031 dB on both runs and the ratio of seed 8 by 0.15%, inside the rule, so the bench uses 400 ps. The nominal ratio moved by 2.14%, just past the 2% rule, and the script reports the nominal run as not converged. That ratio (0.0011) feeds no row, because the feedthrough rows read the ft bench, and conversion_gain is the mix bench's only row. A mix run still takes more than the 20 s budgeted per run (DR6 in doc/design_review.rst).
+From 400 ps to 200 ps the gain moved by 0.031 dB on both runs and the ratio of seed 8 by 0.64%, inside the rule, so the bench uses 400 ps. The nominal ratio roughly doubles at each halving, so the script reports the nominal run as not converged. That ratio feeds no row, because the feedthrough rows read the ft bench, and conversion_gain is the mix bench's only row. A mix run still takes more than the 20 s budgeted per run (DR6 in doc/design_review.rst).
 
 The ft bench measures the LO feedthrough of each mismatch sample in a fifth of the mix bench's time, so the feedthrough rows over mismatch read it and the mix bench runs at the five corners only (DR13 and DR16 in doc/design_review.rst). After its trim search it sweeps the RF input over -50, 0 and +50 mV with the LO at -0.2, 0 and +0.2 V in one DC sweep and writes the four corner points. It then holds the RF input at its common mode, switches the LO as the mix bench does, and writes IFP - IFN for 20 ns and then exactly 20 LO periods. ft_post.py takes the 100 MHz line of those 20 periods with the DFT of glamix/spectrum.py, which refuses a window that is not a whole number of LO periods (glamix/feedthrough.py). The full-scale IF is (2/pi) times half the difference of the two LO states' slopes between -50 and +50 mV, times 50 mV. A square LO multiplies the RF by a square of +/-1 scaled by that half difference, the fundamental of the square is 4/pi, and the difference frequency gets half of it. lo_ft_ratio is the LO line over this IF.
 
 A full-scale IF of (2/pi) S times 50 mV, with S the whole difference of the two slopes, would be twice the mix bench's IF line, so the ratio would read half as large (FT1 in doc/design_review.rst). The locked row's words, (2/pi) times the static slope with the LO held each way, agree with the form used here. The slope over the full scale counts more compression than the fundamental of a full-scale sine, so the ft bench's IF reads a little low and its ratio a little high. `tests/test_ft_bench.py` holds the ft bench's IF between 0.3 dB and 0.02 dB under the mix bench's on the schematic at tt.
 
-Figures below come from runs outside CI at commit dd9c16f on build/extracted/gilbert.spice (`make extracted`). The maximum step was halved with `python3 convergence.py --bench ft --start 1600p --steps 5 --all`, nominal and with `--seed 34`, the tt sample with the largest feedthrough:
+Figures below come from runs outside CI at commit 5b156ec on the netlist of `make extracted`, each on a core of its own. The maximum step was halved with `python3 benches/gilbert/convergence.py --bench ft --start 1600p --steps 5 --all`, nominal and with `--seed 37`, the tt sample with the largest feedthrough:
 
-| maximum step (ps) | lo_ft_ratio | time (s) | lo_ft_ratio, seed 34 | time (s) |
+| maximum step (ps) | lo_ft_ratio | time (s) | lo_ft_ratio, seed 37 | time (s) |
 |---|---|---|---|---|
-| 1600 | 0.0010868 | 6.9 | 0.017769 | 7.2 |
-| 800 | 0.0010792 | 6.5 | 0.017759 | 6.5 |
-| 400 | 0.0010751 | 6.8 | 0.017723 | 6.3 |
-| 200 | 0.0010737 | 9.3 | 0.017698 | 10.6 |
-| 100 | 0.0010764 | 16.6 | 0.017689 | 17.1 |
+| 1600 | 0.0001614 | 9.8 | 0.011784 | 12.5 |
+| 800 | 0.00016453 | 7.9 | 0.011787 | 8.8 |
+| 400 | 0.00016514 | 8.7 | 0.011774 | 8.4 |
+| 200 | 0.00016339 | 11.9 | 0.011761 | 12.8 |
+| 100 | 0.00016635 | 18.7 | 0.011756 | 17.4 |
 
-Every halving moved the ratio by less than 1%, inside the 2% rule from the first pair on. The run does not get faster above 400 ps, because the LO edges of 0.2 ns set the step there, so the bench keeps the mix bench's 400 ps, which agrees with 200 ps within 0.14%. Settling for 10, 20 or 60 ns before the record gave 0.017723, 0.017723 and 0.017720 on seed 34 (`--start 400p --steps 1 --settle`), so the bench settles for 20 ns.
+Every halving moved the nominal ratio by less than 2% and that of seed 37 by at most 0.11%, inside the 2% rule from the first pair on. The run does not get faster above 400 ps, because the LO edges of 0.2 ns set the step there, so the bench keeps the mix bench's 400 ps, which agrees with 200 ps within 1.06% nominal and 0.11% on seed 37. Settling for 10, 20 or 60 ns before the record gave 0.011774, 0.011774 and 0.011773 on seed 37 (`--start 400p --steps 1 --settle`), so the bench settles for 20 ns.
 
-On the extracted cell of commit dd9c16f, before the matched layout, the ft bench read 0.0010751 nominal at tt against the mix bench's 0.0010765, and 0.017723 on seed 34, then the worst tt sample, against 0.017205 (3.0% higher, half of it from the IF and half from the LO line, which the RF tone moves). On the extracted cell of commit 0d89325 (`python3 -m pytest tests/test_ft_bench.py -k extracted`) the ft bench reads 0.0001651 nominal against 0.0001600 (3.2% higher), 0.011774 on seed 37 against 0.011731 (0.4% higher) and 0.003457 on seed 34 against 0.003225 (7.2% higher). The trim DAC's two dummy units changed the order of the extracted instances and with it every seed's draws, so seed 37 is now the tt sample with the largest feedthrough (`signoff sim signoff/gilbert.toml ft --corner tt --samples 40`). `tests/test_ft_bench.py` runs both benches on the three cases in every CI run and holds them within 10% nominal and 5% on seed 37. Seed 34 stays in as a listed miss. At commit 4c9a2ea `python3 benches/gilbert/bench_time.py` printed 8.6 s for one ft run and 38.2 s for one mix run, a ratio of 0.225, against the 15 s budgeted per ft run, with a second such run on the next core.
+On the layout before the matched arrays, the ft bench read 0.0010751 nominal at tt against the mix bench's 0.0010765, and 0.017723 on seed 34, then the worst tt sample, against 0.017205 (3.0% higher, half of it from the IF and half from the LO line, which the RF tone moves). Those runs were made at commit dd9c16f of the earlier branch, which is not in the repository, so these figures are indicative. On the extracted cell of commit 0d89325 (`python3 -m pytest tests/test_ft_bench.py -k extracted`) the ft bench reads 0.0001651 nominal against 0.0001600 (3.2% higher), 0.011774 on seed 37 against 0.011731 (0.4% higher) and 0.003457 on seed 34 against 0.003225 (7.2% higher). The trim DAC's two dummy units changed the order of the extracted instances and with it every seed's draws, so seed 37 is now the tt sample with the largest feedthrough (`signoff sim signoff/gilbert.toml ft --corner tt --samples 40`). `tests/test_ft_bench.py` runs both benches on the three cases in every CI run and holds them within 10% nominal and 5% on seed 37. Seed 34 stays in as a listed miss. At commit 5b156ec `python3 benches/gilbert/bench_time.py` on the "c" netlist printed 10.1 s for one ft run and 52.7 s for one mix run, a ratio of 0.191, against the 15 s budgeted per ft run ("Extraction with wire resistance" gives the run).
 
 The pd bench first holds both inputs at +/-0.2 V differential in the four sign combinations. I0 Rc is half the difference between the mean output of the two like-sign states and that of the two unlike-sign states. Five transients then drive both inputs with 100 MHz squares of 0.4 V peak-to-peak differential, with the RF delayed by pi/4 to 3pi/4. Each settles for 5 ns from its operating point and is averaged over the next whole period (a 50 ns settling moved kpd_ratio by at most 0.24%). Two inputs in phase hold a like-sign state, so the average of IFP - IFN falls with phase. Kpd is minus the least-squares slope, and kpd_ratio is Kpd over 2 |I0 Rc| / pi. With the magnitude in the denominator a swapped output reads -1 and fails the row. The characteristic is shifted by 21 to 32 degrees of RF lag (0.6 to 0.9 ns), so the 90 degree average is -0.13 to -0.15 V instead of zero. We have not yet traced the delay.
 
@@ -324,7 +331,7 @@ The noise bench drives the RF pair from one AC source through behavioural source
 
 ## Measured rows
 
-DRC, LVS and extraction pass. Each cell below gives the figure on the netlist extracted with capacitance only ("c"), from the signoff step of `bash .ci/run` on a clean clone of commit 0d89325 with an empty HOME on two cores, and then the figure with wire resistance ("rc"), from `signoff run signoff/gilbert.toml -D parasitics=rc -j 6` on a clean clone of commit ec03e17, which has the same layout. Both runs ended SIGNOFF PASS.
+DRC, LVS and extraction pass. Each cell below gives the figure on the netlist extracted with capacitance only ("c"), from the signoff step of the CI run of commit 5b156ec (`bash .ci/run` on a clean clone with an empty HOME on two cores, `taskset -c 0,1`), and then the figure with wire resistance ("rc"), from `signoff run signoff/gilbert.toml -D parasitics=rc -j 6` on a clean clone of commit ec03e17, which has the same layout. Both runs ended SIGNOFF PASS.
 
 | corner | supply current (mA, at most 1.5) | conversion gain (dB, at least 0) | IF bandwidth (MHz, at least 150) | dc error (%, at most 5) | kpd_ratio (0.8 to 1.2) | input noise (nV/rtHz, stretch 15) |
 |---|---|---|---|---|---|---|
@@ -345,15 +352,15 @@ DRC, LVS and extraction pass. Each cell below gives the figure on the netlist ex
 | dc_transfer_error_mc_drift (%) | dc | ff_hot | 2.10 / 2.08 | 0.84 / 0.76 | 4.61 / 4.37 | 5 |
 | dc_transfer_error_mc_untrimmed (%, stretch) | dc | tt | 3.40 / 3.61 | 1.51 / 1.52 | 7.92 / 8.16 | 5 |
 
-Every binding row and every own row is met with and without wire resistance. The supply current includes the DAC's 15 uA, and the supply bench holds the trim at its full code. The dc error without mismatch is that of code 0, which the search finds at every nominal corner. The stretch rows: feedthrough 0.01372 (tt) and 0.01327 (ff_hot) against 0.0056, missed; input noise 5.76 nV/rtHz at ss_hot against 15, met; the untrimmed dc error 7.92% against 5%, missed; area 59,933 um2 against 10,000 um2, missed.
+Every binding row and every own row is met with and without wire resistance. The supply current includes the DAC, which the supply bench holds at its full code ("Output-offset trim"). The dc error without mismatch is that of code 0, which the search finds at every nominal corner. The stretch rows: feedthrough 0.01372 (tt) and 0.01327 (ff_hot) against 0.0056, missed; input noise 5.76 nV/rtHz at ss_hot against 15, met; the untrimmed dc error 7.92% against 5%, missed; area 59,933 um2 against 10,000 um2, missed.
 
 With wire resistance the IF bandwidth falls by 7 to 9% and the gain rises by up to 0.24 dB. About 39 ohm of wiring stands in series with each 700 ohm load, which accounts for about 5% of the bandwidth, and no run has separated the rest. The nominal dc error is the only figure that moves by more than 10% (0.63 to 1.32% at ff_hot). Its cause is the offset of -0.19 mV that the output nets leave (PX3 in doc/design_review.rst, and "Extraction with wire resistance" above), which is under half a trim step, so the nominal search keeps code 0. The rows over mismatch, where each sample's search removes that offset with its own, move by at most 0.24%. No row loses half its margin: the IF bandwidth at ss_hot keeps 16.6 of its 29.2 MHz.
 
-The drift row has the least margin, 4.61% at ff_hot against 5% ("c"), and 4.45% at ss_hot with wire resistance. The offset that the code cancels at 27 C moves with temperature (TR4). The mismatch rows draw new samples whenever the order of the extracted instances changes, because a seed's draws follow that order, so the rows of different layouts are not the same 40 parts. On the layout before this issue's dummies and mends the drift row read 4.85% at ff_hot, in CI runs of the earlier branch named above.
+The drift row has the least margin, 4.61% at ff_hot against 5% ("c"), and 4.45% at ss_hot with wire resistance. The offset that the code cancels at 27 C moves with temperature (TR4). The mismatch rows draw new samples whenever the order of the extracted instances changes, because a seed's draws follow that order, so the rows of different layouts are not the same 40 parts. On the layout before the trim row's dummies and the mends of the load band and bias taps, the drift row read 4.85% at ff_hot in CI runs of the earlier branch named above, whose commits are not in the repository (indicative).
 
 ## Faults
 
-Each [[fault]] of `signoff/gilbert.toml` is a patch in `tests/faults`, which signoff applies to a copy of the project. It then runs the fault's command, which must print what the fault says, or rebuilds the copy and runs the row that the fault names, which must fail. The figures come from the signoff step of the CI run of commit 0d89325, which caught all four.
+Each [[fault]] of `signoff/gilbert.toml` is a patch in `tests/faults`, which signoff applies to a copy of the project. It then runs the fault's command, which must print what the fault says, or rebuilds the copy and runs the row that the fault names, which must fail. The figures come from the signoff step of the CI run of commit 5b156ec, which caught all four.
 
 | fault | what the patch does | row | figure on the faulted copy | limit | caught |
 |---|---|---|---|---|---|
@@ -383,8 +390,8 @@ The lowest conversion gain of all runs is 3.00 dB at ss, 125 C, 1.08 V with low-
 
 ## Open items
 
-- dc_transfer_error_mc_drift is met with the least margin of all rows, 4.61% at ff_hot against 5% ("c", CI run of commit 0d89325) and 4.45% at ss_hot with wire resistance, because the offset that the trim cancels at 27 C moves with temperature (TR4). `benches/gilbert/trim_codes.py` studies the tt code held at the hot corners, a case that no part sees, outside CI.
-- CI judges the cell extracted with capacitance only. With wire resistance one mix run takes 7.6 times as long and one ft run 7.8 times, and the whole signoff run took 5426 s on six cores, so it does not fit the CI time on two cores (PX5 in doc/design_review.rst). It runs outside CI with `signoff run signoff/gilbert.toml -D parasitics=rc`, and it ended SIGNOFF PASS at commit ec03e17.
+- dc_transfer_error_mc_drift is met with the least margin of all rows, 4.61% at ff_hot against 5% ("c", CI run of commit 5b156ec) and 4.45% at ss_hot with wire resistance, because the offset that the trim cancels at 27 C moves with temperature (TR4). `benches/gilbert/trim_codes.py` studies the tt code held at the hot corners, a case that no part sees, outside CI.
+- CI judges the cell extracted with capacitance only. With wire resistance one mix run takes 5.7 times as long and one ft run 9.8 times (commit 5b156ec, "Extraction with wire resistance"), and the whole signoff run took 5426 s on six cores, so it does not fit the CI time on two cores (PX5 in doc/design_review.rst). It runs outside CI with `signoff run signoff/gilbert.toml -D parasitics=rc`, and it ended SIGNOFF PASS at commit ec03e17.
 - The output nets leave an offset of -0.19 mV with wire resistance, which doubles the nominal dc error at ff_hot and is not mended (PX3).
 - The stretch rows for feedthrough (0.0137 against 0.0056), area (59,933 um2 against 10,000 um2) and the untrimmed dc error (7.92% against 5%) are missed. One mix run takes more than the 20 s budgeted per run (DR6).
 - The matched layout misses its density targets: the box is 5.20 times the gate area against 2.2, with an aspect of 2.62 against 2 ("Layout").

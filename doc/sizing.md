@@ -2,8 +2,6 @@
 
 `glamix size designs/gilbert/targets.toml` turns design targets into a sizing.json. It takes the corners of the specification from signoff/gilbert.limits.toml, the devices from the gm/ID tables and the loads from ngspice operating points of rppd, and it refuses, naming the target, corner and device, when the headroom cannot be met. `make size` writes build/sizing/gilbert.json, and `make sizing` copies it to designs/gilbert/sizing.json, the cell that is netlisted, drawn and signed off.
 
-Commits 45aae12, 4cbc58c and 53c8c13, which some figures below name, belong to an earlier branch of this work. That branch was committed again as 4c9a2ea on top of da543d9, and its own commits are not in the repository, so their figures are indicative.
-
 ## Devices
 
 Every MOS device of the core and the bias branch is drawn in fingers of 10 um, the finger of the tables, because the kit's models scale with the width of one finger (finding T1 of doc/design_review.rst). Such a width is therefore a whole number of fingers. The trim DAC's devices are single narrow fingers, and the DAC is sized from ngspice instead ("Trim DAC" below).
@@ -114,9 +112,9 @@ When the sizing needs a trim, `glamix size` ends by sizing the DAC from section 
 | unit current | 0.752 uA |
 | bits | 4, full code 11.3 uA against 8.83 uA wanted |
 | step at tt | 0.905% of the 83.1 uA full scale |
-| DAC supply | 15.5 uA at every code, 1.4191 mA predicted at ff_hot against 1.42 mA |
+| DAC supply | 15.5 uA at full code, 1.4191 mA predicted at ff_hot against 1.42 mA |
 
-These are the predictions in sizing.json, written by `make sizing` on the working tree committed as 53c8c13. The devices did not change, and the netlist and schematic rebuilt from that sizing.json equal the committed views. The step at the outputs is smaller (doc/gilbert.md, "Output-offset trim").
+These are the predictions in designs/gilbert/sizing.json. At commit 5b156ec `make size` writes that file again byte for byte (the size step of the CI run of that commit), and the netlist, schematic and bench decks that `make netlist` draws from it equal the committed ones. At code zero the DAC draws more than at full code (doc/gilbert.md, "Output-offset trim"), and the step at the outputs is smaller ("Bits" there).
 
 The DAC was sized from the tables until then, which was wrong for its narrow fingers. A second simulation, the deck of `tests/test_trim_finger.py`, biases MTR and one unit as drawn and as one 10 um finger at the sizing's voltages (tt, 27 C, VSB = 0), and compares each drain current with the tables' ID/W times W:
 
@@ -127,8 +125,8 @@ The DAC was sized from the tables until then, which was wrong for its narrow fin
 | unit, one 2 um finger, L = 8 um | VGS 0.320, VDS 0.592 | 0.752 | 1.077 | -30.2% |
 | the same bias, one 10 um finger | VGS 0.320, VDS 0.592 | 5.386 | 5.387 | -0.0% |
 
-The 10 um fingers agree, so the error is the finger width. The drawn cases stay in the test as listed misses. Because the diodes are units too, most of the unit's error cancels in the mirror, but not all of it. The same deck runs MTR feeding six diode units, with one more unit on their gate. At the voltages that the earlier sizing took from the tables (commit 45aae12, sizing.json of 4cbc58c), that branch carried 4.230 uA against the 4.052 uA of sizing.json (-4.2%), V(ND) was 0.320 V against 0.288 V, and the unit carried 0.769 uA against 0.745 uA (-3.1%). The tables' solve also left out MTSP and the other bits, and put the units' drain at 0.69 V against 0.59 V at full code. A single finger is off by far more than the 0.9% step that the DAC must resolve, and the unit current of the old sizing was off by 3.1%, which moves the step and the range by the same fraction. The sizing from ngspice agrees with the branch within 0.2% (commit 53c8c13).
+The 10 um fingers agree, so the error is the finger width. The drawn cases stay in the test as listed misses. Because the diodes are units too, most of the unit's error cancels in the mirror, but not all of it. The same deck runs MTR feeding six diode units, with one more unit on their gate. At the voltages of the sizing.json of commit bd0bdee, which the tables sized, that branch carries 4.230 uA against that sizing's 4.052 uA (-4.2%), V(ND) is 0.320 V against 0.288 V, and the unit carries 0.769 uA against 0.745 uA (-3.1%). The tables' solve also left out MTSP and the other bits, and put the units' drain at 0.69 V against 0.59 V at full code. A single finger is off by far more than the 0.9% step that the DAC must resolve, and the unit current of the old sizing was off by 3.1%, which moves the step and the range by the same fraction. The sizing from ngspice agrees with the branch within 0.23%.
 
-`python3 -m pytest tests/test_trim_finger.py` was run at both commits. At 45aae12 the branch's two comparisons with sizing.json failed, and at 53c8c13 they pass. The currents above were printed from the same deck by a script outside the repository. The test holds the branch within 2% of sizing.json, and `tests/test_trim.py` holds the current of eight units in the cell within 2%.
+At commit 5b156ec `python3 -m pytest tests/test_trim_finger.py` passes (11 passed, 2 listed misses). With the sizing.json of bd0bdee in place of the committed one, the branch's two comparisons with sizing.json fail. The currents above were printed from the test's deck at commit 5b156ec, with both sizing.json files and the tables of that commit's CI run, by a script outside the repository. The test holds the branch within 2% of sizing.json, and `tests/test_trim.py` holds the current of eight units in the cell within 2%.
 
 We chose the operating point over a table of the narrow devices. A table would need a width axis in the table build for each device that the designer picks, and it would still reach the DAC through interpolation and a model of the switches. The operating point is one short run in a step that already runs ngspice, and it simulates the devices and nets exactly as they are netlisted.
