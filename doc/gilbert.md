@@ -136,7 +136,7 @@ The search runs at Vx = Vy = 0. The sign comes first, from the untrimmed offset:
 
 The bits are set with `alter` on the bench's bit sources rather than with `alterparam`, because `alterparam` needs a `reset`, which parses the deck and the kit's models again at each of the search's seven operating points. `alter` changes only the source, so the sample's mismatch stays as it is. The benches give `.nodeset` guesses on IFP, IFN and IBIAS near the operating point at 27 C and 1.2 V, where every search runs. Guesses taken from the corner's supply, as the first trimmed benches had them, sent each operating point of the search at the ss corners into gmin stepping, and a dc run at ss_cold took 9.3 s against 4.1 s now (FT2, runs of sample 2 outside CI on the working tree that became commit dd9c16f of the earlier branch, indicative). The static points of the ft and pd benches are one DC sweep each for the same reason.
 
-The dc bench measures the 11 x 11 grid with the code (`error_pct`), and at 27 C and 1.2 V also with code zero (`error_untrimmed_pct`). The rows dc_transfer_error (five corners, no mismatch), dc_transfer_error_mc (40 samples at tt) and dc_transfer_error_mc_drift (40 samples at each of the four extreme corners) all read `error_pct`, so every row measures the part as it is used after its calibration.
+The dc bench measures the 11 x 11 grid with the code (`error_pct`), and at 27 C and 1.2 V also with code zero (`error_untrimmed_pct`). It prints `trim_at_calibration` (1 at 27 C and 1.2 V, else 0), and dc_post.py fails when that flag and the untrimmed grid disagree, or when the flag is missing. The rows dc_transfer_error (five corners, no mismatch), dc_transfer_error_mc (40 samples at tt) and dc_transfer_error_mc_drift (40 samples at each of the four extreme corners) all read `error_pct`, so every row measures the part as it is used after its calibration.
 
 `benches/gilbert/trim_codes.py` is a study of a case that no part sees: each sample's tt code held at ss_hot and ff_hot, as if the part had been calibrated on the tt process. It runs the dc bench on every seed at tt, ss_hot and ff_hot, and then holds each seed's tt code at ss_hot and ff_hot with its own deck. On the extracted netlist of the signoff run of commit f831cf5, with the bench of that commit (`python3 benches/gilbert/trim_codes.py --netlist build/signoff/gilbert/spec/dc/tt/cells.spice`, the script of commit f339ab8, 40 seeds), the tt code held read 4.32% at ss_hot and 4.95% at ff_hot, against 4.56% and 4.85% with the code of the sample's own process. The code of 27 C differed from the tt code in 4 of 40 samples at ss and 3 at ff, each by one step. The study is not part of CI.
 
@@ -275,7 +275,7 @@ The decks are generated. `glamix benches` renders them from sizing.json with the
 | bench | analysis | figures |
 |---|---|---|
 | supply | operating point, trim at its full code | idd_ma |
-| dc | trim search at zero input at 27 C and 1.2 V, then DC sweeps of both inputs, 11 x 11 points within +/-50 mV, with the code held at the corner and, at 27 C and 1.2 V only, untrimmed; dc_post.py fits K through the origin to the written grids | error_pct, k_per_v, error_untrimmed_pct, trim_code, trim_offset_untrimmed_mv, trim_offset_left_mv, trim_saturated |
+| dc | trim search at zero input at 27 C and 1.2 V, then DC sweeps of both inputs, 11 x 11 points within +/-50 mV, with the code held at the corner and, at 27 C and 1.2 V only, untrimmed; dc_post.py fits K through the origin to the written grids | error_pct, k_per_v, error_untrimmed_pct, trim_code, trim_offset_untrimmed_mv, trim_offset_left_mv, trim_saturated, trim_at_calibration |
 | mix | transient, 100 MHz square LO of 0.4 V peak-to-peak differential with 0.2 ns edges, 101 MHz RF of 50 mV peak differential | conv_gain_db, lo_ft_ratio, lo_ft_dbc |
 | ft | trim search as in the dc bench, a DC sweep of RF over +/-50 mV with the LO held at -0.2 and +0.2 V, then a transient of 20 ns and 20 LO periods with the RF input at its common mode | lo_ft_ratio, lo_ft_dbc, lo_line_mv, if_full_scale_mv, slope_high, slope_low, trim_code, trim_saturated |
 | ifbw | AC from RF to IF with the LO held at +0.2 V and at -0.2 V | f3db_mhz, gain_1mhz |
@@ -367,9 +367,9 @@ Each [[fault]] of `signoff/gilbert.toml` is a patch in `tests/faults`, which sig
 | table_wrong_axis | the circuit solver reads the tables' VDS and VSB axes swapped | `make proof` | exit 2 with PROOF FAIL | PROOF FAIL | yes |
 | quad_switch_0p6 | quad switch M1 at 0.6 of its width (144 um for 240 um) | lo_feedthrough | 0.0797 at mean + 3 sigma, mean 0.0650 | at most 0.0316 | yes |
 | tail_open | the generator leaves out the drain risers of the tail M7, so the TAIL net is open | lvs | 30 PMOS in the layout against 10 in the schematic (parallel ones as one), 46 nets against 25 | a match | yes |
-| poly_spacing | the first dummy of the quad row moves 0.95 um toward its neighbour, 0.13 um between their gates | drc | Cnt.j, 58 contacts on gate poly over Activ, among others | no violation | yes |
+| poly_spacing | the gate strap of the first dummy of the quad's bottom row is drawn 0.95 um longer on GatPoly alone, 0.13 um from its neighbour's strap | drc | Gat.b (0.18 um), 3 markers at that one gap, in the CI run of commit 4b76cd1 | no violation | yes |
 
-The quad-width fault sets M1 of the quad to 0.6 of its width in the written sizing.json, so the netlist and the layout both change and the sizing step's checks are not asked. The arrays draw M1's units at their own 6 um finger width. The faulted quad is unbalanced in every sample, so mostly the mean moves, from 0.0045 to 0.0650, while sigma grows from 0.0031 to 0.0049. Mean minus 3 sigma, 0.0503, is above the limit as well. With wire resistance (the "rc" run of "Measured rows") the faulted copy reads 0.0813, and the other three faults are caught as well. The moved dummy of poly_spacing also overlaps its neighbour's active area, which shorts VSS to IFN in LVS.
+The quad-width fault sets M1 of the quad to 0.6 of its width in the written sizing.json, so the netlist and the layout both change and the sizing step's checks are not asked. The arrays draw M1's units at their own 6 um finger width. The faulted quad is unbalanced in every sample, so mostly the mean moves, from 0.0045 to 0.0650, while sigma grows from 0.0031 to 0.0049. Mean minus 3 sigma, 0.0503, is above the limit as well. With wire resistance (the "rc" run of "Measured rows") the faulted copy reads 0.0813, and the other three faults are caught as well. Until commit cb8b180 the poly_spacing patch moved the whole dummy, which overlapped its neighbour's active area, shorted VSS to IFN and fired Cnt.j (58 markers in the CI run of commit 5b156ec) rather than a poly space rule (RV4 in doc/design_review.rst).
 
 ## Crossings
 
