@@ -9,8 +9,9 @@ TIMED := tools/timed
 # The package is run from this tree, so a copy of the project runs its own code.
 GLAMIX := $(PYTHON) -m glamix.cli
 TABLES := build/tables/manifest.json
-# Cores this make may use, as its CPU affinity allows
-JOBS := $(shell nproc)
+# Cores this make may use, as its CPU affinity allows. nproc is not used, because it
+# answers OMP_NUM_THREADS, which .ci/run sets to 1.
+JOBS := $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
 
 .PHONY: all install tables plot table-excerpt size sizing reach proof proof-doc bench-time netlist schematic xschem views layout checks extracted pytest signoff test clean
 

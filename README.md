@@ -21,7 +21,7 @@ make test     # tables, sizing, netlist, layout and its checks, then pytest, the
 
 CI extracts the cell with capacitance only. `signoff run signoff/gilbert.toml -D parasitics=rc` runs every check on the netlist extracted with wire resistance as well, which takes several times longer, and `python3 -m glamix.cli paths` prints the extracted resistance of the cell's matched supply, ground and source paths from such a netlist.
 
-`make pytest` runs one pytest worker per core that the process may use (`nproc`), and keeps each test file on one worker, so a module's fixtures run once. `glamix size`, `glamix proof` and `signoff run` also run as many ngspice processes as there are such cores, each with one thread.
+`make pytest` runs one pytest worker per core that the process may use (its CPU affinity), and keeps each test file on one worker, so a module's fixtures run once. `glamix size`, `glamix proof` and `signoff run` also run as many ngspice processes as there are such cores, each with one thread.
 
 `.ci/run` does what CI does: it installs the Python package with its test extra, runs `make test`, prints the time of each step and prints `signoff/pending`.
 
