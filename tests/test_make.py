@@ -6,6 +6,8 @@ from benches import ROOT
 
 
 def pytest_workers(env):
+    # The suite may itself run under make, whose flags must not reach this dry run
+    env = {key: value for key, value in env.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     done = subprocess.run(["make", "-n", "pytest"], cwd=ROOT, env=env, capture_output=True,
                           text=True)
     assert done.returncode == 0, done.stderr
