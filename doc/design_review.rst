@@ -428,3 +428,67 @@ Findings of the build
      - The kit's PCell library writes each preprocessed module to one fixed name in the temporary folder (for example via_stack_code_pre.py), loads it and deletes it. When two KLayout processes load the library at once, one can delete the file while the other still reads it. The project's CI run of commit 3f2d437 ended SIGNOFF FAIL this way: the build of the poly_spacing fault, which signoff runs beside the other faults, stopped with "No such file or directory: '/tmp/via_stack_code_pre.py'", and a build that fails is no catch. Ten rounds of six KLayout layout runs at once on six cores, with the command of commit 3f2d437, failed 7 times in 60.
      - ``glamix layout`` gives KLayout a temporary folder of its own (TMPDIR) on every run and removes it afterwards. The same ten rounds of six ``glamix layout`` runs then failed 0 times in 60. The kit's library is not ours to change, so the finding is listed here.
      - ``tests/test_layout.py::test_each_layout_run_has_its_own_temporary_folder`` and ``::test_layout_run_that_fails_leaves_no_temporary_folder``. The race itself is a matter of timing and no test provokes it.
+
+Findings of the review of the matched cell
+------------------------------------------
+
+These were found by a review of the landed project at commit 516a841, which read its code, tests and documents. None of them changes the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 7 25 22 22
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - RV1
+     - The matching check did not know TSIGN as a port
+     - medium
+     - ``glamix check matching`` passed its port stage on a GDS with no TSIGN label, and on one whose TSIGN label sat on TRIM3's net, because TSIGN was missing from its port list.
+     - TSIGN is a port of the check, and the test cell of ``tests/cases/matching_cells.py`` carries its label on a net of its own.
+     - ``tests/test_check_matching.py::test_sign_port_without_label_fails`` and ``::test_sign_port_shorted_to_trim3_fails``. Both fail with the port list of commit 516a841.
+   * - RV2
+     - The dc post script dropped the untrimmed figure without a word
+     - medium
+     - The dc bench writes ``dc_untrimmed.txt`` only where an exact comparison of supply and temperature holds. When the file was missing, ``dc_post.py`` printed the other figures, left out ``error_untrimmed_pct`` and exited 0.
+     - The dc bench prints ``trim_at_calibration`` (0 or 1). The post script fails when the flag is 1 and the file is missing, when the flag is 0 and the file is present, and when the flag is missing, printed twice or not 0 or 1.
+     - ``tests/test_dc_bench.py::test_post_fails_when_calibrated_without_the_untrimmed_grid`` (fails with the post script of commit 516a841), the other flag cases beside it, and ``::test_dc_bench_flags_its_calibration_point``, which runs the bench at 1.2 V and 27 C, at 1.08 V and at 125 C.
+   * - RV3
+     - The unbalanced-quad layout test only checked that a file was written
+     - low
+     - ``tests/test_layout.py::test_unbalanced_quad_is_drawn`` passed on a layout that drew M1 at its full width, or that narrowed M2 in its place.
+     - The test finds each quad member's gates in the GDS by their nets and holds M1 at 24 fingers of 6.0 um and M2 to M4 at 24 fingers of 10.0 um, as the fault's sizing has them.
+     - ``tests/test_layout.py::test_unbalanced_quad_is_drawn`` and ``::test_quad_fingers_equal_sizing``.
+   * - RV4
+     - The poly spacing fault was not a poly spacing cut
+     - medium
+     - The patch of commit 516a841 moved a whole dummy transistor by 0.95 um, which overlapped two active areas by 0.55 um and shorted VSS to IFN. The rule that fired was Cnt.j.
+     - The patch draws the dummy's gate strap 0.95 um longer on GatPoly alone, 0.13 um from its neighbour's strap. Only Gat.b (0.18 um) fires, with 3 markers at that one gap, and the clean layout has no violation (``signoff run signoff/gilbert.toml --only drc`` on a copy with and without the patch).
+     - The poly_spacing [[fault]] entry in every signoff run.
+   * - RV5
+     - CI never held the committed sizing against glamix size
+     - medium
+     - ``make test`` ran ``glamix size``, but nothing compared its output with ``designs/gilbert/sizing.json``, from which the netlist and the layout are made, so a sizing that no longer reproduced passed CI.
+     - A [[rebuilt]] entry in ``signoff/gilbert.toml`` holds the committed file equal to ``build/sizing/gilbert.json``, and ``make signoff`` runs ``make size`` first. With V_LOCM changed from 0.56 to 0.57 V in the committed file, ``signoff run signoff/gilbert.toml --only rebuilt`` failed on "designs/gilbert/sizing.json: differs from build/sizing/gilbert.json".
+     - Signoff's rebuilt check in every signoff run.
+   * - RV6
+     - Simulation steps left a core idle
+     - high
+     - A clean clone of commit 516a841 took 4,283 s on two cores at this review, over the 60 minutes that CI may take. pytest ran one test at a time, and ``glamix size`` ran its IF bandwidth and nominal budget runs one after another.
+     - pytest runs one worker per core of the process's CPU affinity with pytest-xdist, each test file on one worker, so a module's fixtures run once. The first try counted the cores with ``nproc``, which answers the OMP_NUM_THREADS=1 of ``.ci/run`` with 1, so CI ran one worker. ``glamix size`` runs its IF bandwidth and nominal budget runs side by side. The fixtures that wrote fixed folders under build/ write to pytest's temporary folders. ``tools/timed`` prints each step's CPU time beside its wall time. ``glamix size``, ``glamix proof`` and ``signoff run`` already ran one ngspice process per core.
+     - Two clean clones run side by side with an empty HOME, ``env HOME= CI=true taskset -c 0,1 bash .ci/run`` on commit 5b156ec and the same on cores 2 and 3 on commit e9db415: pytest 347.0 s against 271.7 s, ``glamix size`` 113.6 s against 110.8 s, the whole of ``make test`` 1905.3 s against 1839.7 s, both SIGNOFF PASS with equal figures. In the run of e9db415 pytest kept 1.98 cores busy (538 s of CPU) and signoff 1.74 (2323 s of CPU in 1335 s). Signoff is 73% of the run, and on a host 2.5 times slower than this one the run of e9db415 would take about 77 minutes. ``tests/test_make.py`` holds the worker count to the CPU affinity with OMP_NUM_THREADS=1 set.
+   * - RV7
+     - The project's copy of the lock was stale
+     - medium
+     - The specification gained the AGC's limits file and more allowed pending rows. ``signoff lock`` at commit 516a841 printed "signoff/agc.limits.toml" among the missing or changed files and LOCK FAIL, and ``signoff run`` makes the same comparison in its lock check.
+     - ``rsync -rl --exclude pending ../shared/lock/ .`` at commit 5b156ec.
+     - Signoff's lock check in every signoff run, and ``signoff lock`` (LOCK PASS).
+   * - RV8
+     - Documents cited figures of commits that are not in the repository
+     - low
+     - Figures of ``doc/gilbert.md``, ``doc/sizing.md`` and this table named commits of an earlier branch (4cbc58c, 53c8c13, a1ce265, adc6e6c, dd9c16f, f589403, 45aae12), DR10 was marked covered by one of them, and several covered-by figures were older than the run that the header named. The run times of the "rc" netlist came from a layout that has since been mended.
+     - The signoff figures come from the CI run of commit 5b156ec. The trim's bit table, the halving tests, the trim-finger table and the bench times were run again at commits in the repository, and what could not be run again (the LO placement of that branch, its run times) is marked indicative and is out of every covered claim.
+     - The header of this table and the runs that each document names.
