@@ -27,7 +27,7 @@ def test_waiting_step_uses_no_cpu():
 
 
 def test_busy_child_and_grandchild_are_counted():
-    # 0.6 s of CPU in a child, then 0.6 s more in a grandchild under bash
+    # 0.6 s of CPU in a process that bash -c forks, a grandchild of the step, then 0.6 s more in its last command
     code, wall, cpu, _ = timed("bash", "-c", f"{sys.executable} -c '{BUSY}'; {sys.executable} -c '{BUSY}'")
     assert code == 0
     assert 1.1 <= cpu <= wall + 0.2
