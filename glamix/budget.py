@@ -195,3 +195,43 @@ def cell_budget(sizing, tables, corner, point, nonlinearity_pct, trim_residual_p
                           point["M5"]["gm"], sink.current, nonlinearity_pct, trim_residual_pct, full_scale)
     found["feedthrough"] = feedthrough(found["terms_pct"], found["quad_feedthrough_share"])
     return found
+
+
+# FEEDTHROUGH TRIM
+def imbalance_terms(tables, corner, rf, sink):
+    """dI of the two quad pairs at one sigma in A, per mismatch term of the RF pair and of the sinks.
+
+    Each term is one parameter of the kit's mismatch (threshold, mobility,
+    length, width), which a sample keeps at every corner, so a term's share
+    of dI at two corners comes from one draw.
+    """
+    found = {}
+    for label, device in (("rf_pair", rf), ("sink", sink)):
+        gm_id = _lookup(tables, corner, device, vgs=device.vgs)["gm_id"]
+        terms = equations.device_current_sigma(KIND[device.model], gm_id, device.width * 1e-6, device.length * 1e-6,
+                                               device.fingers, dln_id_dl(tables, corner, device))
+        for name in ("vth", "mobility", "length", "width"):
+            found[f"{label}_{name}"] = math.sqrt(2) * device.current * terms[name]
+    return found
+
+
+def drift_residual(calibrated, corner_terms, unit_ratio, step, gm_rf, quad_share=0.0):
+    """Feedthrough left at a corner by the code found at calibration and held, at one sigma and mean + 3 sigma.
+
+    calibrated and corner_terms are imbalance_terms at the calibration point
+    and at the corner; unit_ratio is the DAC's unit current at the corner over
+    that at calibration, and step the unit current at calibration in A. The
+    code leaves at most half a step, taken as uniform.
+    """
+    if set(calibrated) != set(corner_terms):
+        raise BudgetError("the calibration point and the corner carry different imbalance terms")
+    for name, value in (("unit_ratio", unit_ratio), ("step", step), ("gm_rf", gm_rf)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise BudgetError(f"{name} must be a positive number, got {value!r}")
+    untrimmed = math.sqrt(sum(value ** 2 for value in corner_terms.values()))
+    left = math.sqrt(sum((corner_terms[name] - calibrated[name] * unit_ratio) ** 2 for name in corner_terms)
+                     + (step * unit_ratio) ** 2 / 12)
+    ratio = math.hypot(2 * left / (gm_rf * RF_AMPLITUDE), quad_share)
+    return {"untrimmed_sigma_ua": untrimmed * 1e6, "residual_sigma_ua": left * 1e6,
+            "residual_share": left / untrimmed if untrimmed > 0 else 0.0, "unit_ratio": unit_ratio,
+            "ratio_sigma": ratio, "ratio_3sigma": equations.folded_3sigma([ratio])}

@@ -18,6 +18,7 @@ GROUPS = {
     "bias": ("MB1", "MB2", "MB3"),
     "load": ("RLP", "RLN"),
     "trim": (),
+    "ft_trim": (),
 }
 COARSE = 3              # points per input where only the offsets are wanted
 _VALUES = re.compile(r"^\s*mc_(\w+)\s*:\s*(.*)$", re.MULTILINE)

@@ -6,8 +6,10 @@ import jinja2
 
 PORTS = ["VDD", "VSS", "LOP", "LON", "RFP", "RFN", "IFP", "IFN", "IBIAS"]
 MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3}
-ROLE_ORDER = ["quad", "rf_pair", "tail", "sink", "bias", "load", "trim"]
+ROLE_ORDER = ["quad", "rf_pair", "tail", "sink", "bias", "load", "trim", "ft_trim"]
 MOST_TRIM_BITS = 8
+# Each DAC's record and role: its sign port, magnitude port stem and the stem of its own nets
+DACS = {"trim": ("TSIGN", "TRIM", ""), "ft_trim": ("FSIGN", "FTRIM", "F")}
 TEMPLATES = Path(__file__).parent / "templates"
 
 
@@ -29,67 +31,72 @@ def _number(device, name, key, positive=True):
     return value
 
 
-def trim_ports(bits):
+def dac_ports(key, bits):
     """Sign first, then the magnitude bits from the largest."""
-    return ["TSIGN"] + [f"TRIM{bit}" for bit in reversed(range(bits))]
+    sign, stem, _ = DACS[key]
+    return [sign] + [f"{stem}{bit}" for bit in reversed(range(bits))]
+
+
+def trim_ports(bits):
+    return dac_ports("trim", bits)
 
 
 def ports_of(sizing):
-    trim = sizing.get("trim")
-    return PORTS + (trim_ports(trim["bits"]) if trim else [])
+    found = list(PORTS)
+    for key in DACS:
+        if sizing.get(key):
+            found += dac_ports(key, sizing[key]["bits"])
+    return found
 
 
 def instance(sizing, trim_nets=None):
     """The bench's instance line, with every trim bit tied to trim_nets (VSS when None)."""
-    trim = sizing.get("trim")
-    tied = []
-    if trim:
-        names = trim_ports(trim["bits"])
-        tied = [(trim_nets or {}).get(name, "0") for name in names]
+    tied = [(trim_nets or {}).get(name, "0") for name in ports_of(sizing)[len(PORTS):]]
     return " ".join(["x1 vdd 0 lop lon rfp rfn ifp ifn ibias"] + tied + [sizing["cell"]])
 
 
-def _trim_bits(sizing, source):
-    trim = sizing["trim"]
+def _trim_bits(sizing, source, key="trim"):
+    trim = sizing[key]
     if not isinstance(trim, dict):
-        raise SizingError(f"{source}: trim must be a table")
+        raise SizingError(f"{source}: {key} must be a table")
     bits = trim.get("bits")
     if isinstance(bits, bool) or not isinstance(bits, int) or not 1 <= bits <= MOST_TRIM_BITS:
-        raise SizingError(f"{source}: trim bits must be a whole number from 1 to {MOST_TRIM_BITS}, got {bits!r}")
+        raise SizingError(f"{source}: {key} bits must be a whole number from 1 to {MOST_TRIM_BITS}, got {bits!r}")
     return bits
 
 
-def _check_trim(sizing, source):
+def _check_trim(sizing, source, key="trim"):
     """The DAC's devices must agree with its bits: 2**k units on bit k, one enable and one dump switch a bit."""
-    trim = sizing["trim"]
-    bits = _trim_bits(sizing, source)
+    trim = sizing[key]
+    _, stem, node = DACS[key]
+    bits = _trim_bits(sizing, source, key)
     diodes = trim.get("diode_units")
     if isinstance(diodes, bool) or not isinstance(diodes, int) or diodes < 1:
-        raise SizingError(f"{source}: trim diode_units must be a whole number, got {diodes!r}")
-    devices = {name: device for name, device in sizing["devices"].items() if device["role"] == "trim"}
+        raise SizingError(f"{source}: {key} diode_units must be a whole number, got {diodes!r}")
+    devices = {name: device for name, device in sizing["devices"].items() if device["role"] == key}
     units = {}
     switches = {"enable": {}, "dump": {}}
     for name, device in devices.items():
         drain, gate = device["nets"][:2]
-        if gate == "ND" and drain.startswith("U"):
+        if gate == node + "ND" and drain.startswith(node + "U"):
             units[drain] = units.get(drain, 0) + 1
-        if gate.startswith("TRIM"):
+        if gate.startswith(stem):
             kind = "dump" if device["model"].endswith("pmos") else "enable"
             switches[kind].setdefault(gate, []).append(name)
-    found_diodes = sum(1 for device in devices.values() if device["nets"][:2] == ["ND", "ND"])
+    found_diodes = sum(1 for device in devices.values() if device["nets"][:2] == [node + "ND", node + "ND"])
     if found_diodes != diodes:
-        raise SizingError(f"{source}: the trim reference has {found_diodes} diode units, its record says {diodes}")
-    wanted = {f"U{bit}": 2 ** bit for bit in range(bits)}
+        raise SizingError(f"{source}: the {key} reference has {found_diodes} diode units, its record says {diodes}")
+    wanted = {f"{node}U{bit}": 2 ** bit for bit in range(bits)}
     for net in sorted(set(units) | set(wanted)):
         if units.get(net, 0) != wanted.get(net, 0):
-            raise SizingError(f"{source}: trim bit {net[1:]} has {units.get(net, 0)} unit devices, but "
-                              f"{bits} trim bits want {wanted.get(net, 0)}")
-    names = [f"TRIM{bit}" for bit in range(bits)]
+            raise SizingError(f"{source}: {key} bit {net[len(node) + 1:]} has {units.get(net, 0)} unit devices, "
+                              f"but {bits} {key} bits want {wanted.get(net, 0)}")
+    names = [f"{stem}{bit}" for bit in range(bits)]
     for kind, found in switches.items():
         for gate in sorted(set(found) | set(names)):
             if len(found.get(gate, [])) != (1 if gate in names else 0):
-                raise SizingError(f"{source}: trim bit {gate} has {len(found.get(gate, []))} {kind} switches, but "
-                                  f"{bits} trim bits want {1 if gate in names else 0}")
+                raise SizingError(f"{source}: {key} bit {gate} has {len(found.get(gate, []))} {kind} switches, "
+                                  f"but {bits} {key} bits want {1 if gate in names else 0}")
 
 
 def check_sizing(sizing, source="sizing"):
@@ -98,8 +105,9 @@ def check_sizing(sizing, source="sizing"):
     for key in ("cell", "ports", "devices"):
         if key not in sizing:
             raise SizingError(f"{source}: key {key!r} is missing")
-    if "trim" in sizing:
-        _trim_bits(sizing, source)
+    for key in DACS:
+        if key in sizing:
+            _trim_bits(sizing, source, key)
     wanted = ports_of(sizing)
     if list(sizing["ports"]) != wanted:
         raise SizingError(f"{source}: ports must be {' '.join(wanted)}, got {sizing['ports']!r}")
@@ -123,10 +131,11 @@ def check_sizing(sizing, source="sizing"):
             fingers = device.get("ng")
             if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
                 raise SizingError(f"{source}: device {name}: ng must be a whole number of fingers, got {fingers!r}")
-    if "trim" in sizing:
-        _check_trim(sizing, source)
-    elif any(device["role"] == "trim" for device in devices.values()):
-        raise SizingError(f"{source}: devices of role trim need a trim table with their bits")
+    for key in DACS:
+        if key in sizing:
+            _check_trim(sizing, source, key)
+        elif any(device["role"] == key for device in devices.values()):
+            raise SizingError(f"{source}: devices of role {key} need a {key} table with their bits")
     return sizing
 
 

@@ -111,12 +111,18 @@ def layout(sizing):
         for index, name in enumerate(others):
             places.append(_place(name, devices[name], BIAS_X + (index - len(others) + 1) * PITCH, 0))
 
-    names = by_role["trim"]
-    if names:
-        captions.append({"text": "TRIM DAC", "x": TRIM_X - PITCH // 2, "y": -2 * ROW - 60})
-        for row, members in enumerate(_trim_rows(names)):
+    # Both DACs in one column, the feedthrough trim's rows below the output trim's
+    first = -2
+    for role, caption in (("trim", "TRIM DAC"), ("ft_trim", "FEEDTHROUGH TRIM DAC")):
+        names = by_role[role]
+        if not names:
+            continue
+        captions.append({"text": caption, "x": TRIM_X - PITCH // 2, "y": first * ROW - 60})
+        rows = _trim_rows(names)
+        for row, members in enumerate(rows):
             for index, name in enumerate(members):
-                places.append(_place(name, devices[name], TRIM_X + index * PITCH, (row - 2) * ROW))
+                places.append(_place(name, devices[name], TRIM_X + index * PITCH, (first + row) * ROW))
+        first += len(rows) + 1
 
     right = max(place["x"] for place in places) + 2 * PITCH
     inputs = [port for port in sizing["ports"] if DIRECTIONS.get(port, "in") == "in"]

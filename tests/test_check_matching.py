@@ -42,7 +42,7 @@ def test_miniature_passes(tmp_path):
 
 
 @pytest.mark.parametrize("group, letter", [("quad", "A"), ("rf_pair", "B"), ("sinks", "A"), ("loads", "B"),
-                                           ("trim_dac", "0")])
+                                           ("trim_dac", "0"), ("ft_trim_dac", "0")])
 @pytest.mark.parametrize("offset, fails", [(0.06, True), (0.04, False)])
 def test_centroid_offset_against_limit(tmp_path, group, letter, offset, fails):
     _, failures = run_check(tmp_path, shifts={group: {letter: offset}})
@@ -113,6 +113,13 @@ def test_dummy_off_the_row_pitch(tmp_path, offset, fails):
     assert len(failures) == fails
 
 
+@pytest.mark.parametrize("order, ends", [("XD3210123D", "1 left and 0 right"), ("D3210123DX", "0 left and 1 right")])
+def test_missing_feedthrough_dummy_fails(tmp_path, order, ends):
+    _, failures = run_check(tmp_path, orders={"ft_trim_dac": order})
+    assert failed(failures, "ft_trim_dac row", f"dummy fingers {ends}")
+    assert len(failures) == 1
+
+
 def test_dummy_of_another_length_does_not_count(tmp_path):
     _, failures = run_check(tmp_path, lengths={"quad": {9: 0.6}})
     assert failed(failures, "quad row", "dummy fingers 1 left and 0 right")
@@ -158,7 +165,7 @@ def test_ring_box_by_hand(tmp_path):
     right = origins["tail"] + len(matching_cells.ROWS["tail"][3]) * matching_cells.PITCH + 2.0
     tracks = len(matching_cells.PORTS) + len(matching_cells.INTERNAL)
     top = matching_cells.TRACK_BOTTOM + tracks * matching_cells.TRACK_PITCH + 1.0
-    assert f"  ptap1 ring of the cell: one closed shape, box {right + 3:.3f} x {top + 3:.3f} um, encloses all 31 " \
+    assert f"  ptap1 ring of the cell: one closed shape, box {right + 3:.3f} x {top + 3:.3f} um, encloses all 46 " \
            "NMOS gates  pass" in lines
 
 
@@ -196,17 +203,43 @@ def test_port_without_label_fails(tmp_path):
     assert done.stderr.strip() == "glamix check matching: cell gilbert has no label for port RFP"
 
 
-def test_sign_port_without_label_fails(tmp_path):
-    with pytest.raises(matching.MatchingError, match="^cell gilbert has no label for port TSIGN$"):
-        run_check(tmp_path, drop_label="TSIGN")
+@pytest.mark.parametrize("port", ["TSIGN", "FSIGN", "FTRIM0"])
+def test_trim_port_without_label_fails(tmp_path, port):
+    with pytest.raises(matching.MatchingError, match=f"^cell gilbert has no label for port {port}$"):
+        run_check(tmp_path, drop_label=port)
 
 
-def test_sign_port_shorted_to_trim3_fails(tmp_path):
+@pytest.mark.parametrize("sign, bit", [("TSIGN", "TRIM3"), ("FSIGN", "FTRIM3")])
+def test_sign_port_shorted_to_bit3_fails(tmp_path, sign, bit):
     path = tmp_path / "gilbert.gds"
-    matching_cells.write(path, shorts=[("TSIGN", "TRIM3")])
+    matching_cells.write(path, shorts=[(sign, bit)])
     done = command(path, "--report", tmp_path / "report.txt")
     assert done.returncode != 0
-    assert done.stderr.strip() == "glamix check matching: labels TRIM3 and TSIGN name one net in cell gilbert"
+    first, second = sorted((sign, bit))
+    assert done.stderr.strip() == f"glamix check matching: labels {first} and {second} name one net in cell gilbert"
+
+
+def test_report_lists_both_dacs_and_their_ports(tmp_path):
+    lines, _ = run_check(tmp_path)
+    assert "Ports: " + " ".join(matching_cells.PORTS) in lines
+    internal = next(line for line in lines if line.startswith("Internal nets: "))
+    assert all(f" {net} = " in internal for net in ("ND", "U0", "FND", "FU3", "FU0"))
+    assert "ft_trim_dac (rows read A = MFD, B = MFU3, C = MFU2, D = MFU1, E = MFU0, X = dummy)" in lines
+
+
+def test_feedthrough_units_without_switches_stop_the_check(tmp_path):
+    path = tmp_path / "gilbert.gds"
+    matching_cells.write(path, orders={"ft_switches": ""})
+    with pytest.raises(matching.MatchingError, match="switched by FTRIM3 to FTRIM0: expected one net, found none"):
+        matching.check(path)
+
+
+def test_feedthrough_bit_without_a_unit_stops_the_check(tmp_path):
+    path = tmp_path / "gilbert.gds"
+    matching_cells.write(path, orders={"ft_trim_dac": "XD321123DX"})
+    # FU0 has no unit left, so FTRIM0 switches a net that no feedthrough unit drives.
+    with pytest.raises(matching.MatchingError, match="trim units switched by FTRIM0: expected one net, found none"):
+        matching.check(path)
 
 
 def test_wrong_cell_fails(tmp_path):
@@ -241,7 +274,7 @@ def drawn(tmp_path_factory):
     return matching.check(out)
 
 
-@pytest.mark.parametrize("group", ["quad", "rf_pair", "tail", "sinks", "loads"])
+@pytest.mark.parametrize("group", ["quad", "rf_pair", "tail", "sinks", "loads", "trim_dac", "ft_trim_dac"])
 def test_drawn_groups_pass(drawn, group):
     lines, failures = drawn
     assert not [text for text in failures if text.startswith(group)]
@@ -262,4 +295,18 @@ def test_drawn_trim_centroids_pass(drawn):
 def test_drawn_trim_row_has_end_dummies(drawn):
     _, failures = drawn
     assert not failed(failures, "trim_dac row")
+
+
+def test_drawn_feedthrough_units_in_three_rows_with_end_dummies(drawn):
+    lines, _ = drawn
+    rows = [line for line in lines if line.startswith("  ft_trim_dac row")]
+    assert len(rows) == 3
+    assert all("dummy fingers 1 left and 1 right" in line and line.endswith("pass") for line in rows)
+    assert "  ft_trim_dac separation 0.0000 um  pass" in lines
+
+
+def test_drawn_ports_include_the_feedthrough_trim(drawn):
+    lines, _ = drawn
+    assert "Ports: " + " ".join(matching.PORTS) in lines
+    assert {"FSIGN", "FTRIM3", "FTRIM2", "FTRIM1", "FTRIM0"} < set(matching.PORTS)
 

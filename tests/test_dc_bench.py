@@ -212,6 +212,7 @@ def test_dc_bench_flags_its_calibration_point(tmp_path, vdd, temp, calibrated):
     assert result.printed["trim_at_calibration"] == calibrated
     assert ("error_untrimmed_pct" in result.printed) == bool(calibrated)
     assert (result.folder / measures.UNTRIMMED_FILE).exists() == bool(calibrated)
+    assert result.printed["ft_trim_code"] == 0 and result.printed["ft_trim_saturated"] == 0
 
 
 # HAND CALCULATION ON THE SIZED CELL

@@ -10,6 +10,7 @@ import pytest
 from glamix import netlist
 from glamix.checks import matching
 from glamix.layout import gilbert
+from glamix.layout.draw import bar_places
 from glamix.sizing import trim
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,6 +20,7 @@ ACTIV, GATPOLY, PSD, POLYRES = (1, 0), (5, 0), (14, 0), (128, 0)
 METAL3, METAL3_TEXT = (30, 0), (30, 25)
 QUAD = ("M1", "M2", "M3", "M4")
 FAULT_M1_W = 144.0   # um, M1 in tests/faults/quad_switch_0p6.patch
+UNIT_ROWS = {"trim": 1, "ft_trim": 3}   # rows of each DAC's units, each with a dummy unit at both ends
 
 
 def draw(sizing_path, out):
@@ -73,17 +75,18 @@ def wanted_transistors(sizing):
         unit = (device["model"], round(device["w"] / device["ng"] * array.fingers, 3), round(device["l"], 3),
                 array.fingers)
         wanted[unit] += sum(len(row) for row in array.rows)
-    units = trim_units(sizing)
-    if units:
-        wanted[next(iter(Counter((device["model"], round(device["w"], 3), round(device["l"], 3), device["ng"])
-                                 for device in units)))] += 2   # a dummy unit at each end of their row
+    for role, rows in UNIT_ROWS.items():
+        units = trim_units(sizing, role)
+        if units:
+            wanted[next(iter(Counter((device["model"], round(device["w"], 3), round(device["l"], 3), device["ng"])
+                                     for device in units)))] += 2 * rows
     return wanted
 
 
-def trim_units(sizing):
-    """The trim NMOS that share the gate of a diode-connected trim NMOS."""
+def trim_units(sizing, role="trim"):
+    """The NMOS of a DAC that share the gate of one of its diode-connected NMOS."""
     trim = [device for device in sizing["devices"].values()
-            if device["role"] == "trim" and device["model"] == "sg13_lv_nmos"]
+            if device["role"] == role and device["model"] == "sg13_lv_nmos"]
     diodes = {device["nets"][0] for device in trim if device["nets"][0] == device["nets"][1]}
     return [device for device in trim if device["nets"][1] in diodes]
 
@@ -112,14 +115,15 @@ def draw_changed(tmp_path, change):
 
 
 def one_more_rf_finger(devices):
+    devices["M5"]["w"] = devices["M5"]["w"] / devices["M5"]["ng"] * (devices["M5"]["ng"] + 1)
     devices["M5"]["ng"] += 1
-    devices["M5"]["w"] = devices["M5"]["w"] / 93 * 94
 
 
 def test_an_order_short_of_a_finger_fails(tmp_path):
+    fingers = json.loads(SIZING.read_text())["devices"]["M5"]["ng"]
     done, out = draw_changed(tmp_path, one_more_rf_finger)
     assert done.returncode != 0
-    assert "M5 has 93 fingers in the order and ng=94" in done.stderr + done.stdout
+    assert f"M5 has {fingers} fingers in the order and ng={fingers + 1}" in done.stderr + done.stdout
     assert not out.exists()
 
 
@@ -138,26 +142,88 @@ def test_matched_groups_share_their_centroids():
     assert all(value < 0.05 for value in found.values()), found
 
 
-def test_trim_units_in_one_row(layout):
-    units = trim_units(json.loads(SIZING.read_text()))
+def unit_rows(layout, units):
+    """PCells of the units' size, counted by the height of their row, bottom up."""
     size = {(device["w"], device["l"]) for device in units}
     assert len(size) == 1
     w, l = size.pop()
     rows = Counter()
-    top = layout.top_cell()
-    for instance in top.each_inst():
+    for instance in layout.top_cell().each_inst():
         gates = (region(layout, instance.cell, GATPOLY) & region(layout, instance.cell, ACTIV)).merged()
         boxes = [polygon.bbox() for polygon in gates.each()]
         if len(boxes) == 1 and (boxes[0].height() * layout.dbu, boxes[0].width() * layout.dbu) == pytest.approx((w, l)):
             rows[round(instance.dbbox().bottom, 3)] += 1
-    assert list(rows.values()) == [len(units) + 2]
+    return [rows[bottom] for bottom in sorted(rows)]
+
+
+def test_trim_units_in_one_row_and_feedthrough_units_in_three(layout):
+    sizing = json.loads(SIZING.read_text())
+    output, feedthrough = trim_units(sizing, "trim"), trim_units(sizing, "ft_trim")
+    assert {(device["w"], device["l"]) for device in output} == {(device["w"], device["l"]) for device in feedthrough}
+    rows = unit_rows(layout, output + feedthrough)
+    # The output row stands in the left column below the three feedthrough rows above the NWell.
+    assert rows[0] == len(output) + 2
+    assert len(rows) == 4 and rows[1] == rows[3]
+    assert sum(rows[1:]) == len(feedthrough) + 6
+
+
+def test_folded_rows_share_one_centroid():
+    sizing = json.loads(SIZING.read_text())
+    plan = gilbert.Floorplan(sizing)
+    units, _ = gilbert.trim_groups(plan, "ft_trim")
+    rows = gilbert.folded_orders(plan, units)
+    assert sorted(name for row in rows for name in row) == sorted(units)
+    letters = [[plan.devices[name]["nets"][0] for name in row] for row in rows]
+    assert letters[0] == letters[2]
+    assert all(row == row[::-1] for row in letters)
+    # MFU0 alone stands at the centre of the middle row.
+    assert letters[1][len(letters[1]) // 2] == "FU0" and sum(row.count("FU0") for row in letters) == 1
+
+
+def test_two_odd_unit_groups_cannot_fold():
+    sizing = json.loads(SIZING.read_text())
+    sizing["devices"]["MFU2_0"]["nets"][0] = "FU1"   # FU2 and FU1 hold three units each, FU0 one
+    plan = gilbert.Floorplan(sizing)
+    units, _ = gilbert.trim_groups(plan, "ft_trim")
+    with pytest.raises(RuntimeError, match="more than one unit group of odd count"):
+        gilbert.folded_orders(plan, units)
+
+
+def test_sizing_without_feedthrough_trim_draws(tmp_path):
+    sizing = json.loads(SIZING.read_text())
+    sizing["devices"] = {name: device for name, device in sizing["devices"].items() if device["role"] != "ft_trim"}
+    del sizing["ft_trim"]
+    sizing["ports"] = netlist.ports_of(sizing)
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizing))
+    out = tmp_path / "gilbert.gds"
+    done = draw(path, out)
+    assert done.returncode == 0, done.stderr + done.stdout
+    drawn = db.Layout()
+    drawn.read(str(out))
+    assert Counter(transistors(drawn)) == wanted_transistors(sizing)
+
+
+@pytest.mark.parametrize("height, bar", [(1.64, 0.6), (1.635, 0.31), (0.96, 0.31)])
+def test_bars_of_a_short_active_stay_apart(height, bar):
+    bars = bar_places(0.0, height)
+    (d0, d1), (s0, s1) = bars["d"], bars["s"]
+    assert (d1 - d0, s1 - s0) == pytest.approx((bar, bar))
+    assert 0.05 - 1e-9 <= d0 and s1 <= height - 0.05 + 1e-9
+    assert s0 - d1 >= 0.24 - 1e-9
+
+
+def test_active_too_short_for_its_bars_fails():
+    with pytest.raises(ValueError, match="active 0.950 um high has no room"):
+        bar_places(0.0, 0.95)
 
 
 def test_trim_pmos_beside_column_rows(layout):
     sizing = json.loads(SIZING.read_text())
     pmos = [device for device in sizing["devices"].values() if device["model"] == "sg13_lv_pmos"]
-    trim = {(device["w"], device["l"], device["ng"]) for device in pmos if device["role"] == "trim"}
-    own = {(device["w"], device["l"], device["ng"]) for device in pmos if device["role"] != "trim"}
+    trim = {(device["w"], device["l"], device["ng"]) for device in pmos if device["role"] in UNIT_ROWS}
+    own = {(device["w"], device["l"], device["ng"]) for device in pmos if device["role"] not in UNIT_ROWS}
+    assert {(1.0, 1.0, 1)} < trim, "the feedthrough reference MFR is 1 um wide"
     assert not trim & own
     guests, rows = [], []
     for instance in layout.top_cell().each_inst():
@@ -187,7 +253,7 @@ def resized_trim(bits, dump_w=None):
             device["w"] = dump_w
     sizing["devices"] = dict({name: device for name, device in devices.items() if device["role"] != "trim"}, **found)
     sizing["trim"] = dict(sizing["trim"], bits=bits)
-    sizing["ports"] = netlist.PORTS + netlist.trim_ports(bits)
+    sizing["ports"] = netlist.ports_of(sizing)
     return sizing
 
 

@@ -40,7 +40,7 @@ def test_supply_current_by_hand(point):
     sizing, values = point
     loads = sum(current(values, name) for name in ("M1", "M2", "M3", "M4"))
     trim = sum(current(values, name) for name, device in sizing["devices"].items()
-               if device["role"] == "trim" and device["model"] == "sg13_lv_pmos")
+               if device["role"] in ("trim", "ft_trim") and device["model"] == "sg13_lv_pmos")
     by_hand = current(values, "M7") + current(values, "MB3") + trim + loads + 20e-6  # the bench feeds IBIAS from VDD
     assert values["idd"] == pytest.approx(by_hand, rel=0.005)
 

@@ -10,8 +10,8 @@ import tomllib
 import numpy
 import pytest
 
-from glamix import phase, spice
-from benches import BENCH_INSTANCE, BENCHES, ROOT, SIZING, bench_deck, bias, cell_deck, cell_text
+from glamix import netlist, phase, spice
+from benches import BENCHES, ROOT, SIZING, bench_deck, bias, cell_deck, cell_text
 
 POST = ROOT / "benches" / "gilbert" / "pd_post.py"
 TRAN = "tran 50p 15n 0 50p"
@@ -67,6 +67,14 @@ def test_working_detector_meets_the_row(figures):
     assert figures["kpd_v_per_rad"] == pytest.approx(figures["kpd_ratio"] * 2 * figures["i0rc_v"] / math.pi, rel=1e-6)
     averages = [figures[name] for name in ("avg45_v", "avg67p5_v", "avg90_v", "avg112p5_v", "avg135_v")]
     assert numpy.all(numpy.diff(averages) < 0)
+
+
+def test_bench_finds_both_codes(bench):
+    """The cell without mismatch needs neither trim, at the calibration point as at any other."""
+    printed = spice.printed_values((bench / "deck.log").read_text())
+    assert printed["trim_code"] == 0 and printed["ft_trim_code"] == 0
+    assert printed["trim_saturated"] == 0 and printed["ft_trim_saturated"] == 0
+    assert abs(printed["ft_trim_swing_untrimmed_mv"]) < 0.1
 
 
 def test_i0rc_against_branch_currents(tmp_path, figures):
@@ -129,9 +137,16 @@ def test_longer_settling_moves_the_ratio_little(tmp_path, figures):
 
 
 # A SWAPPED OUTPUT
+def bench_instance():
+    """The bench's instance line, with the bits of both DACs on their own sources."""
+    sizing = netlist.load_sizing(SIZING)
+    return netlist.instance(sizing, {port: port.lower() for port in netlist.ports_of(sizing)[len(netlist.PORTS):]})
+
+
 def test_swapped_output_fails_the_row(tmp_path):
     folder = tmp_path / "swapped"
-    run_bench(folder, lambda deck: replaced(deck, BENCH_INSTANCE, BENCH_INSTANCE.replace("ifp ifn", "ifn ifp")))
+    instance = bench_instance()
+    run_bench(folder, lambda deck: replaced(deck, instance, instance.replace("ifp ifn", "ifn ifp")))
     code, printed, error = post(folder)
     assert code == 0, error
     assert printed["i0rc_v"] < 0

@@ -7,7 +7,7 @@ from glamix import netcompare, netlist, schematic, spice
 from tests.benches import BENCHES, ROOT, SIZING, bench_deck, cell_text, run_with_post
 
 DESIGN = ROOT / "designs" / "gilbert"
-PORTS = "VDD VSS LOP LON RFP RFN IFP IFN IBIAS TSIGN TRIM3 TRIM2 TRIM1 TRIM0".split()
+PORTS = "VDD VSS LOP LON RFP RFN IFP IFN IBIAS TSIGN TRIM3 TRIM2 TRIM1 TRIM0 FSIGN FTRIM3 FTRIM2 FTRIM1 FTRIM0".split()
 
 
 @pytest.fixture(scope="module")
@@ -99,7 +99,7 @@ def moved_to_body(match):
 @pytest.mark.parametrize("edits, found", [
     ([("gilbert.sch", r"^N (\S+) (\S+) \S+ \S+ \{lab=SA\}", moved_to_body)], "xm1 pin 3"),
     ([("gilbert.sch", r"\{name=M1\nl=0.75u\nw=240u\nng=24", "{name=M1\nl=0.75u\nw=240u\nng=23")], "xm1: ng=23"),
-    ([("gilbert.sch", r"\{name=M5\nl=1u\nw=930u", "{name=M5\nl=1u\nw=940u")], "xm5: w=940u"),
+    ([("gilbert.sch", r"\{name=M5\nl=1u\nw=920u", "{name=M5\nl=1u\nw=940u")], "xm5: w=940u"),
 ], ids=["wire_moved", "finger_dropped", "width_changed"])
 def test_planted_difference_fails(drawn, tmp_path, edits, found):
     differences = netcompare.compare_cell(cell_text(), planted(drawn, tmp_path, edits), "gilbert")
@@ -118,11 +118,11 @@ def test_dropped_unit_instance_fails(drawn, tmp_path):
 def test_missing_port_fails(drawn):
     """A port left off the subcircuit's line; the same edit in the schematic is refused by xschem below."""
     text = netlist_of(drawn)
-    cut = re.sub(r"^(\.subckt gilbert .*) TRIM0$", r"\1", text, count=1, flags=re.MULTILINE)
+    cut = re.sub(r"^(\.subckt gilbert .*) FTRIM0$", r"\1", text, count=1, flags=re.MULTILINE)
     assert cut != text
     differences = netcompare.compare_cell(cell_text(), cut, "gilbert")
-    assert differences[0] == ("ports vdd vss lop lon rfp rfn ifp ifn ibias tsign trim3 trim2 trim1 against "
-                              "vdd vss lop lon rfp rfn ifp ifn ibias tsign trim3 trim2 trim1 trim0")
+    ports = "vdd vss lop lon rfp rfn ifp ifn ibias tsign trim3 trim2 trim1 trim0 fsign ftrim3 ftrim2 ftrim1"
+    assert differences[0] == f"ports {ports} against {ports} ftrim0"
 
 
 def test_schematic_without_a_port_pin_is_refused(drawn, tmp_path):

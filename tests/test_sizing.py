@@ -70,7 +70,7 @@ def targets_copy(tmp_path):
 
 def test_targets_are_read():
     targets = gilbert.load_targets(TARGETS)
-    assert targets["i_tail"] == pytest.approx(600e-6) and targets["quad"]["length"] == pytest.approx(0.75)
+    assert targets["i_tail"] == pytest.approx(590e-6) and targets["quad"]["length"] == pytest.approx(0.75)
     assert targets["quad"]["fingers"] == 24
 
 
@@ -98,7 +98,7 @@ def test_missing_section_fails(targets_copy):
 
 
 def test_sink_current_at_the_tail_current_is_refused(targets_copy):
-    targets_copy.write_text(targets_copy.read_text().replace("sink_ua = 660", "sink_ua = 600"))
+    targets_copy.write_text(targets_copy.read_text().replace("sink_ua = 649", "sink_ua = 590"))
     with pytest.raises(TargetError, match="sink_ua must exceed tail_ua"):
         gilbert.load_targets(targets_copy)
 
@@ -135,8 +135,8 @@ def test_every_device_is_drawn_in_table_fingers(sized):
 
 def test_mirrors_carry_their_targets_at_tt(sized):
     typical = sized["predicted"]["tt"]["devices"]
-    assert typical["M7"]["id"] == pytest.approx(600e-6, rel=0.02)
-    assert typical["M8"]["id"] == pytest.approx(660e-6, rel=0.02)
+    assert typical["M7"]["id"] == pytest.approx(590e-6, rel=0.02)
+    assert typical["M8"]["id"] == pytest.approx(649e-6, rel=0.02)
 
 
 def test_headroom_of_the_sizing_meets_its_target(sized):
@@ -172,7 +172,7 @@ def test_fingers_on_a_mirror_are_refused(targets_copy):
 def test_committed_sizing_is_the_one_glamix_writes(sized):
     committed = json.loads((ROOT / "designs" / "gilbert" / "sizing.json").read_text())
     assert committed["made_by"] == "glamix size"
-    core = {name: device for name, device in committed["devices"].items() if device["role"] != "trim"}
+    core = {name: device for name, device in committed["devices"].items() if device["role"] not in ("trim", "ft_trim")}
     assert core == sized["devices"]
     assert committed["bias"] == sized["bias"]
 

@@ -11,8 +11,10 @@ from glamix.checks import read_gds
 
 LIMIT = 0.05   # um, greatest centroid separation of a group or a pairing
 PORTS = ("VDD", "VSS", "LOP", "LON", "RFP", "RFN", "IFP", "IFN", "IBIAS", "TSIGN", "TRIM3", "TRIM2", "TRIM1",
-         "TRIM0")
+         "TRIM0", "FSIGN", "FTRIM3", "FTRIM2", "FTRIM1", "FTRIM0")
 BITS = (3, 2, 1, 0)
+# Each trim DAC: group, member stem, stem of its internal nets and its magnitude ports
+DACS = (("trim_dac", "MT", "", "TRIM"), ("ft_trim_dac", "MF", "F", "FTRIM"))
 
 # KIT LAYERS
 ACTIV = (1, 0)
@@ -221,7 +223,7 @@ def single(found, what):
 
 
 def internal_nets(pieces):
-    """SA, SB, TAIL, PB, ND and the trim bit nets, found by what they connect."""
+    """SA, SB, TAIL, PB, and the diode and bit nets of each trim DAC, found by what they connect."""
     def others(kind, gate, net):
         return {piece.other(net) for piece in pieces if piece.kind == kind and piece.gate == gate and net in piece.ends}
 
@@ -241,17 +243,31 @@ def internal_nets(pieces):
     nets["PB"] = single({piece.gate for piece in pieces
                          if piece.kind == "pmos" and set(piece.ends) == {nets["TAIL"], "VDD"}}, "gate of the tail")
 
+    # TRIM DACS
+    # A DAC's diode net is the one whose units' drains meet its own magnitude switches.
+    def unit_drains(diode):
+        return {piece.other("VSS") for piece in pieces
+                if piece.kind == "nmos" and piece.gate == diode and "VSS" in piece.ends} - {diode}
+
+    def switched(port):
+        return {net for piece in pieces if piece.kind == "nmos" and piece.gate == port for net in piece.ends}
+
     diodes = {piece.gate for piece in pieces if piece.kind == "nmos" and piece.gate in piece.ends
               and piece.other(piece.gate) == "VSS" and piece.gate not in PORTS}
-    nets["ND"] = single(diodes, "diode net of the trim units")
-    drains = {piece.other("VSS") for piece in pieces
-              if piece.kind == "nmos" and piece.gate == nets["ND"] and "VSS" in piece.ends} - {nets["ND"]}
-    for bit in BITS:
-        touched = {net for piece in pieces if piece.kind == "nmos" and piece.gate == f"TRIM{bit}" for net in piece.ends}
-        nets[f"U{bit}"] = single(touched & drains, f"trim units switched by TRIM{bit}")
-    unnamed = drains - {nets[f"U{bit}"] for bit in BITS}
-    if unnamed:
-        raise MatchingError(f"trim units on {' '.join(sorted(unnamed))} meet no TRIM switch")
+    for _, _, node, stem in DACS:
+        owners = {diode for diode in diodes
+                  if any(unit_drains(diode) & switched(f"{stem}{bit}") for bit in BITS)}
+        diode = nets[f"{node}ND"] = single(owners, f"diode net of the units switched by {stem}{BITS[0]} to "
+                                                   f"{stem}{BITS[-1]}")
+        drains = unit_drains(diode)
+        for bit in BITS:
+            nets[f"{node}U{bit}"] = single(switched(f"{stem}{bit}") & drains, f"trim units switched by {stem}{bit}")
+        unnamed = drains - {nets[f"{node}U{bit}"] for bit in BITS}
+        if unnamed:
+            raise MatchingError(f"trim units on {' '.join(sorted(unnamed))} meet no {stem} switch")
+    stray = diodes - {nets[f"{node}ND"] for _, _, node, _ in DACS}
+    if stray:
+        raise MatchingError(f"trim units on the diode net {' '.join(sorted(stray))} meet no magnitude switch")
     return nets
 
 
@@ -308,15 +324,19 @@ def groups(pieces):
                 ("M1+M4 (LOP) against M2+M3 (LON)", ("M1", "M4"), ("M2", "M3")))
     rf_pair = [("M5", "RFP", sa, tail), ("M6", "RFN", sb, tail)]
     sinks = [("M8", "IBIAS", sa, "VSS"), ("M9", "IBIAS", sb, "VSS")]
-    trim = [("MTD", nets["ND"], nets["ND"], "VSS")] + [(f"MTU{bit}", nets["ND"], nets[f"U{bit}"], "VSS")
-                                                         for bit in BITS]
+    dacs = []
+    for group, prefix, node, _ in DACS:
+        diode = nets[f"{node}ND"]
+        units = [(f"{prefix}D", diode, diode, "VSS")] + [(f"{prefix}U{bit}", diode, nets[f"{node}U{bit}"], "VSS")
+                                                          for bit in BITS]
+        dacs.append(Group(group, "VSS", transistors(pieces, "nmos", units, shown)))
     return nets, [
         Group("quad", "VSS", quad, pairings),
         Group("rf_pair", "VDD", transistors(pieces, "pmos", rf_pair, shown)),
         Group("tail", "VDD", transistors(pieces, "pmos", [("M7", nets["PB"], tail, "VDD")], shown)),
         Group("sinks", "VSS", transistors(pieces, "nmos", sinks, shown)),
         Group("loads", "VSS", loads(pieces, shown), interdigitated=True),
-        Group("trim_dac", "VSS", transistors(pieces, "nmos", trim, shown)),
+        *dacs,
     ]
 
 
@@ -439,6 +459,7 @@ def check(gds, cell_name="gilbert"):
              "Centroid: mean of the gate (rppd: body) centroids weighted by their area. Separation: greatest "
              "distance between the centroids of the members of a group, and for the quad between the centroids "
              f"of the pair sums. Limit {LIMIT:.3f} um.",
+             "Ports: " + " ".join(PORTS),
              "Internal nets: " + ", ".join(f"{name} = {net}" for name, net in nets.items()), ""]
     failures = []
 

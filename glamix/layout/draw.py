@@ -35,6 +35,8 @@ POLY_END = 0.18  # gate poly beyond the active area, as the PCell draws it
 CONT = 0.16
 CONT_SPACE = 0.20
 BAR = 0.60  # source and drain bars on Metal2, inside the active area
+NARROW_BAR = 0.31     # the least bar that holds a Via1 pad and a Via2
+BAR_SPACE = 0.24      # between the two bars of a narrow active
 
 
 def snap(value):
@@ -134,8 +136,17 @@ def riser(canvas, x, width, track, bar):
 
 
 def bar_places(bottom, top):
-    """Source bar along the top of the active area, drain bar along its bottom."""
-    return {"s": (top - 0.10 - BAR, top - 0.10), "d": (bottom + 0.10, bottom + 0.10 + BAR)}
+    """Source bar along the top of the active area, drain bar along its bottom.
+
+    An active too short for two full bars (the 1 um feedthrough trim reference) gets two narrow bars nearer its
+    edges, because full bars would overlap and short the source to the drain."""
+    bar, edge = BAR, 0.10
+    if top - bottom < 2 * (bar + edge) + BAR_SPACE:
+        bar = NARROW_BAR
+        edge = (top - bottom - 2 * bar - BAR_SPACE) / 2
+        if edge < 0.05 - 1e-9:
+            raise ValueError(f"an active {top - bottom:.3f} um high has no room for its source and drain bars")
+    return {"s": (top - edge - bar, top - edge), "d": (bottom + edge, bottom + edge + bar)}
 
 
 class Transistor:
@@ -191,11 +202,12 @@ class Transistor:
         for index, stripe in enumerate(stripes):
             y0, y1 = places["s" if index % 2 == 0 else "d"]
             middle = (stripe.left + stripe.right) / 2
-            pad = (middle - 0.105, y0 + 0.05, middle + 0.105, y1 - 0.05)
+            inset = min(0.05, (y1 - y0 - VIA - 0.10) / 2)
+            pad = (middle - 0.105, y0 + inset, middle + 0.105, y1 - inset)
             canvas.box("Metal1", *pad)
             via_x = snap(middle - VIA / 2)
             pitch = VIA + VIA_SPACE
-            count = int((pad[3] - pad[1] - 0.10 - VIA) // pitch) + 1
+            count = int((pad[3] - pad[1] - 0.10 - VIA + 1e-9) // pitch) + 1
             for row in range(count):
                 via_y = snap(pad[1] + 0.05 + row * pitch)
                 canvas.box("Via1", via_x, via_y, via_x + VIA, via_y + VIA)

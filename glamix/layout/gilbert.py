@@ -1,4 +1,5 @@
 import json
+import math
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -23,10 +24,14 @@ STACK = 1.0           # via stack pad for the right column
 NWELL_MARGIN = 0.7
 WELL_SIDE = 1.0       # ntap1 ring side to the devices inside it
 SIDE_END = 0.3        # ring side piece to the strips it joins
+WELL_CLEAR = 0.3      # NWell edge to the first track of a folded DAC above it
 TRIM_TRUNK = 0.6      # trim and control nets carry microamps
 TRUNK_LENGTH = 2.0    # shortest trunk, so that a pin has room
 
 # TRIM ARRAYS
+# The output trim comes first. Its units stand beside the first bias row, which sets the left column's width, and
+# the units of every later DAC fold into rows above the NWell.
+TRIM_ROLES = ("trim", "ft_trim")
 RISER = VIA + 2 * VIA_ENCLOSURE
 TRACK = RISER
 TRACK_SPACE = 0.29
@@ -85,21 +90,21 @@ QUAD = Array("quad", {"A": "M1", "B": "M2", "C": "M3", "D": "M4"}, 2, [
     "XABCDDCBAABCDDCBAABCDDCBAX",
     "XCDABBADCCDABBADCCDABBADCX",
 ])
-RF_PAIR = Array("rf_pair", {"A": "M5", "B": "M6"}, 3, [
-    "XXABABABABABABABAXX",
-    "XBABABABABABABABABX",
-    "XXBABABABABABABABXX",
-    "XXABABABABABABABAXX",
+RF_PAIR = Array("rf_pair", {"A": "M5", "B": "M6"}, 2, [
+    "XABABABABABABABABABABABAX",
+    "XBABABABABABABABABABABABX",
+    "XBABABABABABABABABABABABX",
+    "XABABABABABABABABABABABAX",
 ])
-TAIL = Array("tail", {"T": "M7"}, 3, [
-    "XTTTTTTTTTTTTTTTTTTTX",
+TAIL = Array("tail", {"T": "M7"}, 4, [
+    "XTTTTTTTTTTTTTTX",
 ])
 SINKS = Array("sinks", {"A": "M8", "B": "M9"}, 1, [
     "XABABABABABABABABABABABABABAX",
     "XBABABABABABABABABABABABABABX",
-    "XABABABABABABABBABABABABABABAX",
+    "XXABABABABABABBABABABABABAXX",
     "XBABABABABABABABABABABABABABX",
-    "XXABABABABABABABABABABABABAXX",
+    "XABABABABABABABABABABABABABAX",
 ])
 ARRAYS = (SINKS, QUAD, TAIL, RF_PAIR)
 
@@ -324,9 +329,9 @@ def place_quad(plan, column, y):
 
 
 def pmos_groups(plan):
-    """The column's own PMOS (bias, tail, RF pair) and the trim PMOS."""
+    """The column's own PMOS (bias, tail, RF pair) and the PMOS of every trim DAC."""
     bias = [n for n in plan.members("bias") if plan.devices[n]["model"].endswith("pmos")]
-    trim = [n for n in plan.members("trim") if plan.devices[n]["model"].endswith("pmos")]
+    trim = [n for role in TRIM_ROLES for n in plan.members(role) if plan.devices[n]["model"].endswith("pmos")]
     return bias, plan.members("tail") + plan.members("rf_pair"), trim
 
 
@@ -483,17 +488,17 @@ def place_row(plan, column, name, y):
 
 
 # TRIM DAC
-def trim_groups(plan):
+def trim_groups(plan, role="trim"):
     """Unit NMOS share the gate of a diode-connected trim NMOS; every other trim NMOS is a switch."""
-    nmos = [n for n in plan.members("trim") if plan.devices[n]["model"].endswith("nmos")]
+    nmos = [n for n in plan.members(role) if plan.devices[n]["model"].endswith("nmos")]
     diodes = {plan.devices[n]["nets"][0] for n in nmos if plan.devices[n]["nets"][0] == plan.devices[n]["nets"][1]}
     units = [n for n in nmos if plan.devices[n]["nets"][1] in diodes]
     switches = [n for n in nmos if n not in units]
     return units, switches
 
 
-def centroid_order(plan, units):
-    """Dummies outermost, then the diode units, then larger groups; each group splits evenly about the centre."""
+def unit_groups(plan, units):
+    """Units by drain net: the diode units first, then larger groups."""
     groups = {}
     for name in units:
         groups.setdefault(plan.devices[name]["nets"][0], []).append(name)
@@ -502,13 +507,70 @@ def centroid_order(plan, units):
         drain, gate, source = plan.devices[names[0]]["nets"][:3]
         return (drain != source, drain != gate, -len(names))
 
+    return sorted(groups.values(), key=rank)
+
+
+def centroid_order(plan, units):
+    """Dummies outermost, then the diode units, then larger groups; each group splits evenly about the centre."""
     left, middle, right = [], [], []
-    for names in sorted(groups.values(), key=rank):
+    for names in unit_groups(plan, units):
         half = len(names) // 2
         left += names[:half]
         right += names[half:2 * half]
         middle += names[2 * half:]
     return left + middle + right[::-1]
+
+
+def folded_orders(plan, units):
+    """The units in three rows, bottom up, each of them in a centroid order.
+
+    The outer rows hold the same count of every group and stand at equal distances from the middle row, so every
+    group's centroid lies on the middle row. A group gives each outer row one pair for every three of its pairs,
+    rounded so that the outer rows take a third of all pairs between them, which makes the three rows about equally
+    long. A group of odd count takes the middle row's centre, so only one group may have one."""
+    groups = unit_groups(plan, units)
+    odd = [names[0] for names in groups if len(names) % 2]
+    if len(odd) > 1:
+        raise RuntimeError(f"{' '.join(odd)}: more than one unit group of odd count, and three rows have one centre")
+    rows = [[], [], []]
+    wanted, given = 0.0, 0
+    for names in groups:
+        pairs = len(names) // 2
+        wanted += pairs / 3
+        outer = min(pairs // 2, max(0, math.floor(wanted + 0.5) - given))
+        given += outer
+        rows[0] += names[:2 * outer]
+        rows[2] += names[2 * outer:4 * outer]
+        rows[1] += names[4 * outer:]
+    return [centroid_order(plan, row) for row in rows]
+
+
+def folded_rows(plan, rows, low):
+    """Lowest track, active top and strip bottom of each folded row from low up, and the top of the last strip.
+
+    Every row has as many tracks as the fullest one, so the rows stand at one pitch."""
+    tracks = max(len(array_nets(plan, names)) for names in rows)
+    finger = max(plan.devices[name]["w"] / plan.devices[name]["ng"] for names in rows for name in names)
+    found = []
+    for _ in rows:
+        top = low + tracks * (TRACK + TRACK_SPACE) - TRACK_SPACE + HOST_SPACE - 0.1 + finger
+        strip_y = top + STRAP_POLY[1] + 0.6
+        found.append((low, top, strip_y))
+        low = strip_y + RING + ROW_GAP
+    return found, found[-1][2] + RING
+
+
+def draw_folded(plan, rows, left, low, strip_x):
+    """Folded rows centred on one axis from left, each with its tracks below it and a ptap strip above it.
+
+    The strips run from strip_x[0] to strip_x[1], and the tracks run left to the via stack column."""
+    widths = [trim_width(plan, names, dummies=True) for names in rows]
+    places, _ = folded_rows(plan, rows, low)
+    for index, (names, (low, top, strip_y)) in enumerate(zip(rows, places)):
+        start = left + (max(widths) - widths[index]) / 2
+        host = Host(f"folded row {index}", top, low - HOST_SPACE, top, start, widths[index])
+        draw_array(plan, names, host, "right", dummies=True)
+        strip(plan.canvas, "ptap1", strip_x[0], strip_y, strip_x[1], RING)
 
 
 def shared_terminals(plan, names):
@@ -564,6 +626,15 @@ def fill(plan, host, pending):
     return chunk
 
 
+def leftover(plan, host, names):
+    """The room and track window that a left array leaves beside its host.
+
+    A further array stands to the left of the first one, and its tracks run below the first array's tracks."""
+    _, high = band(plan, host, names)
+    high -= len(array_nets(plan, names)) * (TRACK + TRACK_SPACE)
+    return host._replace(source=high + HOST_SPACE, room=host.room - trim_width(plan, names) - ARRAY_CLEAR)
+
+
 def host_at(device, start, room):
     bars = bar_places(device.active.bottom, device.active.top)
     return Host(device.name, device.active.top, bars["d"][1], bars["s"][0], start, room)
@@ -584,33 +655,47 @@ def planned_array_host(plan, array, index, width):
                 width - array_width(plan, array) - ARRAY_CLEAR)
 
 
+def outputs_of(plan, switches):
+    """Nets of the core that a DAC's switches drive: IFP and IFN for the output trim, SA and SB for the
+    feedthrough trim."""
+    core = {net for device in plan.devices.values() if device["role"] not in TRIM_ROLES for net in device["nets"]}
+    return {net for name in switches for net in plan.devices[name]["nets"][:3] if net in core} - POWER
+
+
 def place_trim(plan, hosts):
-    """Units in one common-centroid row, switches in as few rows as the hosts' windows allow."""
-    units, switches = trim_groups(plan)
-    free = list(hosts)
+    """The output trim's units in one common-centroid row, then the switches of every DAC in turn, in as few rows
+    as the hosts' windows allow."""
+    units, _ = trim_groups(plan)
+    free, skipped = list(hosts), []
     if units:
         order = centroid_order(plan, units)
         while free and not fits(plan, free[0], order, dummies=True):
-            free.pop(0)
+            skipped.insert(0, free.pop(0))
         if not free:
             raise RuntimeError(f"no row beside the left column has room for the {len(order)} trim units")
         draw_array(plan, order, free.pop(0), "left", dummies=True)
+    # The rows that the units passed over (the sinks') take switches only when the rows after the units are full,
+    # as with the narrow M1 fingers of the quad_switch_0p6 fault, because their tracks run the whole sink row.
+    free += skipped
 
-    # The sign switches and their inverter take the first, shortest host, so that the IFP and IFN tracks cross
-    # MB2 and not the quad.
-    outputs = {plan.devices[name]["nets"][1] for name in plan.members("load")}
-    sign = outputs | {net for name in switches for net in plan.devices[name]["nets"][:3]
-                      if outputs & set(plan.devices[name]["nets"][:3]) and net.startswith("TSIGN")}
-    pending = sorted(switches, key=lambda name: not sign & set(plan.devices[name]["nets"][:3]))
-    while pending:
-        if not free:
-            raise RuntimeError(f"no row beside the left column has room for {' '.join(pending)}")
-        host = free.pop(0)
-        chunk = fill(plan, host, pending)
-        if chunk:
-            # Switches on the outputs go last, next to the host, to keep IFP and IFN short.
-            chunk.sort(key=lambda name: bool(outputs & set(plan.devices[name]["nets"][:3])))
-            draw_array(plan, chunk, host, "left")
+    # Each DAC's sign switches and inverter take the first free host. For the output trim that is MB2, the
+    # shortest one, so that the IFP and IFN tracks cross MB2 and not the quad.
+    for role in TRIM_ROLES:
+        _, switches = trim_groups(plan, role)
+        outputs = outputs_of(plan, switches)
+        sign = outputs | {plan.devices[name]["nets"][1] for name in switches
+                          if outputs & set(plan.devices[name]["nets"][:3])}
+        pending = sorted(switches, key=lambda name: not sign & set(plan.devices[name]["nets"][:3]))
+        while pending:
+            if not free:
+                raise RuntimeError(f"no row beside the left column has room for {' '.join(pending)}")
+            host = free.pop(0)
+            chunk = fill(plan, host, pending)
+            if chunk:
+                # Switches on the outputs go last, next to the host, to keep the output tracks short.
+                chunk.sort(key=lambda name: bool(outputs & set(plan.devices[name]["nets"][:3])))
+                draw_array(plan, chunk, host, "left")
+                free.insert(0, leftover(plan, host, chunk))
 
 
 def draw_array(plan, names, host, side, dummies=False):
@@ -718,9 +803,12 @@ def draw(sizing):
     y = place_quad(plan, left, y)
     left_top = y
     bias, _, trim = pmos_groups(plan)
+    folded = [folded_orders(plan, units) for units in (trim_groups(plan, role)[0] for role in TRIM_ROLES[1:])
+              if units]
     right_width = max([load_places(plan)[-1][1] + segment(plan)[0] + 2 * LOAD_SIDE]
                       + [width_of(plan, name) for name in bias + trim]
-                      + [array_width(plan, array) for array in (TAIL, RF_PAIR)])
+                      + [array_width(plan, array) for array in (TAIL, RF_PAIR)]
+                      + [trim_width(plan, names, dummies=True) for rows in folded for names in rows])
     right_width = right_column_width(plan, right_width)
     y = place_loads(plan, right, MARGIN)
     nwell_bottom = y
@@ -731,7 +819,13 @@ def draw(sizing):
         y += NTAP
     well_strips = [row_y for kind, _, row_y in right["rows"] if kind == "strip"]
     nwell_top = y + NWELL_MARGIN
-    top = max(left_top, nwell_top) + MARGIN
+    folded_y = []
+    y, low = nwell_top, nwell_top + WELL_CLEAR
+    for rows in folded:
+        folded_y.append(low)
+        _, y = folded_rows(plan, rows, low)
+        low = y + ROW_GAP
+    top = max(left_top, y) + MARGIN
 
     # COLUMNS AND CHANNEL
     left_names = [name for kind, name, _ in left["rows"] if kind == "transistor"]
@@ -809,6 +903,10 @@ def draw(sizing):
             if name in plan.guests:
                 room = right_left + right_width - device.right - ARRAY_CLEAR
                 draw_array(plan, plan.guests[name], host_at(device, device.right + ARRAY_CLEAR, room), "right")
+
+    # FOLDED DACS
+    for rows, row_y in zip(folded, folded_y):
+        draw_folded(plan, rows, right_left, row_y, (nwell[0], ring_right))
 
     # GUARD RING
     ring(canvas, -RING, -RING, ring_right + RING, top + RING)

@@ -53,6 +53,8 @@ def load_design(raw, where, corner_names):
         "feedthrough": _number(design, "lo_feedthrough_max", here, 1e-4, 1),
         "dc_error_pct": _number(design, "dc_error_pct_max", here, 0.1, 100),
         "trim_step_pct": _number(design, "trim_step_pct", here, 0.01, 10),
+        "ft_trim_step_ratio": _number(design, "ft_trim_step_ratio", here, 1e-4, 0.1)
+        if "ft_trim_step_ratio" in design else None,
         "budget_corners": _corners(design, "budget_corners", here, corner_names),
         "seeds": list(range(seeds[0], seeds[1] + 1)),
         "mc_corners": _corners(carlo, "corners", there, corner_names),
@@ -170,7 +172,32 @@ def check(sizing, circuits, tables, design, work, jobs=1, log=print):
     record["trim"]["output_offset_sigma_ua_montecarlo"] = sampled
     record["trim"]["range_ua"] = round(budget.TRIM_SIGMAS * max(sampled, record["trim"]["output_offset_sigma_ua"]),
                                        3)
+    if design["ft_trim_step_ratio"] is not None:
+        record["ft_trim"] = feedthrough_trim(sizing, budgets, record["montecarlo"], design)
     return record
+
+
+def feedthrough_trim(sizing, budgets, carlo, design):
+    """Range and largest step of the feedthrough trim, in uA of dI.
+
+    dI at one sigma is the Y offset through the RF pair's gm, from the budget
+    and from the Monte Carlo at each of their corners; the range covers the
+    largest. The step leaves ft_trim_step_ratio, as lo_ft_ratio is about
+    2 dI / (gm_RF x 50 mV).
+    """
+    sigma = {}
+    for name, found in budgets.items():
+        gm_rf = sizing["predicted"][name]["devices"]["M5"]["gm"]
+        sigma[name] = {"budget_ua": round(found["feedthrough"]["offset_mv"] * 1e-3 * gm_rf * 1e6, 4)}
+        sampled = carlo["corners"].get(name)
+        if sampled is not None:
+            sigma[name]["montecarlo_ua"] = round(sampled["sigma_y_offset_pct"] / 100 * budget.FULL_SCALE * gm_rf * 1e6,
+                                                 4)
+    widest = max(max(values.values()) for values in sigma.values())
+    gm_tt = sizing["predicted"]["tt"]["devices"]["M5"]["gm"]
+    return {"sigma_ua": sigma, "range_sigmas": budget.TRIM_SIGMAS, "range_ua": round(budget.TRIM_SIGMAS * widest, 4),
+            "step_ratio": design["ft_trim_step_ratio"],
+            "step_ua_max": round(design["ft_trim_step_ratio"] * gm_tt * budget.RF_AMPLITUDE / 2 * 1e6, 4)}
 
 
 def monte_carlo(sizing, circuits, design, trim, work, jobs, log):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy
 from scipy.optimize import brentq
 
-from glamix import kit, netlist, passives
+from glamix import budget, kit, netlist, passives
 from glamix.files import read_toml
 from glamix.sizing import design, trim
 from glamix.sizing.errors import SizingRefused, TargetError
@@ -105,6 +105,7 @@ def load_targets(path):
             targets[role]["fingers"] = fingers
     targets["design"] = {key: raw[key] for key in ("design", "montecarlo") if key in raw}
     targets["trim"] = trim.load_trim(raw, where) if "trim" in raw else None
+    targets["ft_trim"] = trim.load_trim(raw, where, "ft_trim") if "ft_trim" in raw else None
     if targets["i_sink"] <= targets["i_tail"]:
         raise TargetError(f"{where}: sink_ua must exceed tail_ua, or the quad turns off under a hard RF drive")
     return targets
@@ -462,7 +463,41 @@ def size(targets_path, tables_folder="build/tables", limits_path=None, targets=N
                 raise TargetError(f"{targets_path}: the sizing needs an output-offset trim, and section [trim] "
                                   f"is missing")
             sizing = trim.add_trim(sizing, targets["trim"], wanted["trim_step_pct"], circuits["tt"], work)
+        if targets["ft_trim"] is not None:
+            if wanted["ft_trim_step_ratio"] is None:
+                raise TargetError(f"{targets_path}: section [ft_trim] needs ft_trim_step_ratio in [design]")
+            sizing = trim.add_ft_trim(sizing, targets["ft_trim"], circuits["tt"], work)
+            sizing["design"]["ft_drift"] = ft_drift(sizing, tables, circuits, targets, work, log)
     return sizing
+
+
+def ft_drift(sizing, tables, circuits, targets, work, log=print):
+    """The feedthrough left at each extreme corner with the code found on its process at 27 C and 1.2 V held."""
+    bias, record = sizing["bias"], sizing["ft_trim"]
+    found = {}
+    for name, circuit in circuits.items():
+        if name == "tt":
+            continue
+        corner = circuit.corner
+        calibration = Circuit(circuit.devices, tables, kit.Corner(f"{corner.process}_27", corner.process, 1.2, 27.0,
+                                                                   corner.res, corner.cap), targets["i_reference"])
+        points = {}
+        for label, here in (("calibration", calibration), ("corner", circuit)):
+            nodes = here.solve(bias["v_locm"], bias["v_rfcm"])
+            point = here.operating_point(nodes)
+            _, unit, _, _ = trim.dac_point(sizing, dict(targets["ft_trim"], diode_units=record["diode_units"]), here,
+                                           nodes["SA"], record["bits"], Path(work) / f"ft_drift_{name}_{label}",
+                                           trim.FEEDTHROUGH)
+            devices = {key: budget.device_at(sizing, point, key) for key in ("M5", "M8")}
+            points[label] = (budget.imbalance_terms(tables, here.corner, devices["M5"], devices["M8"]), unit,
+                             point["M5"]["gm"])
+        (held, unit_held, _), (terms, unit, gm_rf) = points["calibration"], points["corner"]
+        quad_share = sizing["design"]["budget"].get(name, {}).get("quad_feedthrough_share", 0.0)
+        result = budget.drift_residual(held, terms, unit / unit_held, unit_held, gm_rf, quad_share)
+        found[name] = {key: float(f"{value:.5g}") for key, value in result.items()}
+        log(f"ft drift {name}: {result['residual_share'] * 100:.0f}% of dI left, lo_ft_ratio "
+            f"{result['ratio_3sigma']:.4f} at mean + 3 sigma")
+    return found
 
 
 def calibrate(resized, devices, point, targets):

@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 from glamix import kit, netlist, spice
@@ -17,24 +18,49 @@ KEYS = {
 WHOLE = ("diode_units", "dummies")
 
 
+@dataclass(frozen=True)
+class Dac:
+    """Names of one sign-magnitude DAC: record, role, device stem, net stem, ports and the nets it draws from."""
+    key: str
+    prefix: str
+    node: str
+    sign: str
+    bit: str
+    outputs: tuple      # drawn from with the sign high, and low
+
+    def ports(self, bits):
+        """Sign first, then the magnitude bits from the largest."""
+        return [self.sign] + [f"{self.bit}{bit}" for bit in reversed(range(bits))]
+
+
+OUTPUT = Dac("trim", "MT", "", "TSIGN", "TRIM", ("IFP", "IFN"))
+FEEDTHROUGH = Dac("ft_trim", "MF", "F", "FSIGN", "FTRIM", ("SA", "SB"))
+
+
 # TARGETS
-def load_trim(raw, where):
-    """The [trim] section of a targets file: the DAC's unit, reference and switches."""
-    table = raw.get("trim")
+def load_trim(raw, where, section="trim"):
+    """A DAC's section of a targets file: its unit, reference and switches.
+
+    The feedthrough trim has no diode_units, because glamix size picks them
+    from the step that the feedthrough allows.
+    """
+    table = raw.get(section)
     if not isinstance(table, dict):
-        raise TargetError(f"{where}: section [trim] is missing")
+        raise TargetError(f"{where}: section [{section}] is missing")
     found = {}
     for key, (low, high) in KEYS.items():
+        if section != "trim" and key == "diode_units":
+            continue
         value = table.get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise TargetError(f"{where} [trim]: {key} must be a number, got {value!r}")
+            raise TargetError(f"{where} [{section}]: {key} must be a number, got {value!r}")
         if key in WHOLE and not isinstance(value, int):
-            raise TargetError(f"{where} [trim]: {key} must be a whole number, got {value!r}")
+            raise TargetError(f"{where} [{section}]: {key} must be a whole number, got {value!r}")
         if not low <= value <= high:
-            raise TargetError(f"{where} [trim]: {key} = {value} is outside {low} to {high}")
+            raise TargetError(f"{where} [{section}]: {key} = {value} is outside {low} to {high}")
         found[key] = value
     if found["dummies"] % 2:
-        raise TargetError(f"{where} [trim]: dummies must be even, one half at each end of the array")
+        raise TargetError(f"{where} [{section}]: dummies must be even, one half at each end of the array")
     return found
 
 
@@ -46,8 +72,8 @@ def bits_for(range_wanted, unit):
     return max(1, math.ceil(math.log2(range_wanted / unit + 1) - 1e-9))
 
 
-def deck(devices, corner, reference, v_out, bits):
-    """The bias branch and the DAC at full code with TSIGN high, IFP and IFN held at v_out.
+def deck(devices, corner, reference, v_out, bits, dac=OUTPUT):
+    """The bias branch and the DAC at full code with its sign high, the nets it draws from held at v_out.
 
     The units are single narrow fingers, far from the tables' 10 um finger, so
     the DAC's currents come from ngspice with the devices as drawn. The other
@@ -56,42 +82,42 @@ def deck(devices, corner, reference, v_out, bits):
     msb = bits - 1
     lines = ["trim DAC at full code, written by glamix size", kit.model_lines(corner.process),
              f".temp {corner.temp:g}", f"vvdd vdd 0 {corner.vdd:g}", f"ibias vdd ibias {reference:.6g}",
-             f"vifp ifp 0 {v_out:.6g}", f"vifn ifn 0 {v_out:.6g}"]
-    lines += [f"v{port.lower()} {port.lower()} 0 {corner.vdd:g}" for port in netlist.trim_ports(bits)]
+             *(f"v{net.lower()} {net.lower()} 0 {v_out:.6g}" for net in dac.outputs)]
+    lines += [f"v{port.lower()} {port.lower()} 0 {corner.vdd:g}" for port in dac.ports(bits)]
     for name, device in devices.items():
-        if device["role"] not in ("bias", "trim"):
+        if device["role"] not in ("bias", dac.key):
             continue
         nets = " ".join("0" if net == "VSS" else net.lower() for net in device["nets"])
         lines.append(f"X{name} {nets} {device['model']} w={netlist.um(device['w'])} l={netlist.um(device['l'])} "
                      f"ng={device['ng']}")
     lines += [".control", "op",
-              f"let reference = @n.xmtr.n{PMOS}[ids]",
-              f"let msb = @n.xmte{msb}.n{NMOS}[ids]",
-              "let v_nd = v(nd)",
-              f"let v_drain = v(u{msb})",
+              f"let reference = @n.x{dac.prefix.lower()}r.n{PMOS}[ids]",
+              f"let msb = @n.x{dac.prefix.lower()}e{msb}.n{NMOS}[ids]",
+              f"let v_nd = v({dac.node.lower()}nd)",
+              f"let v_drain = v({dac.node.lower()}u{msb})",
               "print reference msb v_nd v_drain", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_point(printed, bits, folder):
+def read_point(printed, bits, folder, dac=OUTPUT):
     """Reference current, unit current of the largest bit, V(ND) and the largest bit's unit drain."""
     found = {}
     for name in ("reference", "msb", "v_nd", "v_drain"):
         value = printed.get(name)
         if value is None or not math.isfinite(value):
-            raise spice.SpiceError(folder, f"the trim DAC's run printed no {name}")
+            raise spice.SpiceError(folder, f"the {dac.key} DAC's run printed no {name}")
         found[name] = value
     if not (found["reference"] > 0 and found["msb"] > 0):
-        raise spice.SpiceError(folder, f"the trim DAC carries no current (MTR {found['reference']:g} A, "
+        raise spice.SpiceError(folder, f"the {dac.key} DAC carries no current ({dac.prefix}R {found['reference']:g} A, "
                                        f"largest bit {found['msb']:g} A)")
     return found["reference"], found["msb"] / 2 ** (bits - 1), found["v_nd"], found["v_drain"]
 
 
-def dac_point(sizing, wanted, circuit, v_out, bits, work):
-    found = dict(sizing["devices"], **devices(bits, wanted, circuit.devices["MB3"]["l"]))
-    folder = Path(work) / f"trim_{bits}bits"
-    result = spice.run(deck(found, circuit.corner, circuit.reference, v_out, bits), folder, raw=False)
-    return read_point(result.printed, bits, folder)
+def dac_point(sizing, wanted, circuit, v_out, bits, work, dac=OUTPUT):
+    found = dict(sizing["devices"], **devices(bits, wanted, circuit.devices["MB3"]["l"], dac))
+    folder = Path(work) / f"{dac.key}_{bits}bits_{wanted['diode_units']}diodes"
+    result = spice.run(deck(found, circuit.corner, circuit.reference, v_out, bits, dac), folder, raw=False)
+    return read_point(result.printed, bits, folder, dac)
 
 
 def size_trim(sizing, wanted, step_pct, circuit, work):
@@ -138,49 +164,123 @@ def size_trim(sizing, wanted, step_pct, circuit, work):
     return record, devices(bits, wanted, circuit.devices["MB3"]["l"])
 
 
-def _mos(model, w, l, nets):
-    return {"role": "trim", "model": model, "w": w, "l": l, "ng": 1, "nets": nets}
-
-
-def devices(bits, wanted, reference_length):
+def devices(bits, wanted, reference_length, dac=OUTPUT):
     """Reference, diode units, binary-weighted units, dummies, switches, inverter.
 
     A bit that is off dumps its current to VDD through a PMOS, so its units
     never leave saturation and no node of the DAC floats.
     """
+    def mos(model, size, nets):
+        return {"role": dac.key, "model": model, "w": size[0], "l": size[1], "ng": 1, "nets": nets}
+
     unit = (wanted["unit_w_um"], wanted["unit_l_um"])
     switch = (wanted["switch_w_um"], wanted["switch_l_um"])
-    found = {"MTR": _mos(PMOS, wanted["reference_w_um"], reference_length, ["ND", "PB", "VDD", "VDD"])}
+    name, node = dac.prefix, dac.node
+    diode, drain, inverted = node + "ND", node + "D", dac.sign + "B"
+    found = {f"{name}R": mos(PMOS, (wanted["reference_w_um"], reference_length), [diode, "PB", "VDD", "VDD"])}
     for index in range(wanted["diode_units"]):
-        found[f"MTD{index}"] = _mos(NMOS, *unit, ["ND", "ND", "VSS", "VSS"])
+        found[f"{name}D{index}"] = mos(NMOS, unit, [diode, diode, "VSS", "VSS"])
     for bit in reversed(range(bits)):
         for index in range(2 ** bit):
-            found[f"MTU{bit}_{index}"] = _mos(NMOS, *unit, [f"U{bit}", "ND", "VSS", "VSS"])
+            found[f"{name}U{bit}_{index}"] = mos(NMOS, unit, [f"{node}U{bit}", diode, "VSS", "VSS"])
     for index in range(wanted["dummies"]):
-        found[f"MTX{index}"] = _mos(NMOS, *unit, ["VSS", "ND", "VSS", "VSS"])
+        found[f"{name}X{index}"] = mos(NMOS, unit, ["VSS", diode, "VSS", "VSS"])
     for bit in reversed(range(bits)):
-        found[f"MTE{bit}"] = _mos(NMOS, *switch, ["D", f"TRIM{bit}", f"U{bit}", "VSS"])
+        found[f"{name}E{bit}"] = mos(NMOS, switch, [drain, f"{dac.bit}{bit}", f"{node}U{bit}", "VSS"])
     for bit in reversed(range(bits)):
-        found[f"MTQ{bit}"] = _mos(PMOS, *switch, [f"U{bit}", f"TRIM{bit}", "VDD", "VDD"])
-    found["MTSP"] = _mos(NMOS, *switch, ["IFP", "TSIGN", "D", "VSS"])
-    found["MTSN"] = _mos(NMOS, *switch, ["IFN", "TSIGNB", "D", "VSS"])
-    found["MTIN"] = _mos(NMOS, *switch, ["TSIGNB", "TSIGN", "VSS", "VSS"])
-    found["MTIP"] = _mos(PMOS, *switch, ["TSIGNB", "TSIGN", "VDD", "VDD"])
+        found[f"{name}Q{bit}"] = mos(PMOS, switch, [f"{node}U{bit}", f"{dac.bit}{bit}", "VDD", "VDD"])
+    found[f"{name}SP"] = mos(NMOS, switch, [dac.outputs[0], dac.sign, drain, "VSS"])
+    found[f"{name}SN"] = mos(NMOS, switch, [dac.outputs[1], inverted, drain, "VSS"])
+    found[f"{name}IN"] = mos(NMOS, switch, [inverted, dac.sign, "VSS", "VSS"])
+    found[f"{name}IP"] = mos(PMOS, switch, [inverted, dac.sign, "VDD", "VDD"])
     return found
+
+
+def size_ft_trim(sizing, wanted, circuit, work):
+    """The feedthrough DAC's record and devices, or a refusal.
+
+    The diode units set the unit current to at most the step that
+    sizing['design']['ft_trim'] allows, and the bits reach its range.
+    """
+    found = sizing["design"]["ft_trim"]
+    range_wanted, step_wanted = found["range_ua"] * 1e-6, found["step_ua_max"] * 1e-6
+    v_out = sizing["predicted"]["tt"]["nodes"]["SA"]
+
+    # A single diode unit carries the reference current, which the diodes then divide
+    reference, _, _, _ = dac_point(sizing, dict(wanted, diode_units=1), circuit, v_out, 1, work, FEEDTHROUGH)
+    diodes = math.ceil(reference / step_wanted - 1e-9)
+    for _ in range(8):
+        chosen = dict(wanted, diode_units=diodes)
+        bits, tried = 1, []
+        while bits not in tried:
+            tried.append(bits)
+            reference, unit, v_nd, v_drain = dac_point(sizing, chosen, circuit, v_out, bits, work, FEEDTHROUGH)
+            bits = bits_for(range_wanted, unit)
+            if bits > netlist.MOST_TRIM_BITS:
+                raise SizingRefused("feedthrough trim range", "tt", "MFU",
+                                    f"{range_wanted * 1e6:.2f} uA needs {bits} bits of {unit * 1e6:.3f} uA, "
+                                    f"at most {netlist.MOST_TRIM_BITS} are drawn")
+        if unit <= step_wanted:
+            break
+        diodes += 1
+    else:
+        raise SizingRefused("feedthrough trim step", "tt", "MFR, MFD",
+                            f"{unit * 1e6:.3f} uA with {diodes} diode units, at most {step_wanted * 1e6:.3f} uA wanted")
+    bits = tried[-1]
+    record = {
+        "bits": bits,
+        "diode_units": diodes,
+        "dummies": wanted["dummies"],
+        "reference_ua": round(reference * 1e6, 4),
+        "unit_ua": round(unit * 1e6, 4),
+        "v_nd": round(v_nd, 4),
+        "v_unit_drain": round(v_drain, 4),
+        "range_ua": round(unit * (2 ** bits - 1) * 1e6, 4),
+        "wanted_range_ua": found["range_ua"],
+        "wanted_step_ua": found["step_ua_max"],
+        "supply_ua": round((reference + unit * (2 ** bits - 1)) * 1e6, 4),
+        "sign": "FSIGN high draws the current from SA, which raises O(LO high) - O(LO low)",
+    }
+    return record, devices(bits, chosen, circuit.devices["MB3"]["l"], FEEDTHROUGH)
+
+
+def ports(sizing):
+    found = list(netlist.PORTS)
+    for dac in (OUTPUT, FEEDTHROUGH):
+        if dac.key in sizing:
+            found += dac.ports(sizing[dac.key]["bits"])
+    return found
+
+
+def check_supply(sizing):
+    """sizing with the supply of every DAC at full code added; refuses one over the target."""
+    dacs = [dac for dac in (OUTPUT, FEEDTHROUGH) if dac.key in sizing]
+    extra = sum(sizing[dac.key]["supply_ua"] for dac in dacs) * 1e-3
+    target = sizing["design"]["targets"]["supply_ma"]
+    supply = {name: round(value + extra, 4) for name, value in sizing["design"]["supply_ma"].items()}
+    sizing["design"] = dict(sizing["design"], supply_with_trim_ma=supply)
+    worst = max(supply, key=supply.get)
+    if supply[worst] > target:
+        raise SizingRefused("supply current", worst, ", ".join(f"{dac.prefix}R and the {dac.prefix}U units"
+                                                                  for dac in dacs),
+                            f"{supply[worst]:.4f} mA predicted with the trims at their full code, "
+                            f"at most {target:g} mA wanted")
+    return sizing
 
 
 def add_trim(sizing, wanted, step_pct, circuit, work):
     """sizing with the DAC's devices, ports and record; refuses a sizing whose supply then passes its target."""
     record, found = size_trim(sizing, wanted, step_pct, circuit, work)
-    sizing = dict(sizing, trim=record, ports=netlist.PORTS + netlist.trim_ports(record["bits"]))
+    sizing = dict(sizing, trim=record)
+    sizing["ports"] = ports(sizing)
     sizing["devices"] = dict(sizing["devices"], **found)
-    target = sizing["design"]["targets"]["supply_ma"]
-    supply = {name: round(value + record["supply_ua"] * 1e-3, 4)
-              for name, value in sizing["design"]["supply_ma"].items()}
-    sizing["design"] = dict(sizing["design"], supply_with_trim_ma=supply)
-    worst = max(supply, key=supply.get)
-    if supply[worst] > target:
-        raise SizingRefused("supply current", worst, "MTR and the trim units",
-                            f"{supply[worst]:.4f} mA predicted with the trim at its full code, "
-                            f"at most {target:g} mA wanted")
-    return sizing
+    return check_supply(sizing)
+
+
+def add_ft_trim(sizing, wanted, circuit, work):
+    """sizing with the feedthrough DAC's devices, ports and record, within the supply target."""
+    record, found = size_ft_trim(sizing, wanted, circuit, work)
+    sizing = dict(sizing, ft_trim=record)
+    sizing["ports"] = ports(sizing)
+    sizing["devices"] = dict(sizing["devices"], **found)
+    return check_supply(sizing)

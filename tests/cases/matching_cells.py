@@ -3,8 +3,10 @@ import klayout.db as db
 ACTIV, GATPOLY, CONT, PSD, SALBLOCK, NWELL, POLYRES = (1, 0), (5, 0), (6, 0), (14, 0), (28, 0), (31, 0), (128, 0)
 METAL1, VIA1, METAL2, METAL2_TEXT = (8, 0), (19, 0), (10, 0), (10, 25)
 
-PORTS = ["VDD", "VSS", "LOP", "LON", "RFP", "RFN", "IFP", "IFN", "IBIAS", "TSIGN", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
-INTERNAL = ["SA", "SB", "TAIL", "PB", "ND", "U3", "U2", "U1", "U0", "DOUT", "JP", "JN"]
+PORTS = ["VDD", "VSS", "LOP", "LON", "RFP", "RFN", "IFP", "IFN", "IBIAS", "TSIGN", "TRIM3", "TRIM2", "TRIM1", "TRIM0",
+         "FSIGN", "FTRIM3", "FTRIM2", "FTRIM1", "FTRIM0"]
+INTERNAL = ["SA", "SB", "TAIL", "PB", "ND", "U3", "U2", "U1", "U0", "DOUT", "FND", "FU3", "FU2", "FU1", "FU0", "FDOUT",
+            "JP", "JN"]
 
 PITCH = 3.0          # unit to unit in a row
 ROW_SPACE = 6.0      # last unit of a row to the first of the next
@@ -22,6 +24,11 @@ ROWS = {
                                                    "2": ("ND", "VSS", "U2"), "1": ("ND", "VSS", "U1"),
                                                    "0": ("ND", "VSS", "U0")}),
     "switches": ("nmos", 0.8, 0.5, "3210", {str(bit): (f"TRIM{bit}", f"U{bit}", "DOUT") for bit in range(4)}),
+    # The feedthrough DAC's units are wider than the output trim's, so that each DAC has a band of its own.
+    "ft_trim_dac": ("nmos", 1.3, 1.0, "XD3210123DX", {"D": ("FND", "VSS", "FND"), "3": ("FND", "VSS", "FU3"),
+                                                      "2": ("FND", "VSS", "FU2"), "1": ("FND", "VSS", "FU1"),
+                                                      "0": ("FND", "VSS", "FU0")}),
+    "ft_switches": ("nmos", 0.8, 0.5, "3210", {str(bit): (f"FTRIM{bit}", f"FU{bit}", "FDOUT") for bit in range(4)}),
     "loads": ("rppd", 2.0, None, "XABBAX", {"A": [("VDD", "JP"), ("JP", "IFP")], "B": [("VDD", "JN"), ("JN", "IFN")]}),
     "rf_pair": ("pmos", 1.1, 0.5, "XABBAX", {"A": ("RFP", "TAIL", "SA"), "B": ("RFN", "TAIL", "SB")}),
     "tail": ("pmos", 0.9, 0.5, "XTTTX", {"T": ("PB", "VDD", "TAIL")}),

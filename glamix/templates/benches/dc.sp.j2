@@ -1,5 +1,5 @@
 {% import "trim.j2" as trimming with context %}
-{{ cell }} DC transfer surface, both inputs within +/-50 mV, after the output-offset trim {{ generated }}
+{{ cell }} DC transfer surface, both inputs within +/-50 mV, after both trims {{ generated }}
 {{ params }}
 
 * Differential drive around the common modes
@@ -32,7 +32,7 @@ set wr_vecnames
 {{ trimming.search(report_offset=true) | trim }}
 
 * GRIDS
-* With the code, dc_post.py takes K by least squares through the origin and
+* With both codes, dc_post.py takes K by least squares through the origin and
 * the worst residual in % of K*(50 mV)^2. The grid's centre, index 60 of 121,
 * is the offset left at this corner.
 {{ dc_sweep }}
@@ -41,8 +41,8 @@ let trim_offset_left_mv = vout[60] * 1000
 print trim_offset_left_mv
 wrdata {{ grid_file }} v(x) v(y) vout
 
-* Untrimmed, at the calibration point only. dc_post.py reads the flag to
-* know whether dc_untrimmed.txt is due.
+* Untrimmed, both DACs at zero, at the calibration point only. dc_post.py
+* reads the flag to know whether dc_untrimmed.txt is due.
 let trim_at_calibration = $at_calibration
 print trim_at_calibration
 if $at_calibration eq 1

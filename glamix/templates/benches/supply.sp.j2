@@ -13,8 +13,9 @@ cp ifp 0 0.5p
 cn ifn 0 0.5p
 {% if trim %}
 
-* Trim at its full code, though the DAC draws the same current at every code
-{{ trimming.sources("{vdd}") | trim }}
+* Every trim bit at zero, where the two DACs draw 2 to 2.5 uA more than at
+* their full codes, because the dumped units' drains sit near VDD
+{{ trimming.sources(0) | trim }}
 {% endif %}
 
 .control

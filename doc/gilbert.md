@@ -1,8 +1,8 @@
 # Gilbert-cell multiplier
 
-The cell `gilbert` is a four-quadrant CMOS Gilbert multiplier for a 1.2 V supply, sized by `glamix size` (doc/sizing.md). A PMOS RF pair (M5, M6) steers the 600 uA tail current of M7 into the two source nodes SA and SB of an NMOS quad (M1 to M4), which the LO inputs switch. The NMOS sinks M8 and M9 pull 660 uA out of each source node, so each quad pair carries the difference between its sink and its half of the tail, 360 uA at balance. The quad drains meet at the 700 Ohm rppd loads RLP and RLN, which return to VDD, and the product appears as the differential voltage IFP - IFN. A bias branch takes the 20 uA reference that the block sinks from IBIAS (MB1), mirrors it into the sinks, and through MB2 and the PMOS diode MB3 sets the gate PB of the tail, so the ratio of sink to tail current is fixed by geometry.
+The cell `gilbert` is a four-quadrant CMOS Gilbert multiplier for a 1.2 V supply, sized by `glamix size` (doc/sizing.md). A PMOS RF pair (M5, M6) steers the 590 uA tail current of M7 into the two source nodes SA and SB of an NMOS quad (M1 to M4), which the LO inputs switch. The NMOS sinks M8 and M9 pull 649 uA out of each source node, so each quad pair carries the difference between its sink and its half of the tail, 354 uA at balance. The quad drains meet at the 700 Ohm rppd loads RLP and RLN, which return to VDD, and the product appears as the differential voltage IFP - IFN. A bias branch takes the 20 uA reference that the block sinks from IBIAS (MB1), mirrors it into the sinks, and through MB2 and the PMOS diode MB3 sets the gate PB of the tail, so the ratio of sink to tail current is fixed by geometry.
 
-A sign-magnitude current DAC on the outputs trims the output offset that mismatch leaves. Its unit currents are copied from the bias branch, and the trim bits TSIGN and TRIM3 to TRIM0 are ports at CMOS levels, so a calibration at zero input sets them once per part.
+A sign-magnitude current DAC on the outputs trims the output offset that mismatch leaves, and a second one on SA and SB trims the imbalance of the quad pair currents, which sets the LO feedthrough. Their unit currents are copied from the bias branch, and their bits (TSIGN and TRIM3 to TRIM0, FSIGN and FTRIM3 to FTRIM0) are ports at CMOS levels, so a calibration at zero input sets them once per part, the feedthrough code first.
 
 The earlier sizing.json was written by a first-cut script, designs/gilbert/firstcut.py of commits d13c343 to da543d9, which git keeps. That sizing is not the signed-off cell.
 
@@ -19,10 +19,12 @@ Commits a1ce265, dd9c16f and f589403, which a few figures below name, belong to 
 | IBIAS | input | 20 uA reference current, sunk by the block |
 | TSIGN | input | trim sign, VSS or VDD; high steers the trim current from IFP, which lowers IFP - IFN |
 | TRIM3 to TRIM0 | input | trim magnitude, VSS or VDD, TRIM3 the largest bit (8 units) |
+| FSIGN | input | feedthrough trim sign, VSS or VDD; high draws the trim current from SA, which raises O(LO high) - O(LO low) |
+| FTRIM3 to FTRIM0 | input | feedthrough trim magnitude, VSS or VDD, FTRIM3 the largest bit (8 units) |
 
 ## Sizes
 
-designs/gilbert/sizing.json is written by `glamix size designs/gilbert/targets.toml` (`make sizing`). The core devices are those of commit fb967ef, and the trim devices were added at commit bd0bdee. Every MOS device sized from the tables is drawn in fingers of 10 um. The trim DAC's devices are single narrow fingers, sized from an ngspice operating point ("Output-offset trim"). Every finger is an instance of its own in the extracted netlist.
+designs/gilbert/sizing.json is written by `glamix size designs/gilbert/targets.toml` (`make sizing`). The core devices are those of commit fb967ef with the tail and sinks 1.7% lower ("Feedthrough trim"), the output trim's devices were added at commit bd0bdee, and the feedthrough trim's with it. Every MOS device sized from the tables is drawn in fingers of 10 um. The trim DAC's devices are single narrow fingers, sized from an ngspice operating point ("Output-offset trim"). Every finger is an instance of its own in the extracted netlist.
 
 | device | role | model | W (um) | L (um) | fingers | D G S B |
 |---|---|---|---|---|---|---|
@@ -30,11 +32,11 @@ designs/gilbert/sizing.json is written by `glamix size designs/gilbert/targets.t
 | M2 | quad | sg13_lv_nmos | 240 | 0.75 | 24 | IFP LON SA VSS |
 | M3 | quad | sg13_lv_nmos | 240 | 0.75 | 24 | IFN LON SB VSS |
 | M4 | quad | sg13_lv_nmos | 240 | 0.75 | 24 | IFP LOP SB VSS |
-| M5 | RF pair | sg13_lv_pmos | 930 | 1 | 93 | SA RFP TAIL VDD |
-| M6 | RF pair | sg13_lv_pmos | 930 | 1 | 93 | SB RFN TAIL VDD |
-| M7 | tail | sg13_lv_pmos | 570 | 1 | 57 | TAIL PB VDD VDD |
-| M8 | sink | sg13_lv_nmos | 670 | 6 | 67 | SA IBIAS VSS VSS |
-| M9 | sink | sg13_lv_nmos | 670 | 6 | 67 | SB IBIAS VSS VSS |
+| M5 | RF pair | sg13_lv_pmos | 920 | 1 | 92 | SA RFP TAIL VDD |
+| M6 | RF pair | sg13_lv_pmos | 920 | 1 | 92 | SB RFN TAIL VDD |
+| M7 | tail | sg13_lv_pmos | 560 | 1 | 56 | TAIL PB VDD VDD |
+| M8 | sink | sg13_lv_nmos | 660 | 6 | 66 | SA IBIAS VSS VSS |
+| M9 | sink | sg13_lv_nmos | 660 | 6 | 66 | SB IBIAS VSS VSS |
 | MB1 | bias | sg13_lv_nmos | 20 | 6 | 2 | IBIAS IBIAS VSS VSS |
 | MB2 | bias | sg13_lv_nmos | 20 | 6 | 2 | PB IBIAS VSS VSS |
 | MB3 | bias | sg13_lv_pmos | 20 | 1 | 2 | PB PB VDD VDD |
@@ -47,7 +49,7 @@ designs/gilbert/sizing.json is written by `glamix size designs/gilbert/targets.t
 | MTSP, MTSN | trim sign switches | sg13_lv_nmos | 2 | 0.13 | 1 | IFP TSIGN D VSS, IFN TSIGNB D VSS |
 | MTIN, MTIP | sign inverter | sg13_lv_nmos, sg13_lv_pmos | 2 | 0.13 | 1 | TSIGNB TSIGN VSS VSS, TSIGNB TSIGN VDD VDD |
 
-V_LOCM = 0.56 V and V_RFCM = 0.38 V come from Glamix's headroom search over the five corners in the balanced and exclusive-OR states. The smallest margin is 36.7 mV, on M6 at ff_hot in an exclusive-OR state (doc/sizing.md, "Result").
+V_LOCM = 0.56 V and V_RFCM = 0.38 V come from Glamix's headroom search over the five corners in the balanced and exclusive-OR states. The smallest margin is 36.5 mV, on M6 at ff_hot in an exclusive-OR state (doc/sizing.md, "Result").
 
 ## Operating point at tt
 
@@ -143,6 +145,51 @@ The dc bench measures the 11 x 11 grid with the code (`error_pct`), and at 27 C 
 ### Measured
 
 The trimmed rows are in "Measured rows" below. In the signoff step of the CI run of commit 5b156ec the codes at tt ran from -8 to +9 over the 40 samples, none saturated, and the offset at zero input fell from -3.57 to 3.82 mV untrimmed to -0.23 to 0.23 mV with the code. The hot corners leave the least margin, because the offset that the code cancels at 27 C moves more at 125 C than at -40 C, at either supply (TR4). The cold corners stay near the tt figure. The nominal corners all find code 0.
+
+## Feedthrough trim
+
+The LO feedthrough is the DC imbalance of the two quad pair currents, dI = (I_S,A - I_RF,A) - (I_S,B - I_RF,B), which the LO commutates to the output, so lo_ft_ratio is about 2 dI / (gm_RF x 50 mV). A second sign-magnitude DAC of the output trim's kind nulls dI. It draws its current from SA or SB, which adds to that side's sink current. FSIGN high draws it from SA, which raises O(LO high) - O(LO low), with O = V(IFP) - V(IFN) and the LO high when LOP is above LON. With the LO high, M1 and M4 conduct, so O = R_L (I_A - I_B), where I_A is the current of the quad pair on SA.
+
+| device | role | model | W (um) | L (um) | D G S B |
+|---|---|---|---|---|---|
+| MFR | reference | sg13_lv_pmos | 1 | 1 | FND PB VDD VDD |
+| MFD0 to MFD3 | diode units | sg13_lv_nmos | 2 | 8 | FND FND VSS VSS |
+| MFUk_n | units, 2^k on bit k | sg13_lv_nmos | 2 | 8 | FUk FND VSS VSS |
+| MFE3 to MFE0 | enable switches | sg13_lv_nmos | 2 | 0.13 | FD FTRIMk FUk VSS |
+| MFQ3 to MFQ0 | dump switches | sg13_lv_pmos | 2 | 0.13 | FUk FTRIMk VDD VDD |
+| MFSP, MFSN | sign switches | sg13_lv_nmos | 2 | 0.13 | SA FSIGN FD VSS, SB FSIGNB FD VSS |
+| MFIN, MFIP | sign inverter | sg13_lv_nmos, sg13_lv_pmos | 2 | 0.13 | FSIGNB FSIGN VSS VSS, FSIGNB FSIGN VDD VDD |
+
+The units' drains sit at V(SA), 0.28 V at tt and 0.20 V at ss_cold, which the 2/8 um units at 0.32 uA hold in saturation.
+
+### Range and step
+
+`glamix size` sizes the DAC from section [ft_trim] of targets.toml, which gives the devices but not the diode count. The step must leave at most half of the -45 dBc stretch row, a ratio of 0.0028 (`ft_trim_step_ratio`), which is 0.350 uA of dI at the RF pair's 5.00 mS at tt. The range must cover 3.5 sigma of the untrimmed dI at tt and at ff_hot, taken as the Y offset at one sigma times gm_RF, from the budget and from the Monte Carlo, whichever is larger. Glamix first runs MFR into a single diode unit, takes as many diode units as bring the unit current under the step, and then picks the bits as for the output trim, from ngspice operating points of the DAC as drawn.
+
+| figure | value |
+|---|---|
+| dI at one sigma, tt | 0.768 uA (budget), 0.837 uA (Monte Carlo) |
+| dI at one sigma, ff_hot | 0.629 uA (budget), 0.674 uA (Monte Carlo) |
+| range wanted, 3.5 sigma | 2.93 uA |
+| reference current (MFR) | 1.27 uA into 4 diode units |
+| unit current | 0.318 uA, against 0.350 uA allowed |
+| bits | 4, full code 4.77 uA |
+| DAC supply at full code | 6.04 uA |
+
+The second DAC would have passed the sizing's supply target of 1.42 mA at ff_hot (DR17). The tail and the sinks were therefore lowered together by 1.7%, to 590 and 649 uA, and the sizing checked the ff_hot gain again (3.56 dB predicted against 3 dB). With both DACs at their full code the supply is 1.405 mA at ff_hot. The tail now takes 56 fingers, the RF pair 92 and the sinks 66, and MB3 keeps two, because 590 uA is 29.5 times the reference. A 1% cut to 594 uA would have needed a ratio of 89 to 3 fingers and a tail of 84 fingers.
+
+### Drift of the held code
+
+A part keeps the codes that it was calibrated with at 27 C and 1.2 V. The DAC's unit follows the bias branch, while the offset that it cancels follows the gm of the RF pair and the current of the sinks, so part of dI returns at the extreme corners (DR18). Glamix's budget carries this residual at each extreme corner (`design.ft_drift` in sizing.json). Each term of the kit's mismatch of the RF pair and the sinks (threshold, mobility, length, width) is one draw that a sample keeps. Its share of dI is found from the tables at the calibration point (the corner's process at 27 C and 1.2 V) and at the corner, and the held code cancels the calibration share scaled by the DAC's unit current at the corner over that at calibration, which ngspice gives. Half a step, taken as uniform, is added.
+
+| corner | untrimmed dI, sigma (uA) | residual, sigma (uA) | share left | lo_ft_ratio, mean + 3 sigma |
+|---|---|---|---|---|
+| ss_hot | 0.585 | 0.198 | 34% | 0.0053 |
+| ss_cold | 0.885 | 0.207 | 23% | 0.0039 |
+| ff_cold | 0.958 | 0.188 | 20% | 0.0032 |
+| ff_hot | 0.629 | 0.216 | 34% | 0.0053 |
+
+The shares agree with the review's 19 to 34% (DR18). The budget leaves out the quad's own share at ss_hot, ss_cold and ff_cold, where Glamix has no budget of the quad.
 
 ## Schematic
 
