@@ -134,11 +134,13 @@ The step across the outputs is 8% smaller than at one output, because the quad's
 
 A part is calibrated once, at test, at 27 C and 1.2 V on its own die, and keeps its code over supply and temperature. The dc, pd and ft benches therefore search the code at 27 C and 1.2 V on the run's own process and mismatch sample: they set the supply source to 1.2 V with `alter vdd` and the temperature with `option temp`, search, restore the corner's supply and temperature, and measure with the code held. At tt the run is already at the calibration point and nothing is changed.
 
-The search runs at Vx = Vy = 0. The sign comes first, from the untrimmed offset: TSIGN is set when IFP - IFN is positive. The bits follow from TRIM3 down, each kept while the offset keeps its sign. A last step takes one code more when that leaves the smaller offset, so the search ends within half a step of zero on a monotonic DAC. `tests/test_trim.py` compares it with all 31 codes on sample 8. An offset beyond the full code ends at code 15 with `trim_saturated = 1` and the line "trim saturated", and the bench then measures with that code, so the figure counts the offset that is left. Each run prints `trim_code` (positive when TSIGN is high), and the dc bench also `trim_offset_untrimmed_mv` (at 27 C and 1.2 V) and `trim_offset_left_mv` (at the run's corner, read from the centre of its grid). `glamix benches` renders the dc, pd and ft decks from one search macro (glamix/templates/benches/trim.j2), and signoff's rebuilt check holds each committed deck equal to its rebuild.
+The feedthrough code is found first ("Feedthrough trim"). Both DACs start at zero, the RF input sits at its common mode, and the LO is held static at +0.2 V and then at -0.2 V differential, each the end of a short DC sweep from the balanced LO (an operating point that started with the LO already held fell back to gmin stepping at the ss corners). The search nulls the swing O(LO high) - O(LO low) with the same sign-then-bits steps as below, FSIGN high when the swing is negative, and the bench prints `ft_trim_code` (positive when FSIGN is high), `ft_trim_swing_untrimmed_mv` and `ft_trim_saturated`, with the line "feedthrough trim saturated" when the full code is reached. The output-offset code is then found with the feedthrough code applied.
+
+The output-offset search runs at Vx = Vy = 0. The sign comes first, from the untrimmed offset: TSIGN is set when IFP - IFN is positive. The bits follow from TRIM3 down, each kept while the offset keeps its sign. A last step takes one code more when that leaves the smaller offset, so the search ends within half a step of zero on a monotonic DAC. `tests/test_trim.py` compares it with all 31 codes on sample 8. An offset beyond the full code ends at code 15 with `trim_saturated = 1` and the line "trim saturated", and the bench then measures with that code, so the figure counts the offset that is left. Each run prints `trim_code` (positive when TSIGN is high), and the dc bench also `trim_offset_untrimmed_mv` (at 27 C and 1.2 V) and `trim_offset_left_mv` (at the run's corner, read from the centre of its grid). `glamix benches` renders the dc, pd and ft decks from one search macro (glamix/templates/benches/trim.j2), and signoff's rebuilt check holds each committed deck equal to its rebuild.
 
 The bits are set with `alter` on the bench's bit sources rather than with `alterparam`, because `alterparam` needs a `reset`, which parses the deck and the kit's models again at each of the search's seven operating points. `alter` changes only the source, so the sample's mismatch stays as it is. The benches give `.nodeset` guesses on IFP, IFN and IBIAS near the operating point at 27 C and 1.2 V, where every search runs. Guesses taken from the corner's supply, as the first trimmed benches had them, sent each operating point of the search at the ss corners into gmin stepping, and a dc run at ss_cold took 9.3 s against 4.1 s now (FT2, runs of sample 2 outside CI on the working tree that became commit dd9c16f of the earlier branch, indicative). The static points of the ft and pd benches are one DC sweep each for the same reason.
 
-The dc bench measures the 11 x 11 grid with the code (`error_pct`), and at 27 C and 1.2 V also with code zero (`error_untrimmed_pct`). It prints `trim_at_calibration` (1 at 27 C and 1.2 V, else 0), and dc_post.py fails when that flag and the untrimmed grid disagree, or when the flag is missing. The rows dc_transfer_error (five corners, no mismatch), dc_transfer_error_mc (40 samples at tt) and dc_transfer_error_mc_drift (40 samples at each of the four extreme corners) all read `error_pct`, so every row measures the part as it is used after its calibration.
+The dc bench measures the 11 x 11 grid with both codes (`error_pct`), and at 27 C and 1.2 V also with both DACs at zero (`error_untrimmed_pct`). It prints `trim_at_calibration` (1 at 27 C and 1.2 V, else 0), and dc_post.py fails when that flag and the untrimmed grid disagree, or when the flag is missing. The ft bench measures the same grid after its static slopes, with the same flag rules, so one run of it calibrates a mismatch sample and gives both its dc error and its feedthrough. The row dc_transfer_error (five corners, no mismatch) reads the dc bench. The rows over mismatch read the ft bench: dc_transfer_error_mc (40 samples at tt), dc_transfer_error_mc_drift (40 samples at each of the four extreme corners), lo_feedthrough at tt, and lo_feedthrough_ss_hot, lo_feedthrough_ss_cold, lo_feedthrough_ff_cold and lo_feedthrough_ff_hot, so a sample at a corner is one run and every row measures the part as it is used after its calibration. ft_post.py fails, with no figure, on a missing or garbled static line, grid, flag, code or saturation flag, and on a code printed twice.
 
 `benches/gilbert/trim_codes.py` is a study of a case that no part sees: each sample's tt code held at ss_hot and ff_hot, as if the part had been calibrated on the tt process. It runs the dc bench on every seed at tt, ss_hot and ff_hot, and then holds each seed's tt code at ss_hot and ff_hot with its own deck. On the extracted netlist of the signoff run of commit f831cf5, with the bench of that commit (`python3 benches/gilbert/trim_codes.py --netlist build/signoff/gilbert/spec/dc/tt/cells.spice`, the script of commit f339ab8, 40 seeds), the tt code held read 4.32% at ss_hot and 4.95% at ff_hot, against 4.56% and 4.85% with the code of the sample's own process. The code of 27 C differed from the tt code in 4 of 40 samples at ss and 3 at ff, each by one step. The study is not part of CI.
 
@@ -218,14 +220,14 @@ Each matched group is an array of unit PCells, drawn by its own placement functi
 | group | letters | unit | rows (bottom first) |
 |---|---|---|---|
 | quad | A to D = M1 to M4 | 2 fingers, 10 x 0.75 um | X (ABCDDCBA x 3) X, then X (CDABBADC x 3) X |
-| RF pair | A = M5, B = M6 | 3 fingers, 10 x 1 um | four rows of 15, 17, 15 and 15 units, alternating A and B, padded with dummies to 19 |
-| tail | T = M7 | 3 fingers, 10 x 1 um | X (T x 19) X |
-| sinks | A = M8, B = M9 | 1 finger, 10 x 6 um | five rows of 27, 27, 28, 27 and 25 units, padded with dummies |
+| RF pair | A = M5, B = M6 | 2 fingers, 10 x 1 um | four rows of 23 units, alternating A and B, X at each end |
+| tail | T = M7 | 4 fingers, 10 x 1 um | X (T x 14) X |
+| sinks | A = M8, B = M9 | 1 finger, 10 x 6 um | five rows of 27, 27, 24, 27 and 27 units, padded with dummies |
 | loads | A = RLP, B = RLN | rppd segment, 4 x 5.265 um | X ABBA X |
 
-The RF pair (93 fingers each) and the sinks (67) have odd unit counts, which no set of rows splits evenly. The outer rows therefore hold one unit more of A and the inner rows one more of B (+1, -1, -1, +1 in the RF pair, +1, -1, 0, -1, +1 in the sinks), which balances the centroid in y. A sink row one unit longer than the others is offset by half a unit. `glamix centroids` computes each group's greatest centroid separation from the generator's own finger positions (`placement` and `separations` in the generator). On the sizing of this commit every group reads 0.0000 um: the four quad devices, the pairs on SA and SB, the devices driving IFP and IFN, the devices on LOP and LON, M5 and M6, M8 and M9, and RLP and RLN.
+Each row of the RF pair holds an odd count of units (23), so the outer rows hold one unit more of A and the inner rows one more of B (+1, -1, -1, +1), which balances the centroid in y. The sinks do the same (+1, -1, 0, -1, +1), and their middle row, three units shorter than the others, has two dummies at each end. `glamix centroids` computes each group's greatest centroid separation from the generator's own finger positions (`placement` and `separations` in the generator). On the sizing of this commit every group reads 0.0000 um: the four quad devices, the pairs on SA and SB, the devices driving IFP and IFN, the devices on LOP and LON, M5 and M6, M8 and M9, and RLP and RLN.
 
-`glamix check matching` proves the same from the drawn GDS alone, without the generator's data (`make checks`, report in build/checks/matching.txt). It takes every gate as GatPoly over Activ and every rppd body from its marker layers, names the members by the nets they connect up to the port labels, and weights each finger's centroid by its gate area. It fails when a member or quad pairing separation exceeds 0.05 um, when a row end has no dummy of the members' size at the row's pitch, when the load segments stand in blocks (AABB), or when a tap ring is open. We read "interdigitated" as interleaved, so ABBA passes. With two segments a load it is the only order whose centroids coincide, because ABAB misses by one pitch. On the layout of commit ec03e17 (`make checks`) every separation reads 0.0000 um, every row of the quad, the RF pair, the tail, the sinks, the loads and the trim DAC ends in a dummy at both ends, the loads read XABBAX, and both rings are closed around all 284 NMOS and all 299 PMOS gates. The trim DAC row held no dummy until this check found it (LC1 in doc/design_review.rst).
+`glamix check matching` proves the same from the drawn GDS alone, without the generator's data (`make checks`, report in build/checks/matching.txt). It takes every gate as GatPoly over Activ and every rppd body from its marker layers, names the members by the nets they connect up to the port labels, and weights each finger's centroid by its gate area. It fails when a member or quad pairing separation exceeds 0.05 um, when a row end has no dummy of the members' size at the row's pitch, when the load segments stand in blocks (AABB), or when a tap ring is open. We read "interdigitated" as interleaved, so ABBA passes. With two segments a load it is the only order whose centroids coincide, because ABAB misses by one pitch. On the layout of commit 0dec69f (`make checks`) every separation reads 0.0000 um, every row of the quad, the RF pair, the tail, the sinks, the loads and both trim DACs ends in a dummy at both ends, the loads read XABBAX, and both rings are closed around all 314 NMOS and all 278 PMOS gates. The trim DAC row held no dummy until this check found it (LC1 in doc/design_review.rst).
 
 Each array row has a band of Metal2 tracks below its units, one per net, and a tap strip above them (ptap1 for NMOS, ntap1 for PMOS), next to the sources. Each unit rises on Metal3 from its drain bar, source bar and gate strap to its track, and the tracks run to the trunks, on Metal4 from the right column. The two nets of a pair sit at mirrored places in the band, and a band that holds a pair ends in a track of the rail, so both members see the same neighbours. In the quad and the RF pair one gate net runs between the two drain tracks and the other on both sides of them, and the two gates trade places from one row to the next. The first quad row's band reads SA, LON, IFN, LOP, IFP, LON, SB from the strip below, and the second SA, LOP, IFN, LON, IFP, LOP, SB. Each LO net then couples equally to IFP and IFN, and each has as many tracks as the other. The trunks are mirrored as well (SA, IFN, TAIL, IFP, SB), with the LO trunks two trunks away from the IF trunks. The bands are spaced 0.6 um, which cut the wiring capacitance of SA and SB from about 1,000 to 720 fF for 7% more area.
 
@@ -238,6 +240,8 @@ The loads stand in one row on the substrate below the NWell. Each load is two se
 The ptap1 strips of the NMOS rows join a closed ptap1 ring around the cell, tied to VSS, and no NMOS device is further than one row (about 17 um) from a strip. The PMOS devices sit in one NWell inside a closed ntap1 ring tied to VDD, made of a strip at the bottom and at the top of the well, the row strips between them, and ntap1 sides that join the strips.
 
 The trim DAC keeps its 21 units in one row against MB1, in the order MTD x3, MTU3 x4, MTU2 x2, MTU1, MTU0, MTU1, MTU2 x2, MTU3 x4, MTD x3, so that every bit and the diode are centred on the same point. A dummy unit with gate, source and drain on VSS stands one pitch out at each end. The units' gates (ND) and sources share Metal2 straps. The gate strap rises over the middle unit to its track, and the source strap runs on over the dummies, whose ties down to the VSS track are the row's source risers. Each drain rises on Metal3 to a Metal2 track that crosses MB1 between its drain and source bars on its way to the trunk. The NMOS switches stand in two more such rows. The sign switches and their inverter take MB2, the shortest host, so the IFP and IFN tracks cross 13 um of MB2 and no quad unit (TR2 in doc/design_review.rst), and the bit switches stand against the quad row. The trim PMOS stand beside MB3 and the rows of the RF pair.
+
+The feedthrough trim's 19 units need 210 um, which no row has, so they fold into three rows above the NWell, in the room that the right column leaves below the left one's height. The rows read XABCCBAX, XBBDEDBBX and XABCCBAX (A = MFD, B = MFU3, C = MFU2, D = MFU1, E = MFU0), with a dummy unit at each end of each row. The outer rows are equal and the rows stand at equal pitch, so every bit and the diode share the middle row's centre. Its NMOS switches stand beside the quad rows, in a second array to the left of the output trim's, and MFR, the dump switches and MFIP stand in the NWell beside the RF rows like MTR. MFR is 1 um wide, so its source and drain bars are drawn narrower than elsewhere, which would otherwise overlap. The DAC adds 12 trunks to the channel.
 
 ### Layout margins
 
@@ -255,18 +259,18 @@ No line is wider than 10 um on Metal1 to Metal4, so the 0.6 um rule has nothing 
 
 ### Area and parasitics
 
-The figures below are of commit ec03e17: the box from `signoff run signoff/gilbert.toml --only drc,lvs,pex`, which passed DRC, LVS and extraction, and the capacitances from `glamix wiring` on the netlist that `signoff extract signoff/gilbert.toml gilbert` wrote ("c" parasitics). `glamix wiring` sums the coupling capacitors of every net.
+The figures below are of commit 0dec69f: the box from `signoff run signoff/gilbert.toml --only drc lvs pex`, which passed DRC, LVS and extraction, and the capacitances from `glamix wiring` on the netlist that `make extracted` wrote ("c" parasitics). `glamix wiring` sums the coupling capacitors of every net.
 
 | figure | value | target |
 |---|---|---|
-| bounding box | 395.96 x 151.36 um, 59,933 um2 | 25,400 um2 (2.2 x 11,534 um2 of gate) |
-| box over gate area | 5.20 | 2.2 |
-| aspect ratio | 2.62 | at most 2 |
-| IFP, IFN | 153.65 and 153.32 fF, difference +0.34 fF | equal |
-| SA, SB | 729.98 and 720.72 fF, difference +9.26 fF | equal |
-| LOP, LON | 175.33 and 176.74 fF, difference -1.41 fF | equal |
+| bounding box | 410.24 x 151.36 um, 62,094 um2 | 26,477 um2 (2.2 x 12,035 um2 of gate, both DACs included) |
+| box over gate area | 5.16 | 2.2 |
+| aspect ratio | 2.71 | at most 2 |
+| IFP, IFN | 161.46 and 163.14 fF, difference -1.68 fF | equal |
+| SA, SB | 772.49 and 750.33 fF, difference +22.16 fF | equal |
+| LOP, LON | 182.92 and 184.25 fF, difference -1.33 fF | equal |
 
-The layout before the arrays (commit da543d9) was 65,548 um2 (603.0 x 108.7 um). Area and aspect are both missed. The trim's 21 units and two dummies of 8 um length take 230 um in their single centred row, which sets the left column at 244 um, and the sinks fill that width in five rows. The second quad row, which balances LOP and LON, makes the left column 28 um taller than the right one. With the quad in one row the box was 49,697 um2 at an aspect of 2.90, and LOP carried 23 fF less than LON. Every row carries a band of two to seven tracks and a tap strip, 6.4 um (sinks) to 10.2 um (quad) for 10 um of active, and the channel of 25 trunks is 37 um wide. Folding the trim into two rows would narrow the column to about 130 um (an estimate, not drawn), but its single MTU0 unit could then no longer share the other bits' centroid. The matched arrays cost wiring capacitance as well. Against the extraction of the layout of commit da543d9, SA and SB grew from 212 to about 725 fF and IFP and IFN from 65 to about 145 fF, and each one-finger sink unit has an unshared drain, 3.4 um2 against 1.9 um2 per finger before.
+Before the feedthrough trim the box was 59,933 um2 (395.96 x 151.36 um, commit ec03e17), and the layout before the arrays (commit da543d9) was 65,548 um2 (603.0 x 108.7 um). Area and aspect are both missed. The trim's 21 units and two dummies of 8 um length take 230 um in their single centred row, which sets the left column at 244 um, and the sinks fill that width in five rows. The second quad row, which balances LOP and LON, makes the left column 28 um taller than the right one, and the feedthrough trim's units now stand in that room. With the quad in one row the box was 49,697 um2 at an aspect of 2.90, and LOP carried 23 fF less than LON. Every row carries a band of two to seven tracks and a tap strip, 6.4 um (sinks) to 10.2 um (quad) for 10 um of active, and the channel of 37 trunks is about 51 um wide (25 trunks and 37 um before the feedthrough trim). Folding the trim into two rows would narrow the column to about 130 um (an estimate, not drawn), but its single MTU0 unit could then no longer share the other bits' centroid. The matched arrays cost wiring capacitance as well. Against the extraction of the layout of commit da543d9, SA and SB grew from 212 to about 725 fF and IFP and IFN from 65 to about 145 fF, and each one-finger sink unit has an unshared drain, 3.4 um2 against 1.9 um2 per finger before.
 
 ### Extraction with wire resistance
 
@@ -315,18 +319,18 @@ The nominal LO feedthrough of the ft bench rises about fourfold with wire resist
 
 ## Benches
 
-The benches are ngspice decks under benches/gilbert that signoff runs on the extracted netlist. Each drives the cell around V_LOCM = 0.56 V and V_RFCM = 0.38 V, the common modes of sizing.json, with 0.5 pF on each output, and the differential output is IFP - IFN. The mix, ifbw and noise benches hold the trim at code zero, and the supply bench at its full code. The dc, pd and ft benches search the code first, as a part is calibrated ("Calibration in the benches").
+The benches are ngspice decks under benches/gilbert that signoff runs on the extracted netlist. Each drives the cell around V_LOCM = 0.56 V and V_RFCM = 0.38 V, the common modes of sizing.json, with 0.5 pF on each output, and the differential output is IFP - IFN. The supply, mix, ifbw and noise benches hold both trims at code zero, where the DACs draw the most current ("Output-offset trim"). The dc, pd and ft benches find both codes first, as a part is calibrated ("Calibration in the benches").
 
 The decks are generated. `glamix benches` renders them from sizing.json with the templates in glamix/templates/benches, so the common modes, the bias current, the trim ports and the search over every trim bit follow the sizing. The trim search is one macro that the dc, pd and ft templates share. Their initial guesses (0.94 V on the outputs and 0.37 V on IBIAS) are held in that macro and not taken from the sizing's predicted tt nodes, because the dc sweep settles within ngspice's default tolerance of where it starts and the dc error moves with the guess. `make netlist` writes the decks to build/benches, `make views` copies them to benches/gilbert, and signoff's rebuilt check holds the committed decks equal to the rebuild. The dc error, the dc grid and the mix bench's frequencies, window and RF level are defined once, in glamix/measures.py, which dc_post.py, mix_post.py, ft_post.py (through glamix/feedthrough.py), trim_codes.py and the sizing's Monte Carlo use.
 
 | bench | analysis | figures |
 |---|---|---|
-| supply | operating point, trim at its full code | idd_ma |
-| dc | trim search at zero input at 27 C and 1.2 V, then DC sweeps of both inputs, 11 x 11 points within +/-50 mV, with the code held at the corner and, at 27 C and 1.2 V only, untrimmed; dc_post.py fits K through the origin to the written grids | error_pct, k_per_v, error_untrimmed_pct, trim_code, trim_offset_untrimmed_mv, trim_offset_left_mv, trim_saturated, trim_at_calibration |
+| supply | operating point, both trims at code zero | idd_ma |
+| dc | both trim searches at 27 C and 1.2 V, then DC sweeps of both inputs, 11 x 11 points within +/-50 mV, with the code held at the corner and, at 27 C and 1.2 V only, untrimmed; dc_post.py fits K through the origin to the written grids | error_pct, k_per_v, error_untrimmed_pct, trim_code, trim_offset_untrimmed_mv, trim_offset_left_mv, trim_saturated, ft_trim_code, ft_trim_swing_untrimmed_mv, ft_trim_saturated, trim_at_calibration |
 | mix | transient, 100 MHz square LO of 0.4 V peak-to-peak differential with 0.2 ns edges, 101 MHz RF of 50 mV peak differential | conv_gain_db, lo_ft_ratio, lo_ft_dbc |
-| ft | trim search as in the dc bench, a DC sweep of RF over +/-50 mV with the LO held at -0.2 and +0.2 V, then a transient of 20 ns and 20 LO periods with the RF input at its common mode | lo_ft_ratio, lo_ft_dbc, lo_line_mv, if_full_scale_mv, slope_high, slope_low, trim_code, trim_saturated |
+| ft | both trim searches as in the dc bench, a DC sweep of RF over +/-50 mV with the LO held at -0.2 and +0.2 V, the dc bench's 11 x 11 grid with the codes held (and untrimmed at 27 C and 1.2 V), then a transient of 20 ns and 20 LO periods with the RF input at its common mode | lo_ft_ratio, lo_ft_dbc, lo_line_mv, if_full_scale_mv, slope_high, slope_low, error_pct, k_per_v, error_untrimmed_pct, the dc bench's trim figures |
 | ifbw | AC from RF to IF with the LO held at +0.2 V and at -0.2 V | f3db_mhz, gain_1mhz |
-| pd | trim search as in the dc bench, four static exclusive-OR points in one DC sweep, then five transients with both inputs square at 100 MHz | kpd_ratio, i0rc_v, kpd_v_per_rad, trim_code, trim_saturated |
+| pd | both trim searches as in the dc bench, four static exclusive-OR points in one DC sweep, then five transients with both inputs square at 100 MHz | kpd_ratio, i0rc_v, kpd_v_per_rad, trim_code, trim_saturated |
 | noise | .noise at 1 MHz with the LO held at +0.2 V | vin_nv, vout_nv, gain |
 
 The mix deck writes IFP - IFN, and mix_post.py takes exactly 1 us after 50 ns of settling, resamples it at 10 ps and computes the 1 MHz and 100 MHz lines with a numpy DFT at those frequencies (glamix/spectrum.py). We do not use ngspice's fourier command, because its default grid folds the 201 MHz product onto the IF. The conversion gain is the IF line over 50 mV and the feedthrough is the LO line over the IF line.
