@@ -215,6 +215,19 @@ def imbalance_terms(tables, corner, rf, sink):
     return found
 
 
+def _held(calibrated, corner_terms, unit_ratio, step):
+    """Sigma at the corner in A, untrimmed and with the code held. Each term keeps the sign of its draw."""
+    if set(calibrated) != set(corner_terms):
+        raise BudgetError("the calibration point and the corner carry different terms")
+    for name, value in (("unit_ratio", unit_ratio), ("step", step)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise BudgetError(f"{name} must be a positive number, got {value!r}")
+    untrimmed = math.sqrt(sum(value ** 2 for value in corner_terms.values()))
+    left = math.sqrt(sum((corner_terms[name] - calibrated[name] * unit_ratio) ** 2 for name in corner_terms)
+                     + (step * unit_ratio) ** 2 / 12)
+    return untrimmed, left
+
+
 def drift_residual(calibrated, corner_terms, unit_ratio, step, gm_rf, quad_share=0.0):
     """Feedthrough left at a corner by the code found at calibration and held, at one sigma and mean + 3 sigma.
 
@@ -223,15 +236,48 @@ def drift_residual(calibrated, corner_terms, unit_ratio, step, gm_rf, quad_share
     that at calibration, and step the unit current at calibration in A. The
     code leaves at most half a step, taken as uniform.
     """
-    if set(calibrated) != set(corner_terms):
-        raise BudgetError("the calibration point and the corner carry different imbalance terms")
-    for name, value in (("unit_ratio", unit_ratio), ("step", step), ("gm_rf", gm_rf)):
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-            raise BudgetError(f"{name} must be a positive number, got {value!r}")
-    untrimmed = math.sqrt(sum(value ** 2 for value in corner_terms.values()))
-    left = math.sqrt(sum((corner_terms[name] - calibrated[name] * unit_ratio) ** 2 for name in corner_terms)
-                     + (step * unit_ratio) ** 2 / 12)
+    if not (isinstance(gm_rf, (int, float)) and math.isfinite(gm_rf) and gm_rf > 0):
+        raise BudgetError(f"gm_rf must be a positive number, got {gm_rf!r}")
+    untrimmed, left = _held(calibrated, corner_terms, unit_ratio, step)
     ratio = math.hypot(2 * left / (gm_rf * RF_AMPLITUDE), quad_share)
     return {"untrimmed_sigma_ua": untrimmed * 1e6, "residual_sigma_ua": left * 1e6,
             "residual_share": left / untrimmed if untrimmed > 0 else 0.0, "unit_ratio": unit_ratio,
             "ratio_sigma": ratio, "ratio_3sigma": equations.folded_3sigma([ratio])}
+
+
+# OUTPUT-OFFSET TRIM
+def output_terms(tables, corner, quad, load, i_pair):
+    """Output offset current at one sigma in A, per mismatch term of the quad and of the loads.
+
+    The quad's terms are those of offset_budget's quad_output, each through
+    the pair's gm at this point, and the loads' is dR/R times the pair current.
+    The load's own resistance drops out, because the DAC's step goes through it too.
+    """
+    gate, _ = gate_sigma(tables, corner, quad)
+    gm_pair = pair_gm(tables, corner, quad, i_pair, 0.0)
+    found = {f"quad_{name}": gm_pair * 2 * gate[name] for name in ("vth", "mobility", "length", "width")}
+    found["load"] = math.sqrt(2) * equations.resistor_sigma(*load) * i_pair
+    return found
+
+
+def offset_drift(calibrated, corner_terms, unit_ratio, step, corner_budget):
+    """Output offset left at a corner by the code found at calibration and held, and the dc error with it.
+
+    The arguments are those of drift_residual with output_terms, and
+    corner_budget is offset_budget at the corner. The offset left, its
+    quantisation included, joins the corner's trimmed terms as one more folded
+    term and takes the place of offset_budget's half step.
+    """
+    try:
+        terms, full_scale = corner_budget["terms_pct"], corner_budget["full_scale_ua"]
+        sigmas = [corner_budget["compression"] * terms["quad_output"], terms["quad_x"], corner_budget["y_pct"]]
+        nonlinearity = corner_budget["nonlinearity_pct"]
+    except KeyError as missing:
+        raise BudgetError(f"the corner's budget has no {missing}") from None
+    if not (isinstance(full_scale, (int, float)) and math.isfinite(full_scale) and full_scale > 0):
+        raise BudgetError(f"the corner's full_scale_ua must be a positive number, got {full_scale!r}")
+    untrimmed, left = _held(calibrated, corner_terms, unit_ratio, step)
+    residual = left / (full_scale * 1e-6) * 100
+    return {"untrimmed_sigma_ua": untrimmed * 1e6, "residual_sigma_ua": left * 1e6,
+            "residual_share": left / untrimmed if untrimmed > 0 else 0.0, "unit_ratio": unit_ratio,
+            "residual_pct": residual, "trimmed_3sigma_pct": equations.folded_3sigma(sigmas + [residual], nonlinearity)}

@@ -1,3 +1,4 @@
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -8,6 +9,7 @@ from glamix.checks import matching
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import degenerated_trim  # noqa: E402
 import matching_cells  # noqa: E402
 
 SIZING = ROOT / "designs" / "gilbert" / "sizing.json"
@@ -227,6 +229,24 @@ def test_report_lists_both_dacs_and_their_ports(tmp_path):
     assert "ft_trim_dac (rows read A = MFD, B = MFU3, C = MFU2, D = MFU1, E = MFU0, X = dummy)" in lines
 
 
+@pytest.mark.parametrize("offset, fails", [(0.06, True), (0.0, False)])
+def test_degenerated_diode_units_keep_their_centroid(tmp_path, offset, fails):
+    lines, failures = run_check(tmp_path, degenerated=True, shifts={"trim_dac": {"D": offset}})
+    assert any(line.startswith("Internal nets: ") and " NS = " in line for line in lines)
+    assert any(line.startswith("  MTD   g ND d ND s NS ") for line in lines)
+    assert bool(failed(failures, f"trim_dac separation {offset:.4f} um (MTD to")) == fails
+    assert len(failures) == fails
+
+
+def test_diode_sources_off_vss_without_a_resistor_stop_the_check(tmp_path):
+    path = tmp_path / "gilbert.gds"
+    matching_cells.write(path, degenerated=True, orders={"degeneration": ""})
+    # NS reaches no rppd, so no unit on ND counts as a diode.
+    with pytest.raises(matching.MatchingError, match="diode net of the units switched by TRIM3 to TRIM0: expected one "
+                                                      "net, found none"):
+        matching.check(path)
+
+
 def test_feedthrough_units_without_switches_stop_the_check(tmp_path):
     path = tmp_path / "gilbert.gds"
     matching_cells.write(path, orders={"ft_switches": ""})
@@ -303,6 +323,29 @@ def test_drawn_feedthrough_units_in_three_rows_with_end_dummies(drawn):
     assert len(rows) == 3
     assert all("dummy fingers 1 left and 1 right" in line and line.endswith("pass") for line in rows)
     assert "  ft_trim_dac separation 0.0000 um  pass" in lines
+
+
+@pytest.fixture(scope="module")
+def degenerated(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("degenerated")
+    sizing = folder / "sizing.json"
+    sizing.write_text(json.dumps(degenerated_trim.sizing()))
+    out = folder / "gilbert.gds"
+    done = subprocess.run([sys.executable, "-m", "glamix.cli", "layout", str(sizing), "--out", str(out)],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    return matching.check(out)
+
+
+def test_drawn_degenerated_trim_keeps_its_centroid_and_dummies(degenerated):
+    lines, failures = degenerated
+    assert failures == []
+    assert any(line.startswith("  MTD   g ND d ND s NS ") for line in lines)
+    assert "  trim_dac separation 0.0000 um  pass" in lines
+    rows = [line for line in lines if line.startswith("  trim_dac row")]
+    assert len(rows) == 1 and rows[0].endswith("pass")
+    # The diode units stand at both ends of the row, next to the dummies.
+    assert "dummy fingers 1 left and 1 right, order XAAAB" in rows[0] and "BAAAX" in rows[0]
 
 
 def test_drawn_ports_include_the_feedthrough_trim(drawn):

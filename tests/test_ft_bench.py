@@ -29,6 +29,9 @@ EARLIER_WORST_SEED = 34
 # The sample with the largest ft.lo_ft_ratio at ff_hot of seeds 1 to 40 on the expanded schematic cell, with both
 # codes found at 27 C and 1.2 V held: 0.0063, 50 times the 0.00013 that the mix bench reads there without mismatch
 SCHEMATIC_SEED = 8
+# The sample with the largest ft.lo_ft_ratio at ff_hot on the extracted cell once the output trim tracked
+# temperature (0.00583, output code -1, feedthrough code -6), where sample 8 finds feedthrough code 0
+EXTRACTED_FF_HOT_SEED = 28
 LIMITS = ROOT / "signoff" / "gilbert.limits.toml"
 STUB = (ROOT / "tests" / "cases" / "dc_stub.spice").read_text()
 STUB_PARAMS = ".param k=20 bump_a=0 bump_b=0 offset=0 drift=0 step=1m swing=0 swing_drift=0 swing_step=1m"
@@ -406,14 +409,15 @@ def extracted(tmp_path_factory):
 @pytest.mark.parametrize("seed, tolerance", [
     pytest.param(None, 0.10, marks=pytest.mark.xfail(
         strict=True, reason="listed miss: with both trims the nominal cell at tt reads 0.000242 on the ft bench against "
-                            "0.000388 on the mix bench, both far under the stretch row's 0.0056, where the two benches "
-                            "differ by about 1.5e-4 in absolute terms")),
+                            "0.000385 on the mix bench, both far under the stretch row's 0.0056, where the two benches "
+                            "differ by about 1.4e-4 in absolute terms")),
     pytest.param(WORST_SEED, 0.05, marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: with both trims sample 37 at tt reads 0.000945 on the ft bench against "
-                            "0.000690 on the mix bench, a residual near the benches' floor")),
+        strict=True, reason="listed miss: with both trims sample 37 at tt reads 0.00178 on the ft bench against "
+                            "0.00196 on the mix bench, 9% apart, a residual near the benches' floor")),
     pytest.param(EARLIER_WORST_SEED, 0.05, marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: on the layout of commit ec03e17 sample 34 reads 0.00346 on the ft bench "
-                            "against 0.00323 on the mix bench, 7.2% apart")),
+        strict=True, reason="listed miss: with both trims sample 34 at tt reads 0.00162 on the ft bench against "
+                            "0.00130 on the mix bench, 24% apart (0.00346 against 0.00323 on the layout of commit "
+                            "ec03e17, before the trims)")),
 ])
 def test_ft_against_mix_on_the_extracted_cell(extracted, seed, tolerance):
     ft, mix = extracted[seed]
@@ -436,17 +440,27 @@ def extracted_ff_hot(tmp_path_factory):
     sizing = netlist.load_sizing(SIZING)
     corner = next(corner for corner in gilbert.corners_from_limits(LIMITS) if corner.name == "ff_hot")
     folder = tmp_path_factory.mktemp("extracted_ff_hot")
-    ft = run_with_post("ft", corner_deck("ft", corner, SCHEMATIC_SEED), folder / "ft").printed
-    mix = run_with_post("mix", held(corner_deck("mix", corner, SCHEMATIC_SEED), ft, sizing), folder / "mix").printed
-    return ft, mix
+
+    def pair(seed):
+        ft = run_with_post("ft", corner_deck("ft", corner, seed), folder / f"ft_{seed}").printed
+        mix = run_with_post("mix", held(corner_deck("mix", corner, seed), ft, sizing), folder / f"mix_{seed}").printed
+        return ft, mix
+    return pair
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: on the extracted cell at ff_hot, sample 8 with both codes held "
-                   "(output +7, feedthrough -2) reads 0.00349 on the ft bench against 0.00381 on the mix bench, 8.6% "
-                   "apart; the ft bench's LO line is 0.269 mV against 0.289 mV from the mix bench's ratio and gain, "
-                   "and its full-scale IF 1.7% higher")
-def test_ft_against_mix_with_the_codes_held_on_the_extracted_cell_at_ff_hot(extracted_ff_hot):
-    ft, mix = extracted_ff_hot
+@pytest.mark.parametrize("seed", [
+    pytest.param(SCHEMATIC_SEED, marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: on the extracted cell of the tracking output trim, sample 8 finds "
+                            "feedthrough code 0 at calibration, so it no longer holds both codes; on the layout of "
+                            "commit 0dec69f it held +7 and -2 and read 0.00349 on the ft bench against 0.00381 on the "
+                            "mix bench, 8.6% apart")),
+    pytest.param(EXTRACTED_FF_HOT_SEED, marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: sample 28 at ff_hot with both codes held (output -1, feedthrough -6) reads "
+                            "0.00583 on the ft bench against 0.00630 on the mix bench, 7.5% apart, with the ft bench "
+                            "low")),
+])
+def test_ft_against_mix_with_the_codes_held_on_the_extracted_cell_at_ff_hot(extracted_ff_hot, seed):
+    ft, mix = extracted_ff_hot(seed)
     assert ft["trim_at_calibration"] == 0 and ft["ft_trim_code"] != 0
     assert ft["lo_ft_ratio"] == pytest.approx(mix["lo_ft_ratio"], rel=0.05), \
         f"ft {ft['lo_ft_ratio']:.5g} against mix {mix['lo_ft_ratio']:.5g}"

@@ -174,7 +174,7 @@ def test_drift_residual_follows_the_unit():
 
 
 @pytest.mark.parametrize("arguments, message", [
-    (({"a": 1e-6}, {"b": 1e-6}, 1.0, 1e-7, 5e-3), "different imbalance terms"),
+    (({"a": 1e-6}, {"b": 1e-6}, 1.0, 1e-7, 5e-3), "different terms"),
     (({"a": 1e-6}, {"a": 1e-6}, 0.0, 1e-7, 5e-3), "unit_ratio"),
     (({"a": 1e-6}, {"a": 1e-6}, 1.0, 1e-7, float("nan")), "gm_rf"),
     (({"a": 1e-6}, {"a": 1e-6}, 1.0, None, 5e-3), "step"),

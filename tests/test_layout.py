@@ -15,6 +15,8 @@ from glamix.sizing import trim
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "designs" / "gilbert" / "sizing.json"
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import degenerated_trim  # noqa: E402
 
 ACTIV, GATPOLY, PSD, POLYRES = (1, 0), (5, 0), (14, 0), (128, 0)
 METAL3, METAL3_TEXT = (30, 0), (30, 25)
@@ -142,17 +144,23 @@ def test_matched_groups_share_their_centroids():
     assert all(value < 0.05 for value in found.values()), found
 
 
-def unit_rows(layout, units):
-    """PCells of the units' size, counted by the height of their row, bottom up."""
+def unit_boxes(layout, units):
+    """Boxes of the PCells of the units' size."""
     size = {(device["w"], device["l"]) for device in units}
     assert len(size) == 1
     w, l = size.pop()
-    rows = Counter()
+    found = []
     for instance in layout.top_cell().each_inst():
         gates = (region(layout, instance.cell, GATPOLY) & region(layout, instance.cell, ACTIV)).merged()
         boxes = [polygon.bbox() for polygon in gates.each()]
         if len(boxes) == 1 and (boxes[0].height() * layout.dbu, boxes[0].width() * layout.dbu) == pytest.approx((w, l)):
-            rows[round(instance.dbbox().bottom, 3)] += 1
+            found.append(instance.dbbox())
+    return found
+
+
+def unit_rows(layout, units):
+    """PCells of the units' size, counted by the height of their row, bottom up."""
+    rows = Counter(round(box.bottom, 3) for box in unit_boxes(layout, units))
     return [rows[bottom] for bottom in sorted(rows)]
 
 
@@ -277,12 +285,76 @@ def test_loads_equal_sizing(layout):
     for letter, name in gilbert.LOADS.letters.items():
         device = sizing["devices"][name]
         wanted[(device["w"], round(device["l"] / row.count(letter), 3))] += len(row) / len(gilbert.LOADS.letters)
-    assert {name for name, device in sizing["devices"].items() if device["model"] == "rppd"} == set(
+    assert {name for name, device in sizing["devices"].items() if device["role"] == "load"} == set(
         gilbert.LOADS.letters.values())
+    # The trim's degeneration lies flat in one piece
+    for device in sizing["devices"].values():
+        if device["model"] == "rppd" and device["role"] != "load":
+            wanted[(device["l"], device["w"])] += 1
     bodies = region(layout, layout.top_cell(), POLYRES).merged()
     drawn = Counter((round(box.width() * layout.dbu, 3), round(box.height() * layout.dbu, 3))
                     for box in (polygon.bbox() for polygon in bodies.each()))
     assert drawn == wanted
+
+
+# SOURCE DEGENERATION
+@pytest.fixture(scope="module")
+def degenerated(tmp_path_factory):
+    sizing = degenerated_trim.sizing()
+    folder = tmp_path_factory.mktemp("degenerated")
+    path = folder / "sizing.json"
+    path.write_text(json.dumps(sizing))
+    out = folder / "gilbert.gds"
+    done = draw(path, out)
+    assert done.returncode == 0, done.stderr + done.stdout
+    return sizing, out
+
+
+def test_degeneration_lies_below_the_trim_units(degenerated):
+    sizing, out = degenerated
+    drawn = db.Layout()
+    drawn.read(str(out))
+    assert Counter(transistors(drawn)) == wanted_transistors(sizing)
+    bodies = region(drawn, drawn.top_cell(), POLYRES).merged()
+    lying = [box for box in (polygon.bbox().to_dtype(drawn.dbu) for polygon in bodies.each())
+             if box.width() > box.height()]
+    assert [(round(box.width(), 3), round(box.height(), 3)) for box in lying] == [(degenerated_trim.LENGTH, 0.5)]
+    # The output trim's row is the lowest row of units, and RTS lies below it within its length.
+    units = unit_boxes(drawn, trim_units(sizing))
+    row = [box for box in units if box.bottom == min(unit.bottom for unit in units)]
+    assert len(row) == len(trim_units(sizing)) + 2
+    assert lying[0].top < row[0].bottom
+    assert min(box.left for box in row) <= lying[0].left < lying[0].right <= max(box.right for box in row)
+
+
+def test_degeneration_joins_the_diode_sources_to_vss(degenerated):
+    sizing, out = degenerated
+    drawn, cell = matching.read(out, "gilbert")
+    pieces = matching.extract(drawn, cell)
+    nets = matching.internal_nets(pieces)
+    resistors = [piece for piece in pieces if piece.kind == "rppd" and piece.length > piece.top - piece.bottom]
+    assert len(resistors) == 1 and set(resistors[0].ends) == {nets["NS"], "VSS"}
+    diode = nets["ND"]
+    units = [piece for piece in pieces if piece.kind == "nmos" and piece.gate == diode]
+    diodes = [piece for piece in units if diode in piece.ends]
+    assert len(diodes) == sum(1 for device in sizing["devices"].values() if device["nets"][:3] == ["ND", "ND", "NS"])
+    assert all(piece.other(diode) == nets["NS"] for piece in diodes)
+    assert all("VSS" in piece.ends for piece in units if piece not in diodes)
+
+
+def test_degeneration_net_has_no_trunk():
+    order = gilbert.Floorplan(degenerated_trim.sizing()).trunk_order()
+    assert "NS" not in order and {"ND", "U0", "VSS"} < set(order)
+
+
+def test_stray_rppd_fails_without_gds(tmp_path):
+    def stray(devices):
+        devices["RX"] = {"role": "bias", "model": "rppd", "w": 0.5, "l": 10.0, "nets": ["IBIAS", "VSS", "VSS"]}
+
+    done, out = draw_changed(tmp_path, stray)
+    assert done.returncode != 0
+    assert "RX: an rppd that the floorplan has no place for" in done.stderr + done.stdout
+    assert not out.exists()
 
 
 def test_every_port_labelled_on_metal(layout):

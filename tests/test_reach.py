@@ -107,8 +107,8 @@ def test_layout_per_gate_of_the_drawn_cell(tmp_path):
     done = subprocess.run([sys.executable, "-m", "glamix.cli", "layout", str(SIZING), "--out", str(out)],
                           capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 0, done.stderr
-    # 410.24 x 151.36 um (62,094 um2) over 12,035.18 um2 of core, trim and feedthrough trim gate
-    assert reach.layout_per_gate(out, SIZING) == pytest.approx(410.24 * 151.36 / 12035.18, rel=1e-4)
+    # 408.24 x 151.36 um (61,791 um2) over 12,063.01 um2 of gate and rppd body, both trims included
+    assert reach.layout_per_gate(out, SIZING) == pytest.approx(408.24 * 151.36 / 12063.01, rel=1e-4)
 
 
 def test_a_missing_layout_fails(tmp_path, two_devices):

@@ -358,12 +358,20 @@ def sizing_and_circuit(tmp_path_factory):
     targets = gilbert.load_targets(TARGETS)
     typical = next(corner for corner in gilbert.corners_from_limits(LIMITS) if corner.name == "tt")
     circuit = gilbert.Circuit(sizing["devices"], Tables(BUILT), typical, targets["i_reference"])
-    return sizing, circuit, targets["trim"], tmp_path_factory.mktemp("dac")
+    # The committed degeneration length, so that each case runs one size and not the search
+    wanted = dict(targets["trim"], degeneration_l_um=json.loads(SIZING.read_text())["trim"]["degeneration_l_um"])
+    return sizing, circuit, wanted, tmp_path_factory.mktemp("dac")
 
 
 def test_committed_dac_equals_a_fresh_sizing(sizing_and_circuit):
-    sizing, circuit, wanted, work = sizing_and_circuit
-    fresh = trim.add_trim(copy.deepcopy(sizing), wanted, 1.0, circuit, work)
+    """The whole search, from the targets and the tables' circuits at every corner of the limits."""
+    sizing, circuit, _, work = sizing_and_circuit
+    targets = gilbert.load_targets(TARGETS)
+    tables = Tables(BUILT)
+    circuits = {corner.name: gilbert.Circuit(sizing["devices"], tables, corner, targets["i_reference"])
+                for corner in gilbert.corners_from_limits(LIMITS)}
+    tracking = gilbert.quad_tracking(sizing, tables, circuits, targets)
+    fresh = trim.add_trim(copy.deepcopy(sizing), targets["trim"], 1.0, circuit, work, tracking)
     committed = json.loads(SIZING.read_text())
     assert fresh["trim"] == committed["trim"]
     assert fresh["ports"] == netlist.PORTS + netlist.trim_ports(committed["trim"]["bits"])

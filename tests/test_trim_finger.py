@@ -16,7 +16,7 @@ def recorded():
     devices = sizing["devices"]
     return {"vdd": 1.2, "v_pb": sizing["predicted"]["tt"]["nodes"]["PB"], "v_nd": sizing["trim"]["v_nd"],
             "v_drain": sizing["trim"]["v_unit_drain"], "reference": devices["MTR"], "unit": devices["MTU0_0"],
-            "trim": sizing["trim"]}
+            "degeneration": devices.get("RTS"), "trim": sizing["trim"]}
 
 
 def probe(name, model):
@@ -37,7 +37,11 @@ def finger_deck(point):
              f"Xmtr nd pb vdd vdd {mtr}", f"Xwide_r nd pb vdd vdd {wide_r}",
              f"Xmtu drain nd 0 0 {mtu}", f"Xwide_u drain nd 0 0 {wide_u}",
              f"Xbranch_r branch pb vdd vdd {mtr}"]
-    lines += [f"Xbranch_d{index} branch branch 0 0 {mtu}" for index in range(6)]
+    source = "0"
+    if point["degeneration"] is not None:
+        source = "ns"
+        lines.append(f"Xbranch_s ns 0 0 rppd w={point['degeneration']['w']:g}u l={point['degeneration']['l']:g}u")
+    lines += [f"Xbranch_d{index} branch branch {source} 0 {mtu}" for index in range(6)]
     lines += [f"Xbranch_u drain branch 0 0 {mtu}", ".control", "op",
               f"let mtr = {probe('mtr', PMOS)}", f"let wide_r = {probe('wide_r', PMOS)}",
               f"let mtu = {probe('mtu', NMOS)}", f"let wide_u = {probe('wide_u', NMOS)}",
@@ -78,8 +82,8 @@ def listed(reason):
 
 
 NARROW = {
-    "reference": listed("MTR, one 3.7 um PMOS finger at L = 1 um, carries 4.4% more than the 10 um finger "
-                        "tables read at its bias"),
+    "reference": listed("MTR, one PMOS finger narrower than 10 um at L = 1 um, carries more than the 10 um "
+                        "finger tables read at its bias (4.4% more at 3.7 um)"),
     "unit": listed("a unit, one 2 um NMOS finger at L = 8 um, carries 30% less than the 10 um finger tables "
                    "read at its bias"),
 }
@@ -122,7 +126,9 @@ def test_sizing_figures_follow_from_reference_and_unit():
 def test_dac_deck_holds_the_drawn_bias_and_trim_devices():
     sizing = json.loads(SIZING.read_text())
     text = trim.deck(sizing["devices"], kit.Corner("tt", "tt", 1.2, 27.0), 20e-6, 0.95, sizing["trim"]["bits"])
-    assert "XMTR nd pb vdd vdd sg13_lv_pmos w=3.7u l=1u ng=1\n" in text
+    assert "XMTR nd pb vdd vdd sg13_lv_pmos w=1.3u l=1u ng=1\n" in text
+    assert "XRTS ns 0 0 rppd w=0.5u l=60.46u\n" in text
+    assert "XMTD0 nd nd ns 0 sg13_lv_nmos w=2u l=8u ng=1\n" in text
     assert "XMTU3_7 u3 nd 0 0 sg13_lv_nmos w=2u l=8u ng=1\n" in text
     assert "XMB3 pb pb vdd vdd sg13_lv_pmos w=20u l=1u ng=2\n" in text
     assert "XM1 " not in text and "XRLP " not in text

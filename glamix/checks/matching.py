@@ -223,7 +223,8 @@ def single(found, what):
 
 
 def internal_nets(pieces):
-    """SA, SB, TAIL, PB, and the diode and bit nets of each trim DAC, found by what they connect."""
+    """SA, SB, TAIL, PB, and the diode, diode source (where it is not VSS) and bit nets of each trim DAC, found
+    by what they connect."""
     def others(kind, gate, net):
         return {piece.other(net) for piece in pieces if piece.kind == kind and piece.gate == gate and net in piece.ends}
 
@@ -244,7 +245,8 @@ def internal_nets(pieces):
                          if piece.kind == "pmos" and set(piece.ends) == {nets["TAIL"], "VDD"}}, "gate of the tail")
 
     # TRIM DACS
-    # A DAC's diode net is the one whose units' drains meet its own magnitude switches.
+    # A DAC's diode net is the one whose units' drains meet its own magnitude switches. The diode units' sources
+    # are on VSS, or on a net that an rppd joins to VSS when the DAC has source degeneration.
     def unit_drains(diode):
         return {piece.other("VSS") for piece in pieces
                 if piece.kind == "nmos" and piece.gate == diode and "VSS" in piece.ends} - {diode}
@@ -252,13 +254,19 @@ def internal_nets(pieces):
     def switched(port):
         return {net for piece in pieces if piece.kind == "nmos" and piece.gate == port for net in piece.ends}
 
+    grounds = {"VSS"} | {piece.other("VSS") for piece in pieces
+                         if piece.kind == "rppd" and "VSS" in piece.ends and piece.other("VSS") not in PORTS}
     diodes = {piece.gate for piece in pieces if piece.kind == "nmos" and piece.gate in piece.ends
-              and piece.other(piece.gate) == "VSS" and piece.gate not in PORTS}
+              and piece.other(piece.gate) in grounds and piece.gate not in PORTS}
     for _, _, node, stem in DACS:
         owners = {diode for diode in diodes
                   if any(unit_drains(diode) & switched(f"{stem}{bit}") for bit in BITS)}
         diode = nets[f"{node}ND"] = single(owners, f"diode net of the units switched by {stem}{BITS[0]} to "
                                                    f"{stem}{BITS[-1]}")
+        source = single({piece.other(diode) for piece in pieces if piece.kind == "nmos" and piece.gate == diode
+                         and diode in piece.ends}, f"source of the diode units on {diode}")
+        if source != "VSS":
+            nets[f"{node}NS"] = source
         drains = unit_drains(diode)
         for bit in BITS:
             nets[f"{node}U{bit}"] = single(switched(f"{stem}{bit}") & drains, f"trim units switched by {stem}{bit}")
@@ -327,8 +335,8 @@ def groups(pieces):
     dacs = []
     for group, prefix, node, _ in DACS:
         diode = nets[f"{node}ND"]
-        units = [(f"{prefix}D", diode, diode, "VSS")] + [(f"{prefix}U{bit}", diode, nets[f"{node}U{bit}"], "VSS")
-                                                          for bit in BITS]
+        units = [(f"{prefix}D", diode, diode, nets.get(f"{node}NS", "VSS"))] + [
+            (f"{prefix}U{bit}", diode, nets[f"{node}U{bit}"], "VSS") for bit in BITS]
         dacs.append(Group(group, "VSS", transistors(pieces, "nmos", units, shown)))
     return nets, [
         Group("quad", "VSS", quad, pairings),

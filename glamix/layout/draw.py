@@ -214,14 +214,14 @@ class Transistor:
 
 
 class Resistor:
-    """A kit rppd PCell standing upright, with both heads on Metal2 bars."""
+    """A kit rppd PCell, upright or lying, with both heads on Metal2 bars; head a is the lower or the left one."""
 
-    def __init__(self, canvas, name, device, x, y):
+    def __init__(self, canvas, name, device, x, y, lying=False):
         self.name = name
         self.device = device
         parameters = {"w": f"{device['w']:g}u", "l": f"{device['l']:g}u", "b": 0}
         cell = canvas.pcell("rppd", parameters)
-        transform = canvas.place(cell, x, y)
+        transform = canvas.place(cell, x, y, rotation=90 if lying else 0)
         heads = [box.transformed(transform) for box in canvas.boxes(cell, "Metal1")]
         if len(heads) != 2:
             raise RuntimeError(f"{name}: the rppd PCell drew {len(heads)} Metal1 heads, expected 2")
@@ -229,8 +229,13 @@ class Resistor:
         self.left, self.right = body.left, body.right
         self.bottom, self.top = body.bottom, body.top
         self.terminals = {}
-        for terminal, head in zip(("a", "b"), sorted(heads, key=lambda box: box.bottom)):
-            y0, y1 = head.bottom - 0.15, head.top + 0.15
-            canvas.box("Metal2", head.left, y0, head.right, y1)
+        self.centres = {}
+        for terminal, head in zip(("a", "b"), sorted(heads, key=lambda box: box.left if lying else box.bottom)):
+            if lying:
+                x0, y0, x1, y1 = head.left - 0.15, head.bottom, head.right + 0.15, head.top
+            else:
+                x0, y0, x1, y1 = head.left, head.bottom - 0.15, head.right, head.top + 0.15
+            canvas.box("Metal2", x0, y0, x1, y1)
             vias(canvas, "Via1", head.left, head.bottom, head.right, head.top, enclosure=0.05)
             self.terminals[terminal] = (y0, y1)
+            self.centres[terminal] = (x0 + x1) / 2

@@ -69,11 +69,14 @@ class Floorplan:
         self.connections.setdefault(net, []).append((side, y0, y1, x, metal))
 
     def trunk_order(self):
-        """The core nets in their fixed order, then every other net as the sizing first names it, VDD last."""
+        """The core nets in their fixed order, then every other net as the sizing first names it, VDD last.
+
+        A net that only the trim units' row touches stays on its track there and gets no trunk."""
+        local = local_nets(self)
         extra = []
         for device in self.devices.values():
             for net in device["nets"][:3]:
-                if net not in TRUNK_ORDER and net not in extra:
+                if net not in TRUNK_ORDER and net not in extra and net not in local:
                     extra.append(net)
         core = [net for net in TRUNK_ORDER if net != "VDD"]
         return core + extra + ["VDD"]
@@ -129,6 +132,9 @@ LOAD_TRACK = 1.25
 LOAD_RISER = 2.2
 LINK = 0.8
 SENSE_RISER = 2.2     # bias source to its tap strip
+RPPD_END = 0.61       # PCell box beyond the body at each end
+RPPD_HEAD = 0.33      # head centre from the end of the PCell box
+RISER_CLEAR = 0.3     # Metal3 from a lying rppd's head risers to the row's risers
 
 # MATCHED GROUPS
 # Members whose centroids must coincide; a member of more than one device is centred on all of their fingers.
@@ -497,6 +503,33 @@ def trim_groups(plan, role="trim"):
     return units, switches
 
 
+def degeneration(plan):
+    """The rppd of the output trim, which lifts the diode units' sources off VSS, or None.
+
+    Every other rppd must be a load segment, because the floorplan has no other place for one."""
+    found = [name for name in plan.members("trim") if plan.devices[name]["model"] == "rppd"]
+    stray = [name for name, device in plan.devices.items() if device["model"] == "rppd"
+             and name not in found and name not in LOADS.letters.values()]
+    if len(found) > 1 or stray:
+        raise RuntimeError(f"{' '.join(found[1:] + stray)}: an rppd that the floorplan has no place for")
+    return found[0] if found else None
+
+
+def local_nets(plan):
+    """Nets of the output trim's units and its rppd that no other device touches."""
+    units, _ = trim_groups(plan)
+    resistor = degeneration(plan)
+    row = set(units) | ({resistor} if resistor else set())
+    inside = {net for name in row for net in plan.devices[name]["nets"][:3]}
+    outside = {net for name, device in plan.devices.items() if name not in row for net in device["nets"][:3]}
+    return inside - outside - set(plan.sizing["ports"])
+
+
+def lying_height(plan, resistor):
+    """Height that a lying rppd takes below the tracks of its row."""
+    return plan.devices[resistor]["w"] + 2 * LOAD_SIDE + HOST_SPACE if resistor else 0.0
+
+
 def unit_groups(plan, units):
     """Units by drain net: the diode units first, then larger groups."""
     groups = {}
@@ -574,21 +607,33 @@ def draw_folded(plan, rows, left, low, strip_x):
 
 
 def shared_terminals(plan, names):
+    """Terminals on one net in every device that one strap can join.
+
+    The tops stand level, so the gate straps and the source bars line up, but the drain bars do so only in actives
+    of one height."""
     nets = {terminal: {plan.devices[n]["nets"][index] for n in names} for index, terminal in enumerate(TERMINALS)}
-    return {terminal for terminal, found in nets.items() if len(found) == 1}
+    drains = {round(bar_places(-plan.devices[n]["w"] / plan.devices[n]["ng"], 0.0)["d"][0], 6) for n in names}
+    return {terminal for terminal, found in nets.items() if len(found) == 1 and (terminal != "d" or len(drains) == 1)}
 
 
-def array_pitch(shared):
+def strapped(plan, names, dummies=False):
+    """Terminals that run on straps along the array: the shared ones, and in a row with dummies the sources too,
+    which are strapped in runs of one net."""
+    shared = shared_terminals(plan, names)
+    return shared | {"s"} if dummies else shared
+
+
+def array_pitch(straps):
     """Room before and after each device for its own risers."""
-    before = ROOM_BEFORE if {"g", "s"} - shared else 0.0
-    after = ROOM_AFTER if "d" not in shared else 0.0
+    before = ROOM_BEFORE if {"g", "s"} - straps else 0.0
+    after = ROOM_AFTER if "d" not in straps else 0.0
     return before, after
 
 
 def trim_width(plan, names, dummies=False):
     """Width of an array; with dummies it holds one more unit at each end and no lead."""
     shared = shared_terminals(plan, names)
-    before, after = array_pitch(shared)
+    before, after = array_pitch(strapped(plan, names, dummies))
     row = [names[0], *names, names[-1]] if dummies else names
     width = ARRAY_LEAD if shared and not dummies else 0.0
     return width + sum(before + width_of(plan, n) + after + ARRAY_GAP for n in row)
@@ -611,11 +656,12 @@ def band(plan, host, names):
     return low, high
 
 
-def fits(plan, host, names, dummies=False):
+def fits(plan, host, names, dummies=False, below=0.0):
+    """True when the array stands beside the host with its tracks, and `below` um under them, in the window."""
     if trim_width(plan, names, dummies) > host.room:
         return False
     low, high = band(plan, host, names)
-    return len(array_nets(plan, names)) * (TRACK + TRACK_SPACE) - TRACK_SPACE <= high - low
+    return len(array_nets(plan, names)) * (TRACK + TRACK_SPACE) - TRACK_SPACE <= high - low - below
 
 
 def fill(plan, host, pending):
@@ -666,14 +712,17 @@ def place_trim(plan, hosts):
     """The output trim's units in one common-centroid row, then the switches of every DAC in turn, in as few rows
     as the hosts' windows allow."""
     units, _ = trim_groups(plan)
+    resistor = degeneration(plan)
     free, skipped = list(hosts), []
     if units:
         order = centroid_order(plan, units)
-        while free and not fits(plan, free[0], order, dummies=True):
+        while free and not fits(plan, free[0], order, dummies=True, below=lying_height(plan, resistor)):
             skipped.insert(0, free.pop(0))
         if not free:
             raise RuntimeError(f"no row beside the left column has room for the {len(order)} trim units")
-        draw_array(plan, order, free.pop(0), "left", dummies=True)
+        draw_array(plan, order, free.pop(0), "left", dummies=True, resistor=resistor)
+    elif resistor:
+        raise RuntimeError(f"{resistor}: an rppd of the trim with no trim units to serve")
     # The rows that the units passed over (the sinks') take switches only when the rows after the units are full,
     # as with the narrow M1 fingers of the quad_switch_0p6 fault, because their tracks run the whole sink row.
     free += skipped
@@ -698,16 +747,17 @@ def place_trim(plan, hosts):
                 free.insert(0, leftover(plan, host, chunk))
 
 
-def draw_array(plan, names, host, side, dummies=False):
+def draw_array(plan, names, host, side, dummies=False, resistor=None):
     """Devices side by side beside the host, tops level with its top; every terminal rises to a track below.
 
     On the left the tracks run right to the trunks, on the right they run left to the via stack column. With
     dummies, a unit with every terminal on the rail stands at each end, one pitch out, and the shared gate and
-    source rise over the units' bodies instead of beside the first unit.
+    the source straps rise over the units' bodies instead of beside the first unit. A resistor lies below the
+    tracks from the row's left end, and its heads rise to the tracks of its nets.
     """
     canvas = plan.canvas
     shared = shared_terminals(plan, names)
-    before, after = array_pitch(shared)
+    before, after = array_pitch(strapped(plan, names, dummies))
 
     # DEVICES
     devices, ends = [], []
@@ -731,22 +781,21 @@ def draw_array(plan, names, host, side, dummies=False):
     risers = []   # (net, x, bar)
     first, last = devices[0], devices[-1]
     for index, terminal in enumerate(TERMINALS):
+        if terminal == "s" and dummies:
+            risers += source_straps(plan, devices, ends, body)
+            continue
         if terminal in shared and dummies:
             net = plan.devices[first.name]["nets"][index]
             y0, y1 = first.terminals[terminal]
-            if terminal == "s":
-                # The source strap runs over the dummies, whose ties below are the row's source risers.
-                if net != body:
-                    raise RuntimeError(f"{first.name}: a row with dummies needs its sources on {body}, not {net}")
-                canvas.box("Metal2", ends[0].left - 0.1, y0, ends[-1].right + 0.1, y1)
-                continue
             middle = devices[len(devices) // 2]
             canvas.box("Metal2", first.left - 0.1, y0, last.right + 0.1, y1)
             risers.append((net, (middle.left + middle.right) / 2, (y0, y1)))
             continue
         if terminal in shared:
             centre = first.left + RISER_X[terminal]
-            y0, y1 = first.terminals[terminal]
+            # A 1 um active has narrow bars, and a strap at a full source bar's height would reach its drain bar.
+            # The strap takes the highest source bar, which still overlaps the full ones.
+            y0, y1 = max((drawn.terminals[terminal] for drawn in devices), key=lambda bar: bar[0])
             canvas.box("Metal2", centre - BAR_END, y0, last.right + 0.1, y1)
             risers.append((plan.devices[first.name]["nets"][index], centre, (y0, y1)))
             continue
@@ -769,21 +818,85 @@ def draw_array(plan, names, host, side, dummies=False):
             vias(canvas, "Via2", centre - RISER / 2, y0, centre + RISER / 2, y1)
         risers.append((body, centre, drawn.terminals["g"]))
 
-    # TRACKS
+    # RESISTOR
     low, high = band(plan, host, names)
-    for rank, net in enumerate(array_nets(plan, names)):
+    if resistor:
+        risers += lying_resistor(plan, resistor, risers, start, low, host.start + host.room)
+
+    # TRACKS
+    nets = array_nets(plan, names)
+    untracked = {net for net, _, _ in risers} - set(nets)
+    if untracked:
+        raise RuntimeError(f"{' '.join(sorted(untracked))}: no track in the array of {names[0]}")
+    local = local_nets(plan)
+    for rank, net in enumerate(nets):
         y1 = high - rank * (TRACK + TRACK_SPACE)
         track = (y1 - TRACK, y1)
-        if track[0] < low - 1e-6:
+        if track[0] < low + lying_height(plan, resistor) - 1e-6:
             raise RuntimeError(f"{net}: no room for its track beside {host.name}")
         ends = [(centre, bar) for found, centre, bar in risers if found == net]
         for centre, bar in ends:
             riser(canvas, centre, RISER, track, bar)
+        if net in local:
+            canvas.box("Metal2", min(centre for centre, _ in ends) - BAR_END, track[0],
+                       max(centre for centre, _ in ends) + BAR_END, track[1])
+            continue
         if side == "left":
             start = min(centre for centre, _ in ends) - BAR_END
             plan.connect(net, side, track[0], track[1], start + 0.6)
         else:
             plan.connect(net, side, track[0], track[1], max(centre for centre, _ in ends) + BAR_END)
+
+
+def source_straps(plan, devices, ends, body):
+    """Source straps of a row with dummies, one for each run of units on one net; returns their risers.
+
+    A run on the rail at a row end continues over the dummy, whose tie is its riser. Any other run rises at the
+    centre of its middle unit, and where that unit holds the gate riser, at the units on either side of it."""
+    runs = []
+    for drawn in devices:
+        net = plan.devices[drawn.name]["nets"][2]
+        if runs and runs[-1][0] == net:
+            runs[-1][1].append(drawn)
+        else:
+            runs.append((net, [drawn]))
+    gate = devices[len(devices) // 2]
+    risers = []
+    for net, run in runs:
+        y0, y1 = run[0].terminals["s"]
+        left = ends[0] if net == body and run[0] is devices[0] else run[0]
+        right = ends[-1] if net == body and run[-1] is devices[-1] else run[-1]
+        plan.canvas.box("Metal2", left.left - 0.1, y0, right.right + 0.1, y1)
+        if left is not run[0] or right is not run[-1]:
+            continue
+        middle = len(run) // 2
+        chosen = [run[middle]]
+        if run[middle] is gate:
+            chosen = run[max(middle - 1, 0):middle] + run[middle + 1:middle + 2]
+        if not chosen:
+            raise RuntimeError(f"{gate.name}: its source strap has no unit to rise at beside the gate riser")
+        risers += [(net, (drawn.left + drawn.right) / 2, (y0, y1)) for drawn in chosen]
+    return risers
+
+
+def lying_resistor(plan, name, risers, left, bottom, right):
+    """An rppd lying from left, its box on bottom, with a riser for each head; returns the risers.
+
+    The heads' risers cross the tracks below their own, so the resistor moves right until both stand clear of
+    the row's risers."""
+    device = plan.devices[name]
+    length = device["l"] + 2 * RPPD_END
+    taken = [centre for _, centre, _ in risers]
+    clear = RISER + RISER_CLEAR
+    offset = 0.0
+    while any(abs(left + offset + head - centre) < clear for head in (RPPD_HEAD, length - RPPD_HEAD)
+              for centre in taken):
+        offset = snap(offset + 0.05)
+    if left + offset + length > right:
+        raise RuntimeError(f"{name}: {length:.2f} um long, more than the row of trim units above it")
+    drawn = Resistor(plan.canvas, name, device, left + offset, bottom, lying=True)
+    return [(net, drawn.centres[terminal], drawn.terminals[terminal])
+            for terminal, net in zip(("a", "b"), device["nets"][:2])]
 
 
 def width_of(plan, name):

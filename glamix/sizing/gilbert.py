@@ -1,11 +1,12 @@
 import json
 import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
 from scipy.optimize import brentq
 
-from glamix import budget, kit, netlist, passives
+from glamix import budget, kit, montecarlo, netlist, passives, spice
 from glamix.files import read_toml
 from glamix.sizing import design, trim
 from glamix.sizing.errors import SizingRefused, TargetError
@@ -462,13 +463,41 @@ def size(targets_path, tables_folder="build/tables", limits_path=None, targets=N
             if targets["trim"] is None:
                 raise TargetError(f"{targets_path}: the sizing needs an output-offset trim, and section [trim] "
                                   f"is missing")
-            sizing = trim.add_trim(sizing, targets["trim"], wanted["trim_step_pct"], circuits["tt"], work)
+            tracking = quad_tracking(sizing, tables, circuits, targets) \
+                if "degeneration_w_um" in targets["trim"] else None
+            sizing = trim.add_trim(sizing, targets["trim"], wanted["trim_step_pct"], circuits["tt"], work, tracking)
+            sizing["design"]["dc_drift"] = dc_drift(sizing, tables, circuits, targets, work, jobs, log)
         if targets["ft_trim"] is not None:
             if wanted["ft_trim_step_ratio"] is None:
                 raise TargetError(f"{targets_path}: section [ft_trim] needs ft_trim_step_ratio in [design]")
             sizing = trim.add_ft_trim(sizing, targets["ft_trim"], circuits["tt"], work)
             sizing["design"]["ft_drift"] = ft_drift(sizing, tables, circuits, targets, work, log)
     return sizing
+
+
+def quad_tracking(sizing, tables, circuits, targets):
+    """How the output offset moves from the calibration point to each extreme corner, with both points.
+
+    The quad's share of the offset follows its gm and the loads' share their
+    current, so the ratio is the mean of the two weighted by their variance in
+    the tt budget. The output trim's unit is made to follow it.
+    """
+    terms = sizing["design"]["budget"]["tt"]["terms_pct"]
+    bias, found = sizing["bias"], {}
+    for name, circuit in circuits.items():
+        if name == "tt":
+            continue
+        entry = {}
+        for label, here in (("calibration", calibration_circuit(circuit, tables, targets)), ("corner", circuit)):
+            nodes = here.solve(bias["v_locm"], bias["v_rfcm"])
+            entry[label] = (here, nodes["IFP"])
+            entry[label + "_quad"] = here.operating_point(nodes)["M1"]
+        gm_ratio = entry["corner_quad"]["gm"] / entry["calibration_quad"]["gm"]
+        current_ratio = entry["corner_quad"]["id"] / entry["calibration_quad"]["id"]
+        entry["gm_ratio"] = gm_ratio
+        entry["offset_ratio"] = trim.offset_ratio(terms["quad_output"], terms["load_output"], gm_ratio, current_ratio)
+        found[name] = entry
+    return found
 
 
 def ft_drift(sizing, tables, circuits, targets, work, log=print):
@@ -478,11 +507,8 @@ def ft_drift(sizing, tables, circuits, targets, work, log=print):
     for name, circuit in circuits.items():
         if name == "tt":
             continue
-        corner = circuit.corner
-        calibration = Circuit(circuit.devices, tables, kit.Corner(f"{corner.process}_27", corner.process, 1.2, 27.0,
-                                                                   corner.res, corner.cap), targets["i_reference"])
         points = {}
-        for label, here in (("calibration", calibration), ("corner", circuit)):
+        for label, here in (("calibration", calibration_circuit(circuit, tables, targets)), ("corner", circuit)):
             nodes = here.solve(bias["v_locm"], bias["v_rfcm"])
             point = here.operating_point(nodes)
             _, unit, _, _ = trim.dac_point(sizing, dict(targets["ft_trim"], diode_units=record["diode_units"]), here,
@@ -498,6 +524,53 @@ def ft_drift(sizing, tables, circuits, targets, work, log=print):
         log(f"ft drift {name}: {result['residual_share'] * 100:.0f}% of dI left, lo_ft_ratio "
             f"{result['ratio_3sigma']:.4f} at mean + 3 sigma")
     return found
+
+
+def dc_drift(sizing, tables, circuits, targets, work, jobs=1, log=print):
+    """The output offset left and the dc error at each extreme corner with the code found at 27 C and 1.2 V held."""
+    bias, record, recorded = sizing["bias"], sizing["trim"], sizing["design"]["budget"]
+    extreme = [name for name in circuits if name != "tt"]
+
+    # Nonlinearity and full scale of the corners that the design check left out
+    seed = sizing["design"]["montecarlo"]["seeds"][0]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        runs = {name: pool.submit(montecarlo.run_static, sizing, circuits[name].corner, seed,
+                                  Path(work) / f"dc_drift_nominal_{name}", mismatched=())
+                for name in extreme if name not in recorded}
+        nominals = {name: run.result() for name, run in runs.items()}
+    budgets = {name: budget.cell_budget(sizing, tables, circuits[name].corner, sizing["predicted"][name]["devices"],
+                                        nominal.error_pct, 0.0,
+                                        nominal.full_scale / sizing["predicted"][name]["r_load_ohm"])
+               for name, nominal in nominals.items()}
+
+    load = sizing["devices"]["RLP"]
+    found = {}
+    for name in extreme:
+        circuit = circuits[name]
+        points = {}
+        for label, here in (("calibration", calibration_circuit(circuit, tables, targets)), ("corner", circuit)):
+            nodes = here.solve(bias["v_locm"], bias["v_rfcm"])
+            quad = budget.device_at(sizing, here.operating_point(nodes), "M1")
+            folder = Path(work) / f"dc_drift_{name}_{label}"
+            run = spice.run(trim.deck(sizing["devices"], here.corner, here.reference, nodes["IFP"], record["bits"]),
+                            folder, raw=False)
+            _, unit, _, _ = trim.read_point(run.printed, record["bits"], folder)
+            points[label] = (budget.output_terms(tables, here.corner, quad, (load["w"], load["l"]), 2 * quad.current),
+                             unit)
+        (held, unit_held), (terms, unit) = points["calibration"], points["corner"]
+        result = budget.offset_drift(held, terms, unit / unit_held, unit_held, recorded.get(name) or budgets[name])
+        found[name] = {key: float(f"{value:.5g}") for key, value in result.items()}
+        log(f"dc drift {name}: {result['residual_share'] * 100:.0f}% of the output offset left, "
+            f"{result['residual_pct']:.2f}% of full scale, dc error {result['trimmed_3sigma_pct']:.2f}% "
+            f"at mean + 3 sigma")
+    return found
+
+
+def calibration_circuit(circuit, tables, targets):
+    """The circuit on the corner's process at 27 C and 1.2 V, where the benches calibrate the trims."""
+    corner = circuit.corner
+    return Circuit(circuit.devices, tables, kit.Corner(f"{corner.process}_27", corner.process, 1.2, 27.0, corner.res,
+                                                       corner.cap), targets["i_reference"])
 
 
 def calibrate(resized, devices, point, targets):

@@ -14,8 +14,11 @@ KEYS = {
     "switch_w_um": (0.5, 20),
     "switch_l_um": (0.13, 2),
     "dummies": (0, 8),
+    "degeneration_w_um": (0.5, 10),
 }
 WHOLE = ("diode_units", "dummies")
+OPTIONAL = ("degeneration_w_um",)
+DEGENERATION_L_UM = (2.0, 400.0)
 
 
 @dataclass(frozen=True)
@@ -51,6 +54,8 @@ def load_trim(raw, where, section="trim"):
     for key, (low, high) in KEYS.items():
         if section != "trim" and key == "diode_units":
             continue
+        if key in OPTIONAL and key not in table:
+            continue
         value = table.get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise TargetError(f"{where} [{section}]: {key} must be a number, got {value!r}")
@@ -80,7 +85,7 @@ def deck(devices, corner, reference, v_out, bits, dac=OUTPUT):
     devices of the cell draw no dc current from PB or IBIAS and are left out.
     """
     msb = bits - 1
-    lines = ["trim DAC at full code, written by glamix size", kit.model_lines(corner.process),
+    lines = ["trim DAC at full code, written by glamix size", kit.model_lines(corner.process, corner.res, corner.cap),
              f".temp {corner.temp:g}", f"vvdd vdd 0 {corner.vdd:g}", f"ibias vdd ibias {reference:.6g}",
              *(f"v{net.lower()} {net.lower()} 0 {v_out:.6g}" for net in dac.outputs)]
     lines += [f"v{port.lower()} {port.lower()} 0 {corner.vdd:g}" for port in dac.ports(bits)]
@@ -88,8 +93,9 @@ def deck(devices, corner, reference, v_out, bits, dac=OUTPUT):
         if device["role"] not in ("bias", dac.key):
             continue
         nets = " ".join("0" if net == "VSS" else net.lower() for net in device["nets"])
-        lines.append(f"X{name} {nets} {device['model']} w={netlist.um(device['w'])} l={netlist.um(device['l'])} "
-                     f"ng={device['ng']}")
+        size = f"w={netlist.um(device['w'])} l={netlist.um(device['l'])}"
+        lines.append(f"X{name} {nets} {device['model']} {size}" if device["model"] == "rppd"
+                     else f"X{name} {nets} {device['model']} {size} ng={device['ng']}")
     lines += [".control", "op",
               f"let reference = @n.x{dac.prefix.lower()}r.n{PMOS}[ids]",
               f"let msb = @n.x{dac.prefix.lower()}e{msb}.n{NMOS}[ids]",
@@ -120,16 +126,21 @@ def dac_point(sizing, wanted, circuit, v_out, bits, work, dac=OUTPUT):
     return read_point(result.printed, bits, folder, dac)
 
 
-def size_trim(sizing, wanted, step_pct, circuit, work):
+def size_trim(sizing, wanted, step_pct, circuit, work, tracking=None):
     """The DAC record and devices for the trim range in sizing['design']['trim'], or a refusal.
 
     The step must stay under step_pct of the tt full scale and the full code
-    must reach the range.
+    must reach the range. A degeneration length given in wanted is taken as
+    it is, without the search over the extreme corners.
     """
     found = sizing["design"]["trim"]
     range_wanted = found["range_ua"] * 1e-6
     full_scale = sizing["design"]["budget"]["tt"]["full_scale_ua"] * 1e-6
     v_out = sizing["predicted"]["tt"]["nodes"]["IFP"]
+    tracked = None
+    if "degeneration_w_um" in wanted and "degeneration_l_um" not in wanted:
+        length, tracked = degeneration(sizing, wanted, tracking, work)
+        wanted = dict(wanted, degeneration_l_um=length)
 
     # One bit first, then the bits that its unit asks for, until they settle
     bits, tried = 1, []
@@ -161,14 +172,85 @@ def size_trim(sizing, wanted, step_pct, circuit, work):
         "supply_ua": round((reference + unit * (2 ** bits - 1)) * 1e6, 4),
         "sign": "TSIGN high steers the current from IFP, which lowers V(IFP) - V(IFN)",
     }
+    if "degeneration_l_um" in wanted:
+        record["degeneration_l_um"] = wanted["degeneration_l_um"]
+    if tracked is not None:
+        record["tracking"] = tracked
     return record, devices(bits, wanted, circuit.devices["MB3"]["l"])
+
+
+def offset_ratio(quad_pct, load_pct, gm_ratio, current_ratio):
+    """The output offset at a corner over that at calibration: the quad's share follows its gm, the loads' their
+    current, each weighted by its variance."""
+    for name, value in (("quad_pct", quad_pct), ("load_pct", load_pct), ("gm_ratio", gm_ratio),
+                        ("current_ratio", current_ratio)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise TargetError(f"{name} must be a positive number, got {value!r}")
+    quad, load = quad_pct ** 2, load_pct ** 2
+    return (quad * gm_ratio + load * current_ratio) / (quad + load)
+
+
+def unit_ratio(sizing, wanted, points, work, tag):
+    """The largest bit's unit current at a corner over that at its calibration point."""
+    units = []
+    for label in ("calibration", "corner"):
+        here, v_out = points[label]
+        _, unit, _, _ = dac_point(sizing, wanted, here, v_out, 1, Path(work) / f"{tag}_{label}")
+        units.append(unit)
+    return units[1] / units[0]
+
+
+def degeneration(sizing, wanted, tracking, work, steps=10):
+    """rppd length whose unit ratio follows the output offset's ratio best at the worst extreme corner.
+
+    tracking maps each extreme corner to the offset's ratio (corner over
+    calibration at 27 C and 1.2 V) and to both points as (circuit, V(IFP)).
+    Each corner's error moves monotonically with the length, so their
+    largest is searched by golden section on the logarithm of the length.
+    """
+    if not tracking:
+        raise TargetError("[trim] degeneration_w_um needs the extreme corners to track the output offset")
+    found = {}
+
+    def ratios(length):
+        key = round(length * 200) / 200
+        if key not in found:
+            chosen = dict(wanted, degeneration_l_um=key)
+            found[key] = {name: unit_ratio(sizing, chosen, entry, work, f"degeneration_{name}_{key:.3f}")
+                          for name, entry in tracking.items()}
+        return found[key]
+
+    def worst(length):
+        return max(abs(ratio - tracking[name]["offset_ratio"]) for name, ratio in ratios(length).items())
+
+    low, high = ends = tuple(math.log(value) for value in DEGENERATION_L_UM)
+    golden = (math.sqrt(5) - 1) / 2
+    left, right = high - golden * (high - low), low + golden * (high - low)
+    for _ in range(steps):
+        if worst(math.exp(left)) < worst(math.exp(right)):
+            high, right = right, left
+            left = high - golden * (high - low)
+        else:
+            low, left = left, right
+            right = low + golden * (high - low)
+    length = round(math.exp((low + high) / 2) * 200) / 200
+    if low == ends[0] or high == ends[1]:
+        raise SizingRefused("trim tracking", "every extreme corner", "RTS",
+                            f"the best rppd length ({length:g} um) lies at the end of the "
+                            f"{DEGENERATION_L_UM[0]:g} to {DEGENERATION_L_UM[1]:g} um searched")
+    tracked = {name: {"gm_ratio": round(tracking[name]["gm_ratio"], 4),
+                      "offset_ratio": round(tracking[name]["offset_ratio"], 4),
+                      "unit_ratio": round(ratio, 4)} for name, ratio in ratios(length).items()}
+    return length, tracked
 
 
 def devices(bits, wanted, reference_length, dac=OUTPUT):
     """Reference, diode units, binary-weighted units, dummies, switches, inverter.
 
     A bit that is off dumps its current to VDD through a PMOS, so its units
-    never leave saturation and no node of the DAC floats.
+    never leave saturation and no node of the DAC floats. With a degeneration
+    length, an rppd lifts the diodes' sources, so the units carry a multiple of
+    the diode current that falls with temperature as the quad's gm does.
     """
     def mos(model, size, nets):
         return {"role": dac.key, "model": model, "w": size[0], "l": size[1], "ng": 1, "nets": nets}
@@ -178,8 +260,13 @@ def devices(bits, wanted, reference_length, dac=OUTPUT):
     name, node = dac.prefix, dac.node
     diode, drain, inverted = node + "ND", node + "D", dac.sign + "B"
     found = {f"{name}R": mos(PMOS, (wanted["reference_w_um"], reference_length), [diode, "PB", "VDD", "VDD"])}
+    source = "VSS"
+    if "degeneration_l_um" in wanted:
+        source = node + "NS"
+        found[f"R{name[1:]}S"] = {"role": dac.key, "model": "rppd", "w": wanted["degeneration_w_um"],
+                                  "l": wanted["degeneration_l_um"], "nets": [source, "VSS", "VSS"]}
     for index in range(wanted["diode_units"]):
-        found[f"{name}D{index}"] = mos(NMOS, unit, [diode, diode, "VSS", "VSS"])
+        found[f"{name}D{index}"] = mos(NMOS, unit, [diode, diode, source, "VSS"])
     for bit in reversed(range(bits)):
         for index in range(2 ** bit):
             found[f"{name}U{bit}_{index}"] = mos(NMOS, unit, [f"{node}U{bit}", diode, "VSS", "VSS"])
@@ -268,9 +355,9 @@ def check_supply(sizing):
     return sizing
 
 
-def add_trim(sizing, wanted, step_pct, circuit, work):
+def add_trim(sizing, wanted, step_pct, circuit, work, tracking=None):
     """sizing with the DAC's devices, ports and record; refuses a sizing whose supply then passes its target."""
-    record, found = size_trim(sizing, wanted, step_pct, circuit, work)
+    record, found = size_trim(sizing, wanted, step_pct, circuit, work, tracking)
     sizing = dict(sizing, trim=record)
     sizing["ports"] = ports(sizing)
     sizing["devices"] = dict(sizing["devices"], **found)

@@ -33,14 +33,16 @@ ROWS = {
     "rf_pair": ("pmos", 1.1, 0.5, "XABBAX", {"A": ("RFP", "TAIL", "SA"), "B": ("RFN", "TAIL", "SB")}),
     "tail": ("pmos", 0.9, 0.5, "XTTTX", {"T": ("PB", "VDD", "TAIL")}),
 }
+# Source degeneration of the output trim: the diode units' sources on NS, and an rppd from NS to VSS after them.
+DEGENERATION = ("rppd", 1.5, None, "R", {"R": [("NS", "VSS")]})
 
 
 class Drawing:
-    def __init__(self, cell):
+    def __init__(self, cell, internal=INTERNAL):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(cell)
-        self.tracks = {net: TRACK_BOTTOM + index * TRACK_PITCH for index, net in enumerate(PORTS + INTERNAL)}
+        self.tracks = {net: TRACK_BOTTOM + index * TRACK_PITCH for index, net in enumerate(PORTS + internal)}
 
     def box(self, layer, x0, y0, x1, y1):
         self.top.shapes(self.layout.layer(*layer)).insert(db.DBox(x0, y0, x1, y1))
@@ -92,20 +94,28 @@ class Drawing:
                 self.box(PSD, *piece)
 
 
-def write(path, orders=None, shifts=None, lengths=None, gaps=None, drop_label=None, shorts=(), cell="gilbert"):
+def write(path, orders=None, shifts=None, lengths=None, gaps=None, drop_label=None, shorts=(), degenerated=False,
+          cell="gilbert"):
     """A miniature multiplier cell with every matched group; returns the x of each row's first unit.
 
     orders replaces a row's order, shifts moves every unit of a letter, or one unit by its index, by dx um
     ({row: {letter or index: dx}}),
     lengths sets the gate length of single units ({row: {index: um}}), gaps opens the "ptap" or "ntap" ring,
-    shorts joins the tracks of each pair of nets.
+    shorts joins the tracks of each pair of nets, and degenerated puts the output trim's diode sources on NS.
     """
     orders, shifts, lengths, gaps = orders or {}, shifts or {}, lengths or {}, gaps or {}
-    drawing = Drawing(cell)
+    rows = {}
+    for name, row in ROWS.items():
+        rows[name] = row
+        if degenerated and name == "trim_dac":
+            kind, width, length, order, letters = row
+            rows[name] = (kind, width, length, order, dict(letters, D=("ND", "NS", "ND")))
+            rows["degeneration"] = DEGENERATION
+    drawing = Drawing(cell, INTERNAL + ["NS"] if degenerated else INTERNAL)
     origins = {}
     x = 0.0
     nwell_left = None
-    for name, (kind, width, length, order, letters) in ROWS.items():
+    for name, (kind, width, length, order, letters) in rows.items():
         order = orders.get(name, order)
         if kind == "pmos" and nwell_left is None:
             x += 4.0
