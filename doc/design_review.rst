@@ -113,20 +113,20 @@ Findings of the design review
      - A feedthrough trim would hide the quad-width fault at tt
      - high
      - M1 at 0.6 of its width reads 0.0674 untrimmed and 0.0193 with an ideal feedthrough trim, against 0.0316.
-     - Once the feedthrough trim exists, the fault gets a second entry on lo_feedthrough_ff_hot, and an entry that is missed stays listed with its figure.
-     - Partly. The cell has no feedthrough trim yet, so the fault's one entry (quad_switch_0p6 on lo_feedthrough) applies. In the CI run the faulted copy read 0.0797 at mean + 3 sigma against 0.0316, with a mean of 0.0650, and mean minus 3 sigma (0.0503) lies above the limit as well, so the fault is caught. The second entry comes with the feedthrough trim.
+     - The DAC's range follows the mismatch (3.5 sigma of the untrimmed dI), never the fault. The fault has a second entry, quad_switch_0p6_ff_hot on lo_feedthrough_ff_hot, and an entry that is missed stays listed with its figure.
+     - Both entries in every signoff run. In the run named in DR17 the trimmed faulted copy read 0.0421 at tt (mean 0.0313, caught by its spread alone) and 0.1211 at ff_hot (mean 0.1045), against 0.0316, so both were caught and neither is listed. The tt entry keeps little margin: a fault whose spread were smaller would pass it, and the ff_hot entry is the one that the code found at 27 C cannot hide.
    * - DR17
      - A second DAC makes the sizing refuse its own supply target
      - medium
      - The cell predicts 1.4188 mA at ff_hot against the sizing's 1.42 mA target, and a second DAC of the first one's kind adds 11.2 to 15.2 uA.
-     - The second DAC takes its current from the tail, or I_S and I_T fall together by about 1%.
-     - Not yet covered: the second DAC is not built. With the first DAC sized from its operating point (TR5), the cell predicts 1.4191 mA at ff_hot (``designs/gilbert/sizing.json``, which ``make size`` wrote again byte for byte in the CI run of commit 5b156ec).
+     - The tail and the sinks fell together by 1.7%, to 590 and 649 uA, and the sizing checks the ff_hot gain again (3.56 dB predicted against its 3 dB target). The target stays at 1.42 mA.
+     - ``glamix size`` predicts 1.4016 mA at ff_hot with both DACs at their full code (``designs/gilbert/sizing.json``, rebuilt byte for byte by signoff's rebuilt check), and ``tests/test_ft_trim.py`` refuses a supply just over the target. The supply row read 1.4014 mA at ff_hot with both DACs at code zero, where they draw the most, and the gain row 3.63 dB at ff_hot (``signoff run signoff/gilbert.toml -j 6`` on the working tree that became commit 9e8debc).
    * - DR18
      - A feedthrough code found at 27 C leaves a fifth to a third of the feedthrough at the extreme corners
      - medium
      - A sink offset nulled at 27 C and held leaves 34% of the untrimmed figure at ff_hot.
-     - The budget and the reach scan carry that residual at every extreme corner.
-     - Not yet covered: the feedthrough trim is not built.
+     - The budget carries that residual at every extreme corner (``design.ft_drift`` in sizing.json, 20 to 34% of dI left), and the rows lo_feedthrough_ss_hot, lo_feedthrough_ss_cold and lo_feedthrough_ff_cold stand beside lo_feedthrough_ff_hot. The unit of the feedthrough DAC still copies the bias branch. The reach scan does not carry the residual yet.
+     - Partly. The four drift rows read 0.00736 (ss_hot), 0.00236 (ss_cold), 0.00221 (ff_cold) and 0.00749 (ff_hot) at mean + 3 sigma against 0.0316, and the stretch twin at ff_hot, 0.00749 against 0.0056, is missed and listed in ``signoff/pending`` (the run named in DR17). The budget's 0.0053 at both hot corners reads about 30% under these. The reach scan, which issue 26 takes up for the least area, is not covered.
 
 Cases of the second review
 --------------------------
@@ -241,10 +241,10 @@ These were found while the output-offset trim was built (``doc/gilbert.md``, "Ou
      - ``tests/test_trim_finger.py``: the branch's reference and unit current within 2% of ``designs/gilbert/sizing.json``, and the 10 um fingers within 2% of the tables. The drawn fingers against the tables stay as listed misses.
    * - TR4
      - The code found at 27 C and 1.2 V leaves the hot corners with less margin
-     - medium
-     - Holding the calibration code at ss_hot and ff_hot leaves up to 0.81 mV of output offset, because the offset and the full scale move with temperature and supply, so dc_transfer_error_mc_drift reads 4.56% and 4.85% against 5%, where a search at the corner gives 2.90% and 2.75% (``signoff run`` of commit f831cf5). A likely cause, not yet shown, is that the quad's gm falls with temperature, so its share of the offset shrinks while the DAC's current does not.
-     - None yet. The margin is small but the row is met. A trim whose current tracks the offset's drift, or a calibration at two temperatures, would add margin.
-     - Own row dc_transfer_error_mc_drift, 40 samples at each of ss_hot, ss_cold, ff_cold and ff_hot in every signoff run. In the CI run the hot corners read 4.38% (ss_hot) and 4.61% (ff_hot), the least margin of all rows, and the cold corners 3.53% and 3.09%. The tt code held at the hot corners, a case that no part sees (DR12), read 4.32% and 4.95% in ``benches/gilbert/trim_codes.py --netlist`` on the extracted netlist of commit f831cf5, outside CI.
+     - high
+     - Holding the calibration code at ss_hot and ff_hot leaves up to 0.81 mV of output offset, so dc_transfer_error_mc_drift read 4.56% and 4.85% against 5% (``signoff run`` of commit f831cf5), and 5.007% at ff_hot on the extracted cell of commit 0dec69f, over the limit (mean 2.373%, sigma 0.878%). Over those 40 samples the offset left at ff_hot was -0.26 times the untrimmed offset (a least-squares slope), and the error followed the offset left with a correlation of 0.93 (a study outside the repository with the ft bench on the extracted netlist of that commit, the same seeds as signoff). The quad's share of the offset is gm_q (Va - Vb), and at a fixed current the quad's gm falls by 24% from 27 C to 125 C (ngspice on the ff schematic, one sample: 2.863 mV at 27 C, 2.165 mV at 125 C, 3.552 mV at -40 C), while the DAC's unit, a copy of the bias branch, stays constant. A finer step would not help, because the quantisation is under half of what is left.
+     - The output trim's diode units stand on the rppd RTS, so the units carry a multiple of the diode current that falls with temperature as the quad's gm does. ``glamix size`` picks its length (60.46 um) so that the unit's ratio from calibration to each extreme corner follows the offset's, the quad's gm ratio and the loads' current ratio weighted by their variance (``doc/gilbert.md``, "Temperature tracking"). The calibration absorbs the multiple's spread over process and mismatch.
+     - Row dc_transfer_error_mc_drift, 40 samples at each extreme corner in every signoff run: 3.53% (ss_hot), 3.13% (ss_cold), 3.29% (ff_cold) and 3.43% (ff_hot) at mean + 3 sigma against 5% (the run named in DR17). ``tests/test_trim_tracking.py`` holds the recorded unit ratio at ff_hot against the DAC's step in the whole schematic cell within 5%, and the length search on hand cases.
 
 Findings of the feedthrough bench
 ---------------------------------
@@ -492,3 +492,37 @@ These were found by a review of the landed project at commit 516a841, which read
      - Figures of ``doc/gilbert.md``, ``doc/sizing.md`` and this table named commits of an earlier branch (4cbc58c, 53c8c13, a1ce265, adc6e6c, dd9c16f, f589403, 45aae12), DR10 was marked covered by one of them, and several covered-by figures were older than the run that the header named. The run times of the "rc" netlist came from a layout that has since been mended.
      - The signoff figures come from the CI run of commit 5b156ec. The trim's bit table, the halving tests, the trim-finger table and the bench times were run again at commits in the repository, and what could not be run again (the LO placement of that branch, its run times) is marked indicative and is out of every covered claim.
      - The header of this table and the runs that each document names.
+
+Findings of the feedthrough trim
+--------------------------------
+
+These were found while the feedthrough trim was built and the output trim was made to track temperature (``doc/gilbert.md``, "Feedthrough trim" and "Temperature tracking").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 7 25 22 22
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DT1
+     - The budget's drift figure over-reads the cold corners
+     - low
+     - ``design.dc_drift`` of ``glamix size`` gave 5.59% at ss_cold and 4.08% at ff_cold for the sizing of commit 0dec69f, against 3.27% and 2.71% in a 40-sample Monte Carlo of the schematic with the ft bench and 3.39% and 2.94% on the extracted cell. The hot corners and the slope of the offset left agree (``doc/sizing.md``, "Drift of the held output code"). The fold adds every term at its worst sign, while the held code's quad residual and the compression term come from one draw and cancel at the grid's edges when the quad's gm rises cold. A study outside the repository that placed the budget's sigmas on the 11 x 11 grid with each draw's sign kept came within about 12% of the extracted figures at every corner.
+     - None. The figure is recorded and logged, nothing is refused on it, and the signoff rows judge the drift.
+     - ``tests/test_dc_drift.py`` holds the drift terms, a hand case and the committed sizing's four corners. The over-read itself has no test.
+   * - DT2
+     - A narrower trim reference shorted the feedthrough trim's diode to VDD in the layout
+     - high
+     - With MTR at 1.3 um the trim PMOS moved between rows, and MFR (1 um, drawn with narrow bars) shared a source strap with MTIP and MFQ3. The strap was drawn at MTIP's bar height and touched MFR's drain, which joined FND to VDD. LVS of a scratch copy failed on it.
+     - A shared strap takes the highest bar of its devices, and drains are shared only between devices of one height. The committed sizing's earlier layout came out unchanged (KLayout's LayoutDiff).
+     - LVS in every signoff run.
+   * - DT3
+     - The degenerated unit follows the supply as well as the temperature
+     - medium
+     - From the calibration point to the cold corners the unit ratio reads 1.093 at ss_cold (1.08 V) and 1.259 at ff_cold (1.32 V), against offset ratios of 1.205 and 1.148 (``designs/gilbert/sizing.json``). The reference current that MTR copies moves with the supply, and the degeneration multiplies that move. With an ideal reference at a fixed drain the ratios agreed within 1% from ss to ff (a study outside the repository).
+     - None. The length search balances the worst corners, so the cold corners miss by 0.11 each way and the hot corners by 0.03 to 0.05, against 0.15 to 0.21 at every corner for a unit that does not track. A reference that does not follow the supply would let the hot corners track more closely.
+     - The tracking record in sizing.json and row dc_transfer_error_mc_drift: ff_cold now reads 3.29% against 2.94% before the degeneration, the only corner that rose.

@@ -111,24 +111,30 @@ After the trim, 24 fingers are the fewest that the budget holds within 4%, so th
 
 ## Output-offset trim
 
-The trim is a sign-magnitude current DAC that draws its current from IFP or IFN, which lowers that output by the current times R_L. MTR, a PMOS on PB at MB3's length, copies the bias branch into a diode of six unit NMOS (node ND). Fifteen more units of the same size (2/8 um) mirror it, in groups of 8, 4, 2 and 1 for the bits TRIM3 to TRIM0, so the unit current is a ratio of like devices. MTR and every unit are single narrow fingers, unlike the 10 um fingers of the rest of the cell, so the tables do not describe them and the DAC is sized from an ngspice operating point (doc/sizing.md, "Trim DAC"). A bit that is set steers its units' current through MTEk to the node D, and a bit that is clear dumps it into VDD through the PMOS MTQk, so the units never leave saturation and no node of the DAC floats. MTSP connects D to IFP when TSIGN is high, and MTSN connects it to IFN through the inverter's TSIGNB otherwise. The DAC draws 15.5 uA from VDD at its full code (`supply_ua` in sizing.json, MTR's 4.22 uA and 15 units of 0.752 uA). At code zero it draws 16.6 uA, because the dumped units' drains sit near VDD instead of at 0.59 V. `python3 -m glamix.cli op` at commit 5b156ec, which holds every trim bit clear, reads 4.2 uA in MTR and 6.6, 3.3, 1.7 and 0.8 uA in MTQ3 to MTQ0 at tt.
+The trim is a sign-magnitude current DAC that draws its current from IFP or IFN, which lowers that output by the current times R_L. MTR, a PMOS on PB at MB3's length, copies the bias branch into a diode of six unit NMOS (node ND), whose sources sit on the rppd RTS (node NS) instead of on VSS. Fifteen more units of the same size (2/8 um) mirror it with their sources on VSS, in groups of 8, 4, 2 and 1 for the bits TRIM3 to TRIM0. MTR and every unit are single narrow fingers, unlike the 10 um fingers of the rest of the cell, so the tables do not describe them and the DAC is sized from ngspice operating points (doc/sizing.md, "Trim DAC"). A bit that is set steers its units' current through MTEk to the node D, and a bit that is clear dumps it into VDD through the PMOS MTQk, so the units never leave saturation and no node of the DAC floats. MTSP connects D to IFP when TSIGN is high, and MTSN connects it to IFN through the inverter's TSIGNB otherwise.
+
+### Temperature tracking
+
+The output offset that the code cancels is mostly the quad's, gm_q (Va - Vb), and at a fixed current the quad's gm falls by about a quarter from 27 C to 125 C and rises by about a fifth at -40 C. A unit that copies the bias branch stays constant, so a code found at 27 C over-corrects hot and under-corrects cold. On the extracted cell of commit 0dec69f this left dc_transfer_error_mc_drift at 5.007% at ff_hot against 5% (TR4 in doc/design_review.rst). RTS makes the unit follow the offset. It lifts the diodes' sources by the diode current times its resistance, so the units, whose sources stay on VSS, carry a multiple of the diode current. That multiple grows as exp(I R / (n U_T)) in weak inversion, so it falls with temperature much as the quad's gm does. Because the part is calibrated at 27 C, the multiple's own spread over process and mismatch only scales the code and is calibrated out.
+
+`glamix size` picks RTS's length (doc/sizing.md, "Trim DAC"). The offset's ratio from the calibration point to each extreme corner is the tt budget's mean of the quad's gm ratio and the loads' current ratio, weighted by the variance of the quad and load terms, because the loads' share of the offset follows their current and not the quad's gm. The length is the one whose unit ratio (ngspice operating points of the DAC at the corner and at its calibration point) misses that ratio least at the worst of the four corners, found by golden section between 2 and 400 um. A length at an end of that range is refused. On the sizing of this commit:
+
+| corner | quad gm ratio | offset ratio | unit ratio |
+|---|---|---|---|
+| ss_hot | 0.784 | 0.853 | 0.805 |
+| ss_cold | 1.264 | 1.205 | 1.093 |
+| ff_cold | 1.214 | 1.148 | 1.259 |
+| ff_hot | 0.762 | 0.824 | 0.855 |
+
+RTS is 0.5 x 60.46 um. The cold corners set the length. Between ss_cold at 1.08 V and ff_cold at 1.32 V the unit ratio differs by 0.17, because the reference current that MTR copies moves with the supply, and the degeneration multiplies that move. A flat unit (ratio 1) would miss by 0.15 to 0.21 at every corner. MTR is 1.3 um wide and carries 1.60 uA, and the unit current is 0.698 uA. `tests/test_trim_tracking.py` holds the recorded unit ratio at ff_hot against the DAC's step in the whole schematic cell, hot over calibration, within 5%.
+
+The DAC draws MTR's current and 15 units from VDD at its full code (`supply_ua` in sizing.json).
 
 ### Bits
 
-`glamix size` chooses the bits (doc/sizing.md, "Trim DAC"). ngspice gives a unit current of 0.752 uA, a step of 0.905% of the 83.1 uA full scale at tt. Three bits would reach 5.3 uA and four reach 11.3 uA, against the 8.83 uA that the Monte Carlo asks for, so the DAC has four magnitude bits and a sign. A fifth bit would halve the step, but its 16 units would pass the supply target of 1.42 mA.
+`glamix size` chooses the bits (doc/sizing.md, "Trim DAC"). ngspice gives a unit current of 0.698 uA, a step of 0.848% of the 82.4 uA full scale at tt. Three bits would reach 4.9 uA and four reach 10.5 uA, against the 8.74 uA that the Monte Carlo asks for, so the DAC has four magnitude bits and a sign. A fifth bit would halve the step, but its 16 units would lengthen the trim's row by about 170 um.
 
-The step was simulated on the schematic at tt with eight units on. The figures come from one run, outside CI, of the deck of the `steps` fixture in `tests/test_trim.py` at commit 5b156ec, built and printed by a script outside the repository. In every CI run, `python3 -m pytest tests/test_trim.py` checks the single-ended step within 10% of the hand calculation, the current of the eight units within 2% of sizing.json and the full code against the wanted range:
-
-| figure | value |
-|---|---|
-| unit current, plain width ratio (20 uA x 3.7/20 / 6) | 0.617 uA |
-| unit current in sizing.json, from ngspice at full code | 0.752 uA |
-| unit current through MTSP with eight units on | 0.757 uA |
-| step at the output that the current leaves | 0.487 mV, 7.6% under the sizing's unit current times 699.9 Ohm |
-| step of IFP - IFN | 0.447 mV, 0.77% of the 58.2 mV full scale |
-| full code of IFP - IFN | 6.70 mV, 9.57 uA through R_L against 8.83 uA wanted |
-
-The step across the outputs is 8% smaller than at one output, because the quad's output conductance passes part of the drop on to the other output (TR3 in doc/design_review.rst). The unit current itself is within 0.7% of sizing.json. The single-ended step is 7.6% under the unit current times R_L because IFP sees 643 Ohm, the load in parallel with the quad's drains. The test holds the single-ended step within 10% of the unit current times R_L, and the full code of the differential step above the wanted range.
+In every CI run, `python3 -m pytest tests/test_trim.py` simulates the schematic at tt with eight units on and checks the single-ended step within 10% of the unit current times R_L, the current of the eight units within 2% of sizing.json and the full code of the differential step against the wanted range. The step across the outputs is about 8% smaller than at one output, because the quad's output conductance passes part of the drop on to the other output (TR3 in doc/design_review.rst), and the single-ended step is under the unit current times R_L because IFP sees the load in parallel with the quad's drains (643 Ohm at commit 5b156ec).
 
 ### Calibration in the benches
 
@@ -146,7 +152,7 @@ The dc bench measures the 11 x 11 grid with both codes (`error_pct`), and at 27 
 
 ### Measured
 
-The trimmed rows are in "Measured rows" below. In the signoff step of the CI run of commit 5b156ec the codes at tt ran from -8 to +9 over the 40 samples, none saturated, and the offset at zero input fell from -3.57 to 3.82 mV untrimmed to -0.23 to 0.23 mV with the code. The hot corners leave the least margin, because the offset that the code cancels at 27 C moves more at 125 C than at -40 C, at either supply (TR4). The cold corners stay near the tt figure. The nominal corners all find code 0.
+The trimmed rows are in "Measured rows" below. In the signoff run named there, the output codes ran from -9 to +6 and the feedthrough codes from -7 to +4 over the 40 samples of each corner, and none saturated. At tt the offset at zero input fell from -3.84 to 2.87 mV untrimmed to -0.22 to 0.21 mV with both codes. With the codes of 27 C held, the offset left at zero input spans -0.60 to 0.49 mV at ss_hot, -0.48 to 0.44 mV at ff_hot, -0.76 to 0.66 mV at ss_cold and -0.45 to 0.56 mV at ff_cold. The nominal corners all find code 0.
 
 ## Feedthrough trim
 
@@ -178,7 +184,7 @@ The units' drains sit at V(SA), 0.28 V at tt and 0.20 V at ss_cold, which the 2/
 | bits | 4, full code 4.77 uA |
 | DAC supply at full code | 6.04 uA |
 
-The second DAC would have passed the sizing's supply target of 1.42 mA at ff_hot (DR17). The tail and the sinks were therefore lowered together by 1.7%, to 590 and 649 uA, and the sizing checked the ff_hot gain again (3.56 dB predicted against 3 dB). With both DACs at their full code the supply is 1.405 mA at ff_hot. The tail now takes 56 fingers, the RF pair 92 and the sinks 66, and MB3 keeps two, because 590 uA is 29.5 times the reference. A 1% cut to 594 uA would have needed a ratio of 89 to 3 fingers and a tail of 84 fingers.
+The second DAC would have passed the sizing's supply target of 1.42 mA at ff_hot (DR17). The tail and the sinks were therefore lowered together by 1.7%, to 590 and 649 uA, and the sizing checked the ff_hot gain again (3.56 dB predicted against 3 dB). With both DACs at their full code the sizing predicts 1.4016 mA at ff_hot (1.405 mA before the output trim's reference was narrowed for its degeneration). The tail now takes 56 fingers, the RF pair 92 and the sinks 66, and MB3 keeps two, because 590 uA is 29.5 times the reference. A 1% cut to 594 uA would have needed a ratio of 89 to 3 fingers and a tail of 84 fingers.
 
 ### Drift of the held code
 
@@ -191,7 +197,7 @@ A part keeps the codes that it was calibrated with at 27 C and 1.2 V. The DAC's 
 | ff_cold | 0.958 | 0.188 | 20% | 0.0032 |
 | ff_hot | 0.629 | 0.216 | 34% | 0.0053 |
 
-The shares agree with the review's 19 to 34% (DR18). The budget leaves out the quad's own share at ss_hot, ss_cold and ff_cold, where Glamix has no budget of the quad.
+The shares agree with the review's 19 to 34% (DR18). The budget leaves out the quad's own share at ss_hot, ss_cold and ff_cold, where Glamix has no budget of the quad. The drift rows on the extracted cell read 0.00736 (ss_hot), 0.00236 (ss_cold), 0.00221 (ff_cold) and 0.00749 (ff_hot) at mean + 3 sigma ("Measured rows"), so the budget reads about 30% low hot and 40 to 70% high cold.
 
 ## Schematic
 
@@ -227,7 +233,7 @@ Each matched group is an array of unit PCells, drawn by its own placement functi
 
 Each row of the RF pair holds an odd count of units (23), so the outer rows hold one unit more of A and the inner rows one more of B (+1, -1, -1, +1), which balances the centroid in y. The sinks do the same (+1, -1, 0, -1, +1), and their middle row, three units shorter than the others, has two dummies at each end. `glamix centroids` computes each group's greatest centroid separation from the generator's own finger positions (`placement` and `separations` in the generator). On the sizing of this commit every group reads 0.0000 um: the four quad devices, the pairs on SA and SB, the devices driving IFP and IFN, the devices on LOP and LON, M5 and M6, M8 and M9, and RLP and RLN.
 
-`glamix check matching` proves the same from the drawn GDS alone, without the generator's data (`make checks`, report in build/checks/matching.txt). It takes every gate as GatPoly over Activ and every rppd body from its marker layers, names the members by the nets they connect up to the port labels, and weights each finger's centroid by its gate area. It fails when a member or quad pairing separation exceeds 0.05 um, when a row end has no dummy of the members' size at the row's pitch, when the load segments stand in blocks (AABB), or when a tap ring is open. We read "interdigitated" as interleaved, so ABBA passes. With two segments a load it is the only order whose centroids coincide, because ABAB misses by one pitch. On the layout of commit 0dec69f (`make checks`) every separation reads 0.0000 um, every row of the quad, the RF pair, the tail, the sinks, the loads and both trim DACs ends in a dummy at both ends, the loads read XABBAX, and both rings are closed around all 314 NMOS and all 278 PMOS gates. The trim DAC row held no dummy until this check found it (LC1 in doc/design_review.rst).
+`glamix check matching` proves the same from the drawn GDS alone, without the generator's data (`make checks`, report in build/checks/matching.txt). It takes every gate as GatPoly over Activ and every rppd body from its marker layers, names the members by the nets they connect up to the port labels, and weights each finger's centroid by its gate area. It fails when a member or quad pairing separation exceeds 0.05 um, when a row end has no dummy of the members' size at the row's pitch, when the load segments stand in blocks (AABB), or when a tap ring is open. We read "interdigitated" as interleaved, so ABBA passes. With two segments a load it is the only order whose centroids coincide, because ABAB misses by one pitch. On the layout of commit 9e8debc (`make checks`) every separation reads 0.0000 um, every row of the quad, the RF pair, the tail, the sinks, the loads and both trim DACs ends in a dummy at both ends, the loads read XABBAX, and both rings are closed around all 314 NMOS and all 278 PMOS gates. The trim DAC row held no dummy until this check found it (LC1 in doc/design_review.rst).
 
 Each array row has a band of Metal2 tracks below its units, one per net, and a tap strip above them (ptap1 for NMOS, ntap1 for PMOS), next to the sources. Each unit rises on Metal3 from its drain bar, source bar and gate strap to its track, and the tracks run to the trunks, on Metal4 from the right column. The two nets of a pair sit at mirrored places in the band, and a band that holds a pair ends in a track of the rail, so both members see the same neighbours. In the quad and the RF pair one gate net runs between the two drain tracks and the other on both sides of them, and the two gates trade places from one row to the next. The first quad row's band reads SA, LON, IFN, LOP, IFP, LON, SB from the strip below, and the second SA, LOP, IFN, LON, IFP, LOP, SB. Each LO net then couples equally to IFP and IFN, and each has as many tracks as the other. The trunks are mirrored as well (SA, IFN, TAIL, IFP, SB), with the LO trunks two trunks away from the IF trunks. The bands are spaced 0.6 um, which cut the wiring capacitance of SA and SB from about 1,000 to 720 fF for 7% more area.
 
@@ -239,7 +245,7 @@ The loads stand in one row on the substrate below the NWell. Each load is two se
 
 The ptap1 strips of the NMOS rows join a closed ptap1 ring around the cell, tied to VSS, and no NMOS device is further than one row (about 17 um) from a strip. The PMOS devices sit in one NWell inside a closed ntap1 ring tied to VDD, made of a strip at the bottom and at the top of the well, the row strips between them, and ntap1 sides that join the strips.
 
-The trim DAC keeps its 21 units in one row against MB1, in the order MTD x3, MTU3 x4, MTU2 x2, MTU1, MTU0, MTU1, MTU2 x2, MTU3 x4, MTD x3, so that every bit and the diode are centred on the same point. A dummy unit with gate, source and drain on VSS stands one pitch out at each end. The units' gates (ND) and sources share Metal2 straps. The gate strap rises over the middle unit to its track, and the source strap runs on over the dummies, whose ties down to the VSS track are the row's source risers. Each drain rises on Metal3 to a Metal2 track that crosses MB1 between its drain and source bars on its way to the trunk. The NMOS switches stand in two more such rows. The sign switches and their inverter take MB2, the shortest host, so the IFP and IFN tracks cross 13 um of MB2 and no quad unit (TR2 in doc/design_review.rst), and the bit switches stand against the quad row. The trim PMOS stand beside MB3 and the rows of the RF pair.
+The trim DAC keeps its 21 units in one row against MB1, in the order MTD x3, MTU3 x4, MTU2 x2, MTU1, MTU0, MTU1, MTU2 x2, MTU3 x4, MTD x3, so that every bit and the diode are centred on the same point. A dummy unit with gate, source and drain on VSS stands one pitch out at each end. The units' gates (ND) share a Metal2 strap, which rises over the middle unit to its track. Each dummy ties its own gate, source and drain down to the VSS track. The sources are strapped in runs of one net, because the diode units' sources sit on NS and the bit units' on VSS. Each MTD triplet's strap rises at its middle unit to the NS track, and the bit units' strap rises at the two MTU1 units to the VSS track, so the two nets never meet. The degeneration resistor RTS (rppd, 0.5 x 60.46 um) lies in one piece below the row's tracks from its left end, in room the row already leaves free, and its heads rise to the NS and VSS tracks. NS therefore has no trunk, and with no joints RTS carries only its own two heads. Each drain rises on Metal3 to a Metal2 track that crosses MB1 between its drain and source bars on its way to the trunk. The NMOS switches stand in two more such rows. The sign switches and their inverter take MB2, the shortest host, so the IFP and IFN tracks cross 13 um of MB2 and no quad unit (TR2 in doc/design_review.rst), and the bit switches stand against the quad row. The trim PMOS stand beside MB3 and the rows of the RF pair.
 
 The feedthrough trim's 19 units need 210 um, which no row has, so they fold into three rows above the NWell, in the room that the right column leaves below the left one's height. The rows read XABCCBAX, XBBDEDBBX and XABCCBAX (A = MFD, B = MFU3, C = MFU2, D = MFU1, E = MFU0), with a dummy unit at each end of each row. The outer rows are equal and the rows stand at equal pitch, so every bit and the diode share the middle row's centre. Its NMOS switches stand beside the quad rows, in a second array to the left of the output trim's, and MFR, the dump switches and MFIP stand in the NWell beside the RF rows like MTR. MFR is 1 um wide, so its source and drain bars are drawn narrower than elsewhere, which would otherwise overlap. The DAC adds 12 trunks to the channel.
 
@@ -259,18 +265,18 @@ No line is wider than 10 um on Metal1 to Metal4, so the 0.6 um rule has nothing 
 
 ### Area and parasitics
 
-The figures below are of commit 0dec69f: the box from `signoff run signoff/gilbert.toml --only drc lvs pex`, which passed DRC, LVS and extraction, and the capacitances from `glamix wiring` on the netlist that `make extracted` wrote ("c" parasitics). `glamix wiring` sums the coupling capacitors of every net.
+The figures below are of the working tree that became commit 9e8debc: the box from `signoff run signoff/gilbert.toml -j 6`, which passed DRC, LVS and extraction, and the capacitances from `glamix wiring` on the netlist that `make extracted` wrote ("c" parasitics). `glamix wiring` sums the coupling capacitors of every net.
 
 | figure | value | target |
 |---|---|---|
-| bounding box | 410.24 x 151.36 um, 62,094 um2 | 26,477 um2 (2.2 x 12,035 um2 of gate, both DACs included) |
-| box over gate area | 5.16 | 2.2 |
-| aspect ratio | 2.71 | at most 2 |
-| IFP, IFN | 161.46 and 163.14 fF, difference -1.68 fF | equal |
-| SA, SB | 772.49 and 750.33 fF, difference +22.16 fF | equal |
+| bounding box | 408.24 x 151.36 um, 61,791 um2 | 26,539 um2 (2.2 x 12,063 um2 of gate and rppd body, both DACs included) |
+| box over gate area | 5.12 | 2.2 |
+| aspect ratio | 2.70 | at most 2 |
+| IFP, IFN | 161.48 and 163.17 fF, difference -1.68 fF | equal |
+| SA, SB | 771.85 and 749.66 fF, difference +22.19 fF | equal |
 | LOP, LON | 182.92 and 184.25 fF, difference -1.33 fF | equal |
 
-Before the feedthrough trim the box was 59,933 um2 (395.96 x 151.36 um, commit ec03e17), and the layout before the arrays (commit da543d9) was 65,548 um2 (603.0 x 108.7 um). Area and aspect are both missed. The trim's 21 units and two dummies of 8 um length take 230 um in their single centred row, which sets the left column at 244 um, and the sinks fill that width in five rows. The second quad row, which balances LOP and LON, makes the left column 28 um taller than the right one, and the feedthrough trim's units now stand in that room. With the quad in one row the box was 49,697 um2 at an aspect of 2.90, and LOP carried 23 fF less than LON. Every row carries a band of two to seven tracks and a tap strip, 6.4 um (sinks) to 10.2 um (quad) for 10 um of active, and the channel of 37 trunks is about 51 um wide (25 trunks and 37 um before the feedthrough trim). Folding the trim into two rows would narrow the column to about 130 um (an estimate, not drawn), but its single MTU0 unit could then no longer share the other bits' centroid. The matched arrays cost wiring capacitance as well. Against the extraction of the layout of commit da543d9, SA and SB grew from 212 to about 725 fF and IFP and IFN from 65 to about 145 fF, and each one-finger sink unit has an unshared drain, 3.4 um2 against 1.9 um2 per finger before.
+With the feedthrough trim and before the output trim's degeneration the box was 62,094 um2 (410.24 x 151.36 um, commit 0dec69f), 2 um wider because MTR was wider. Before the feedthrough trim it was 59,933 um2 (395.96 x 151.36 um, commit ec03e17), and the layout before the arrays (commit da543d9) was 65,548 um2 (603.0 x 108.7 um). Area and aspect are both missed. The trim's 21 units and two dummies of 8 um length take 230 um in their single centred row, which sets the left column at 244 um, and the sinks fill that width in five rows. The second quad row, which balances LOP and LON, makes the left column 28 um taller than the right one, and the feedthrough trim's units now stand in that room. With the quad in one row the box was 49,697 um2 at an aspect of 2.90, and LOP carried 23 fF less than LON. Every row carries a band of two to seven tracks and a tap strip, 6.4 um (sinks) to 10.2 um (quad) for 10 um of active, and the channel of 37 trunks is about 51 um wide (25 trunks and 37 um before the feedthrough trim). Folding the trim into two rows would narrow the column to about 130 um (an estimate, not drawn), but its single MTU0 unit could then no longer share the other bits' centroid. The matched arrays cost wiring capacitance as well. Against the extraction of the layout of commit da543d9, SA and SB grew from 212 to about 725 fF and IFP and IFN from 65 to about 145 fF, and each one-finger sink unit has an unshared drain, 3.4 um2 against 1.9 um2 per finger before.
 
 ### Extraction with wire resistance
 
@@ -382,45 +388,47 @@ The noise bench drives the RF pair from one AC source through behavioural source
 
 ## Measured rows
 
-DRC, LVS and extraction pass. Each cell below gives the figure on the netlist extracted with capacitance only ("c"), from the signoff step of the CI run of commit 5b156ec (`bash .ci/run` on a clean clone with an empty HOME on two cores, `taskset -c 0,1`), and then the figure with wire resistance ("rc"), from `signoff run signoff/gilbert.toml -D parasitics=rc -j 6` on a clean clone of commit ec03e17, which has the same layout. Both runs ended SIGNOFF PASS.
+DRC, LVS and extraction pass. The figures are on the netlist extracted with capacitance only ("c"), from `signoff run signoff/gilbert.toml -j 6` on the working tree that became commit 9e8debc, which ended SIGNOFF PASS. The "rc" figures of the earlier layouts (commit ec03e17) are not repeated here, because no "rc" run has been made of this layout.
 
 | corner | supply current (mA, at most 1.5) | conversion gain (dB, at least 0) | IF bandwidth (MHz, at least 150) | dc error (%, at most 5) | kpd_ratio (0.8 to 1.2) | input noise (nV/rtHz, stretch 15) |
 |---|---|---|---|---|---|---|
-| tt | 1.3710 / 1.3624 | 6.47 / 6.67 | 214.4 / 198.2 | 0.97 / 1.51 | 0.930 / 0.920 | 4.32 / 4.37 |
-| ss_hot | 1.3708 / 1.3614 | 4.40 / 4.46 | 179.2 / 166.6 | 0.74 / 1.32 | 0.877 / 0.854 | 5.76 / 5.83 |
-| ss_cold | 1.3152 / 1.3040 | 8.26 / 8.37 | 195.8 / 183.1 | 1.49 / 1.86 | 0.951 / 0.942 | 3.60 / 3.66 |
-| ff_cold | 1.3799 / 1.3701 | 7.51 / 7.75 | 257.2 / 233.4 | 1.02 / 1.42 | 0.954 / 0.947 | 3.44 / 3.49 |
-| ff_hot | 1.4185 / 1.4119 | 3.77 / 3.99 | 230.0 / 210.9 | 0.63 / 1.32 | 0.893 / 0.878 | 5.50 / 5.55 |
+| tt | 1.3565 | 6.34 | 210.4 | 0.97 | 0.927 | 4.35 |
+| ss_hot | 1.3542 | 4.27 | 176.0 | 0.75 | 0.873 | 5.81 |
+| ss_cold | 1.3036 | 8.12 | 192.7 | 1.49 | 0.948 | 3.63 |
+| ff_cold | 1.3683 | 7.38 | 252.2 | 1.01 | 0.952 | 3.47 |
+| ff_hot | 1.4014 | 3.63 | 224.9 | 0.63 | 0.888 | 5.55 |
 
-| row | bench | corner | mean, "c" / "rc" | sigma, "c" / "rc" | mean + 3 sigma, "c" / "rc" | limit |
+| row | bench | corner | mean | sigma | mean + 3 sigma | limit |
 |---|---|---|---|---|---|---|
-| lo_feedthrough (V/V) | ft | tt | 0.00448 / 0.00452 | 0.00308 / 0.00298 | 0.01372 / 0.01347 | 0.0316 |
-| lo_feedthrough_ff_hot (V/V) | ft | ff_hot | 0.00426 / 0.00433 | 0.00300 / 0.00290 | 0.01327 / 0.01303 | 0.0316 |
-| dc_transfer_error_mc (%) | dc | tt | 1.79 / 1.97 | 0.50 / 0.42 | 3.28 / 3.22 | 5 |
-| dc_transfer_error_mc_drift (%) | dc | ss_hot | 2.16 / 2.12 | 0.74 / 0.78 | 4.38 / 4.45 | 5 |
-| dc_transfer_error_mc_drift (%) | dc | ss_cold | 2.30 / 2.38 | 0.41 / 0.43 | 3.53 / 3.66 | 5 |
-| dc_transfer_error_mc_drift (%) | dc | ff_cold | 1.84 / 1.88 | 0.42 / 0.41 | 3.09 / 3.10 | 5 |
-| dc_transfer_error_mc_drift (%) | dc | ff_hot | 2.10 / 2.08 | 0.84 / 0.76 | 4.61 / 4.37 | 5 |
-| dc_transfer_error_mc_untrimmed (%, stretch) | dc | tt | 3.40 / 3.61 | 1.51 / 1.52 | 7.92 / 8.16 | 5 |
+| lo_feedthrough (V/V) | ft | tt | 0.00116 | 0.00072 | 0.00333 | 0.0316 |
+| lo_feedthrough_ss_hot (V/V) | ft | ss_hot | 0.00255 | 0.00160 | 0.00736 | 0.0316 |
+| lo_feedthrough_ss_cold (V/V) | ft | ss_cold | 0.00095 | 0.00047 | 0.00236 | 0.0316 |
+| lo_feedthrough_ff_cold (V/V) | ft | ff_cold | 0.00077 | 0.00048 | 0.00221 | 0.0316 |
+| lo_feedthrough_ff_hot (V/V) | ft | ff_hot | 0.00262 | 0.00162 | 0.00749 | 0.0316 |
+| dc_transfer_error_mc (%) | ft | tt | 1.61 | 0.32 | 2.57 | 5 |
+| dc_transfer_error_mc_drift (%) | ft | ss_hot | 1.88 | 0.55 | 3.53 | 5 |
+| dc_transfer_error_mc_drift (%) | ft | ss_cold | 2.17 | 0.32 | 3.13 | 5 |
+| dc_transfer_error_mc_drift (%) | ft | ff_cold | 1.92 | 0.46 | 3.29 | 5 |
+| dc_transfer_error_mc_drift (%) | ft | ff_hot | 1.68 | 0.58 | 3.43 | 5 |
+| dc_transfer_error_mc_untrimmed (%, stretch) | ft | tt | 3.70 | 1.35 | 7.76 | 5 |
 
-Every binding row and every own row is met with and without wire resistance. The supply current includes the DAC, which the supply bench holds at its full code ("Output-offset trim"). The dc error without mismatch is that of code 0, which the search finds at every nominal corner. The stretch rows: feedthrough 0.01372 (tt) and 0.01327 (ff_hot) against 0.0056, missed; input noise 5.76 nV/rtHz at ss_hot against 15, met; the untrimmed dc error 7.92% against 5%, missed; area 59,933 um2 against 10,000 um2, missed.
+Every binding row and every own row is met. The supply bench holds both DACs at code zero, where they draw the most ("Output-offset trim"). The dc error without mismatch is that of code 0, which the search finds at every nominal corner. The stretch rows: feedthrough 0.00333 at tt against 0.0056, met, and 0.00749 at ff_hot, missed; input noise 5.81 nV/rtHz at ss_hot against 15, met; the untrimmed dc error 7.76% against 5%, missed; area 61,791 um2 against 10,000 um2, missed.
 
-With wire resistance the IF bandwidth falls by 7 to 9% and the gain rises by up to 0.24 dB. About 39 ohm of wiring stands in series with each 700 ohm load, which accounts for about 5% of the bandwidth, and no run has separated the rest. The nominal dc error is the only figure that moves by more than 10% (0.63 to 1.32% at ff_hot). Its cause is the offset of -0.19 mV that the output nets leave (PX3 in doc/design_review.rst, and "Extraction with wire resistance" above), which is under half a trim step, so the nominal search keeps code 0. The rows over mismatch, where each sample's search removes that offset with its own, move by at most 0.24%. No row loses half its margin: the IF bandwidth at ss_hot keeps 16.6 of its 29.2 MHz.
-
-The drift row has the least margin, 4.61% at ff_hot against 5% ("c"), and 4.45% at ss_hot with wire resistance. The offset that the code cancels at 27 C moves with temperature (TR4). The mismatch rows draw new samples whenever the order of the extracted instances changes, because a seed's draws follow that order, so the rows of different layouts are not the same 40 parts. On the layout before the trim row's dummies and the mends of the load band and bias taps, the drift row read 4.85% at ff_hot in CI runs of the earlier branch named above, whose commits are not in the repository (indicative).
+Against the extracted cell of commit 0dec69f, which had the feedthrough trim and an output trim that did not track temperature, the drift row fell from 4.76% to 3.53% at ss_hot and from 5.007% to 3.43% at ff_hot (TR4 in doc/design_review.rst), and the tt row from 2.87% to 2.57%. The cold corners moved from 3.39% to 3.13% (ss_cold) and from 2.94% to 3.29% (ff_cold), where the unit now over-tracks (DT3). The feedthrough trim took the tt feedthrough from 0.0137 (commit 5b156ec, no feedthrough trim) to 0.00333. The mismatch rows draw new samples whenever the order of the extracted instances changes, because a seed's draws follow that order, so the rows of different layouts are not the same 40 parts.
 
 ## Faults
 
-Each [[fault]] of `signoff/gilbert.toml` is a patch in `tests/faults`, which signoff applies to a copy of the project. It then runs the fault's command, which must print what the fault says, or rebuilds the copy and runs the row that the fault names, which must fail. The figures come from the signoff step of the CI run of commit 5b156ec, which caught all four.
+Each [[fault]] of `signoff/gilbert.toml` is a patch in `tests/faults`, which signoff applies to a copy of the project. It then runs the fault's command, which must print what the fault says, or rebuilds the copy and runs the row that the fault names, which must fail. The figures come from the signoff run named in "Measured rows", which caught all five.
 
 | fault | what the patch does | row | figure on the faulted copy | limit | caught |
 |---|---|---|---|---|---|
 | table_wrong_axis | the circuit solver reads the tables' VDS and VSB axes swapped | `make proof` | exit 2 with PROOF FAIL | PROOF FAIL | yes |
-| quad_switch_0p6 | quad switch M1 at 0.6 of its width (144 um for 240 um) | lo_feedthrough | 0.0797 at mean + 3 sigma, mean 0.0650 | at most 0.0316 | yes |
-| tail_open | the generator leaves out the drain risers of the tail M7, so the TAIL net is open | lvs | 30 PMOS in the layout against 10 in the schematic (parallel ones as one), 46 nets against 25 | a match | yes |
-| poly_spacing | the gate strap of the first dummy of the quad's bottom row is drawn 0.95 um longer on GatPoly alone, 0.13 um from its neighbour's strap | drc | Gat.b (0.18 um), 3 markers at that one gap, in the CI run of commit 4b76cd1 | no violation | yes |
+| quad_switch_0p6 | quad switch M1 at 0.6 of its width (144 um for 240 um) | lo_feedthrough | 0.0421 at mean + 3 sigma, mean 0.0313 | at most 0.0316 | yes |
+| quad_switch_0p6_ff_hot | the same patch | lo_feedthrough_ff_hot | 0.1211 at mean + 3 sigma, mean 0.1045 | at most 0.0316 | yes |
+| tail_open | the generator leaves out the drain risers of the tail M7, so the TAIL net is open | lvs | 31 PMOS in the layout against 16 in the schematic (parallel ones as one), 54 nets against 38 | a match | yes |
+| poly_spacing | the gate strap of the first dummy of the quad's bottom row is drawn 0.95 um longer on GatPoly alone, 0.13 um from its neighbour's strap | drc | Gat.b (0.18 um), 3 markers at that one gap | no violation | yes |
 
-The quad-width fault sets M1 of the quad to 0.6 of its width in the written sizing.json, so the netlist and the layout both change and the sizing step's checks are not asked. The arrays draw M1's units at their own 6 um finger width. The faulted quad is unbalanced in every sample, so mostly the mean moves, from 0.0045 to 0.0650, while sigma grows from 0.0031 to 0.0049. Mean minus 3 sigma, 0.0503, is above the limit as well. With wire resistance (the "rc" run of "Measured rows") the faulted copy reads 0.0813, and the other three faults are caught as well. Until commit cb8b180 the poly_spacing patch moved the whole dummy, which overlapped its neighbour's active area, shorted VSS to IFN and fired Cnt.j (58 markers in the CI run of commit 5b156ec) rather than a poly space rule (RV4 in doc/design_review.rst).
+The quad-width fault sets M1 of the quad to 0.6 of its width in the written sizing.json, so the netlist and the layout both change and the sizing step's checks are not asked. The arrays draw M1's units at their own 6 um finger width. The faulted quad is unbalanced in every sample, and most of that imbalance is static, so the feedthrough trim, calibrated on the faulty part, removes most of it at tt (DR15). Before the feedthrough trim the faulted copy read 0.0797 at mean + 3 sigma with a mean of 0.0650 (CI run of commit 5b156ec). With the trim it reads 0.0421 with a mean of 0.0313, so the tt entry is caught by its spread alone, and the mean lies under the limit. The ff_hot entry holds the code found at 27 C, and the fault's imbalance grows from 27 C to 125 C, so it reads 0.1211 with every sample over the limit. Until commit cb8b180 the poly_spacing patch moved the whole dummy, which overlapped its neighbour's active area, shorted VSS to IFN and fired Cnt.j (58 markers in the CI run of commit 5b156ec) rather than a poly space rule (RV4 in doc/design_review.rst).
 
 ## Crossings
 
@@ -441,10 +449,11 @@ The lowest conversion gain of all runs is 3.00 dB at ss, 125 C, 1.08 V with low-
 
 ## Open items
 
-- dc_transfer_error_mc_drift is met with the least margin of all rows, 4.61% at ff_hot against 5% ("c", CI run of commit 5b156ec) and 4.45% at ss_hot with wire resistance, because the offset that the trim cancels at 27 C moves with temperature (TR4). `benches/gilbert/trim_codes.py` studies the tt code held at the hot corners, a case that no part sees, outside CI.
-- CI judges the cell extracted with capacitance only. With wire resistance one mix run takes 5.7 times as long and one ft run 9.8 times (commit 5b156ec, "Extraction with wire resistance"), and the whole signoff run took 5426 s on six cores, so it does not fit the CI time on two cores (PX5 in doc/design_review.rst). It runs outside CI with `signoff run signoff/gilbert.toml -D parasitics=rc`, and it ended SIGNOFF PASS at commit ec03e17.
-- The output nets leave an offset of -0.19 mV with wire resistance, which doubles the nominal dc error at ff_hot and is not mended (PX3).
-- The stretch rows for feedthrough (0.0137 against 0.0056), area (59,933 um2 against 10,000 um2) and the untrimmed dc error (7.92% against 5%) are missed. One mix run takes more than the 20 s budgeted per run (DR6).
-- The matched layout misses its density targets: the box is 5.20 times the gate area against 2.2, with an aspect of 2.62 against 2 ("Layout").
+- The drift rows now keep at least 1.47% of margin (3.53% at ss_hot against 5%). The cold corners set the trim's degeneration, because its unit follows the supply as well as the temperature (DT3 in doc/design_review.rst).
+- CI judges the cell extracted with capacitance only. With wire resistance one mix run takes 5.7 times as long and one ft run 9.8 times (commit 5b156ec, "Extraction with wire resistance"), and the whole signoff run took 5426 s on six cores at commit ec03e17, so it does not fit the CI time on two cores (PX5 in doc/design_review.rst). No "rc" run has been made of the layout of this commit.
+- The output nets left an offset of -0.19 mV with wire resistance on the layout of commit ec03e17, which doubled the nominal dc error at ff_hot and is not mended (PX3).
+- The stretch rows for feedthrough at ff_hot (0.00749 against 0.0056), area (61,791 um2 against 10,000 um2) and the untrimmed dc error (7.76% against 5%) are missed. The feedthrough stretch row at tt is met (0.00333). One mix run takes more than the 20 s budgeted per run (DR6).
+- The matched layout misses its density targets: the box is 5.12 times the gate area against 2.2, with an aspect of 2.70 against 2 ("Layout").
 - The benches' initial guesses are written in their shared template, not taken from sizing.json, because the dc figure moves with them by about 5% of itself at the default tolerance (RP1 in doc/design_review.rst).
-- The optional second DAC on the folded nodes SA and SB, which would null the RF side's imbalance and lower the feedthrough, is not built.
+- The feedthrough DAC's unit still copies the bias branch, so 20 to 34% of dI returns at the extreme corners (DR18), and the reach scan does not carry that residual.
+- The budget's dc drift figure over-reads the cold corners (DT1).

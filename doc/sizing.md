@@ -50,6 +50,19 @@ The budget sums magnitudes as if every term met its worst sign at one grid corne
 
 `tests/test_budget.py` holds each term against a Monte Carlo with the kit's mismatch on one device group alone (40 samples at tt): the quad's output and X offsets, the loads' output offset, the RF pair's and the sinks' Y offsets, each within 0.7 to 1.4 of the sampled sigma. It also holds the quad's output term against the hand formula I_pair sigma(Va - Vb) / (gm_rf (50 mV)^2), with a factor between 1 and 1.5 for a quad near weak inversion.
 
+### Drift of the held output code
+
+A part keeps the output code that it was calibrated with at 27 C and 1.2 V, so the budget also carries the output offset that returns at each extreme corner (`design.dc_drift` in sizing.json, `dc_drift` in glamix/sizing/gilbert.py). Each mismatch term of the quad (threshold, mobility, length, width) reaches the output through the pair's gm, and the loads' term as dR/R times the pair current. Each is one draw that a sample keeps, found at the calibration point and at the corner. The held code cancels the calibration offset scaled by the DAC's unit current at the corner over that at calibration, which ngspice gives from the DAC as sized, and half a step, taken as uniform, is added. The residual then replaces the fixed half step in the budget's fold. Its figures are recorded and logged, and nothing is refused on them.
+
+| corner | unit ratio | offset left | residual, % of full scale | dc error, mean + 3 sigma |
+|---|---|---|---|---|
+| ss_hot | 0.805 | 17% | 0.79 | 4.37% |
+| ss_cold | 1.088 | 15% | 0.41 | 5.14% |
+| ff_cold | 1.259 | 17% | 0.37 | 4.17% |
+| ff_hot | 0.874 | 18% | 0.71 | 3.96% |
+
+Before the trim's degeneration the same budget gave a residual slope of -0.22 at ff_hot, against -0.21 in a 40-sample Monte Carlo of the schematic and -0.26 on the extracted cell, and 5.18% at ff_hot against 4.42% (schematic) and 5.007% (extracted). The physics of the drift thus agrees. The fold does not at the cold corners, where it reads above every measurement (5.59% at ss_cold against 3.27% on the schematic and 3.39% extracted, before the degeneration). The fold assumes that every term peaks at one grid corner with its worst sign, while the held code's quad residual and the compression term come from one draw of the quad and cancel at the edges of the grid when the quad's gm rises cold. A grid model that keeps each draw's sign landed within about 12% of the extracted figures at every corner, in a study outside the repository. The fold is kept, and its cold figures are read as an upper bound.
+
 ## Monte Carlo step
 
 `glamix size` ends with 40 samples (seeds 1 to 40) of the schematic at tt and at ff_hot, with the kit's mismatch sections of cornerMOSlv.lib, cornerRES.lib and cornerCAP.lib. Every finger is its own instance, as in the extracted netlist, so the length and width terms average over the fingers as they do at signoff. Each sample is one ngspice run with two dc sweeps: the static LO states (LO -0.2, 0 and +0.2 V by RF -50, 0 and +50 mV, which hold the output at zero input) and the 11 x 11 grid of the dc bench. Sweeps carry each solution to the next point. With an operating point per state instead, the sizing step took 385.7 s in the CI run of commit 55d5b4c, against 217.1 s with the sweeps in the CI run of 4e75847 (`.ci/run` on two cores; the first run shared the machine with other work). From them come the dc error as the bench computes it, the same error after an ideal removal of the output at zero input (named so wherever it is printed), the X, Y and output offsets of a least-squares fit, and the static feedthrough |O+ - O-| / (G A), which is 2 Vos/A for an RF-input offset. The sample with the largest static feedthrough at each corner is then run through the mix bench deck itself, which confirms the static figure.
@@ -104,17 +117,20 @@ All figures are mean + 3 sigma unless named sigma. The transient of the worst sa
 
 ## Trim DAC
 
-When the sizing needs a trim, `glamix size` ends by sizing the DAC from section [trim] of targets.toml (`glamix/sizing/trim.py`). The designer gives the unit device (2/8 um), the number of diode units (6), the reference PMOS's width (3.7 um, at MB3's length) and the switches (2/0.13 um). Each of these is one finger. Glamix runs one ngspice operating point at tt of the bias branch (MB1 to MB3 on the 20 uA reference) and the DAC as drawn, at full code with TSIGN high and IFP and IFN held at the predicted V(IFP) of 0.949 V. The reference current is MTR's, and the unit current is the largest bit's current per unit, whose drain sits lowest (0.59 V at tt). The first run has one bit, and the run is repeated with the bits that its unit current asks for until they settle. Glamix takes the fewest bits whose full code reaches the range in sizing.json. The sizing is refused if one step is 1% of the tt full scale or more, if more than 8 bits are needed, or if the supply target is passed with the DAC at its standing current.
+When the sizing needs a trim, `glamix size` ends by sizing the DAC from section [trim] of targets.toml (`glamix/sizing/trim.py`). The designer gives the unit device (2/8 um), the number of diode units (6), the reference PMOS's width (1.3 um, at MB3's length), the switches (2/0.13 um) and the width of the degeneration rppd (0.5 um). Each of these is one finger. Glamix first picks the rppd's length so that the unit follows the output offset over temperature (doc/gilbert.md, "Temperature tracking"). For each extreme corner it runs the bias branch (MB1 to MB3 on the 20 uA reference) and the DAC as drawn at the corner and at its calibration point (the corner's process at 27 C and 1.2 V), with IFP and IFN held at the tables' V(IFP) there, and takes the ratio of the unit currents. The offset's own ratio is the tt budget's quad and load terms, the first following the quad's gm and the second its current. A golden-section search on the logarithm of the length, between 2 and 400 um, takes the length whose worst corner misses least, in ten steps. A length whose search ends at either end of that range is refused.
+
+Then Glamix runs one ngspice operating point at tt of the bias branch and the DAC, at full code with TSIGN high and IFP and IFN held at the predicted V(IFP) of 0.952 V. The reference current is MTR's, and the unit current is the largest bit's current per unit, whose drain sits lowest (0.60 V at tt). The first run has one bit, and the run is repeated with the bits that its unit current asks for until they settle. Glamix takes the fewest bits whose full code reaches the range in sizing.json. The sizing is refused if one step is 1% of the tt full scale or more, if more than 8 bits are needed, or if the supply target is passed with the DAC at its standing current.
 
 | figure | value |
 |---|---|
-| reference current (MTR) | 4.22 uA |
-| unit current | 0.752 uA |
-| bits | 4, full code 11.3 uA against 8.83 uA wanted |
-| step at tt | 0.905% of the 83.1 uA full scale |
-| DAC supply | 15.5 uA at full code, 1.4191 mA predicted at ff_hot against 1.42 mA |
+| degeneration rppd (RTS) | 0.5 x 60.46 um |
+| reference current (MTR) | 1.60 uA |
+| unit current | 0.698 uA |
+| bits | 4, full code 10.5 uA against 8.74 uA wanted |
+| step at tt | 0.848% of the 82.4 uA full scale |
+| DAC supply | 12.1 uA at full code, with the feedthrough trim's 6.0 uA 1.4016 mA predicted at ff_hot against 1.42 mA |
 
-These are the predictions in designs/gilbert/sizing.json. At commit 5b156ec `make size` writes that file again byte for byte (the size step of the CI run of that commit), and the netlist, schematic and bench decks that `make netlist` draws from it equal the committed ones. At code zero the DAC draws more than at full code (doc/gilbert.md, "Output-offset trim"), and the step at the outputs is smaller ("Bits" there).
+These are the predictions in designs/gilbert/sizing.json. `make size` writes that file again byte for byte in every CI run (signoff's rebuilt check), and the netlist, schematic and bench decks that `make netlist` draws from it equal the committed ones. At code zero the DAC draws more than at full code (doc/gilbert.md, "Output-offset trim"), and the step at the outputs is smaller ("Bits" there).
 
 The DAC was sized from the tables until then, which was wrong for its narrow fingers. A second simulation, the deck of `tests/test_trim_finger.py`, biases MTR and one unit as drawn and as one 10 um finger at the sizing's voltages (tt, 27 C, VSB = 0), and compares each drain current with the tables' ID/W times W:
 
