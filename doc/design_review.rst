@@ -102,7 +102,7 @@ Findings of the design review
      - high
      - The locked lo_feedthrough row read mix.lo_ft_ratio over 40 samples, and a fault with fails = "spec:lo_feedthrough" runs that row alone, so the mix bench would run 5 + 40 + 40 times, 57 to 85 CPU minutes.
      - The locked row reads ft.lo_ft_ratio, defined so that the ft figure errs high. The budget allows 15 s per ft run with its trim search. Extraction with "rc" waits until one mix and one ft run are timed with it.
-     - ``make bench-time`` times one ft and one mix run on the extracted netlist in one invocation. At commit 5b156ec ``python3 benches/gilbert/bench_time.py`` on the "c" netlist printed 10.1 s for the ft run and 52.7 s for the mix run, a ratio of 0.191, inside the budget of 15 s (``doc/gilbert.md``, "Extraction with wire resistance"). Every signoff run judges lo_feedthrough, lo_feedthrough_ff_hot and their stretch twins on the ft bench, and the fault quad_switch_0p6 runs the ft bench alone.
+     - ``make bench-time`` times one ft and one mix run on the extracted netlist in one invocation. At commit 5b156ec ``python3 benches/gilbert/bench_time.py`` on the "c" netlist printed 10.1 s for the ft run and 52.7 s for the mix run, a ratio of 0.191, inside the budget of 15 s (``doc/gilbert.md``, "Extraction with wire resistance"). Every signoff run judges lo_feedthrough, lo_feedthrough_ff_hot and their stretch twins on the ft bench, and the fault quad_switch_0p6 runs the ft bench alone. With both trims the ft run also finds the feedthrough code and measures the dc grid that the dc bench measured before, so one ft run now stands for one ft and one dc run: at commit 9e8debc ``python3 benches/gilbert/bench_time.py --out DIR`` on the "c" netlist printed 16.4 s for the ft run and 52.1 s for the mix run (one core, with a CI run on two other cores), over the 15 s budget.
    * - DR14
      - The layout is not matched, is mostly empty and is extracted without wire resistance
      - high
@@ -126,7 +126,7 @@ Findings of the design review
      - medium
      - A sink offset nulled at 27 C and held leaves 34% of the untrimmed figure at ff_hot.
      - The budget carries that residual at every extreme corner (``design.ft_drift`` in sizing.json, 20 to 34% of dI left), and the rows lo_feedthrough_ss_hot, lo_feedthrough_ss_cold and lo_feedthrough_ff_cold stand beside lo_feedthrough_ff_hot. The unit of the feedthrough DAC still copies the bias branch. The reach scan does not carry the residual yet.
-     - Partly. The four drift rows read 0.00736 (ss_hot), 0.00236 (ss_cold), 0.00221 (ff_cold) and 0.00749 (ff_hot) at mean + 3 sigma against 0.0316, and the stretch twin at ff_hot, 0.00749 against 0.0056, is missed and listed in ``signoff/pending`` (the run named in DR17). The budget's 0.0053 at both hot corners reads about 30% under these. The reach scan, which issue 26 takes up for the least area, is not covered.
+     - Partly. The four drift rows read 0.00736 (ss_hot), 0.00236 (ss_cold), 0.00221 (ff_cold) and 0.00749 (ff_hot) at mean + 3 sigma against 0.0316, and the stretch twin at ff_hot, 0.00749 against 0.0056, is missed and listed in ``signoff/pending`` (the run named in DR17). The budget's 0.0053 at both hot corners reads about 30% under these. A trial of the output trim's remedy on the feedthrough DAC, an rppd of 0.5 x 84 um under its diode units with the DAC otherwise unchanged (so with a unit about 2.4 times too large for the step), read 0.00493 at ff_hot and 0.00485 at ss_hot against 0.00602 and 0.00620 without it, in 40-sample runs of the ft bench on the schematic outside the repository. That 20% would not bring the extracted 0.00749 under 0.0056, so it was not built. The reach scan, which issue 26 takes up for the least area, is not covered.
 
 Cases of the second review
 --------------------------
@@ -526,3 +526,9 @@ These were found while the feedthrough trim was built and the output trim was ma
      - From the calibration point to the cold corners the unit ratio reads 1.093 at ss_cold (1.08 V) and 1.259 at ff_cold (1.32 V), against offset ratios of 1.205 and 1.148 (``designs/gilbert/sizing.json``). The reference current that MTR copies moves with the supply, and the degeneration multiplies that move. With an ideal reference at a fixed drain the ratios agreed within 1% from ss to ff (a study outside the repository).
      - None. The length search balances the worst corners, so the cold corners miss by 0.11 each way and the hot corners by 0.03 to 0.05, against 0.15 to 0.21 at every corner for a unit that does not track. A reference that does not follow the supply would let the hot corners track more closely.
      - The tracking record in sizing.json and row dc_transfer_error_mc_drift: ff_cold now reads 3.29% against 2.94% before the degeneration, the only corner that rose.
+   * - DT4
+     - With both codes held at ff_hot the ft bench reads lower than the mix bench
+     - medium
+     - The locked row reads the ft bench on the ground that its figure errs high (DR16), and at tt without the feedthrough trim it did (3.2% nominal, 0.4% on sample 37). With both codes of 27 C held at ff_hot on the extracted cell, sample 28, the worst of the 40 there (output code -1, feedthrough code -6), reads 0.00583 on the ft bench against 0.00630 on the mix bench, 7.5% low. On the layout of commit 0dec69f sample 8 read 0.00349 against 0.00381, 8.6% low, with the ft bench's LO line at 0.269 mV against 0.289 mV and its full-scale IF 1.7% higher. A likely cause, not yet shown, is that once the trim has taken the static dI away, what is left is near the size of what the RF tone itself moves in the mix bench, which the ft bench, with its RF input at the common mode, does not see. The tt samples sit at that floor as well (sample 37: 0.00178 against 0.00196).
+     - None yet. The binding rows keep a factor of four (0.00749 against 0.0316 at ff_hot), so a 10% low reading does not change a verdict there. The stretch row at ff_hot is missed on either bench.
+     - ``tests/test_ft_bench.py``, samples 8 and 28 at ff_hot and samples 37 and 34 and the nominal cell at tt, each a listed miss against its 5% or 10% bound.

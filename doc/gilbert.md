@@ -380,7 +380,7 @@ Figures below come from runs outside CI at commit 5b156ec on the netlist of `mak
 
 Every halving moved the nominal ratio by less than 2% and that of seed 37 by at most 0.11%, inside the 2% rule from the first pair on. The run does not get faster above 400 ps, because the LO edges of 0.2 ns set the step there, so the bench keeps the mix bench's 400 ps, which agrees with 200 ps within 1.06% nominal and 0.11% on seed 37. Settling for 10, 20 or 60 ns before the record gave 0.011774, 0.011774 and 0.011773 on seed 37 (`--start 400p --steps 1 --settle`), so the bench settles for 20 ns.
 
-On the layout before the matched arrays, the ft bench read 0.0010751 nominal at tt against the mix bench's 0.0010765, and 0.017723 on seed 34, then the worst tt sample, against 0.017205 (3.0% higher, half of it from the IF and half from the LO line, which the RF tone moves). Those runs were made at commit dd9c16f of the earlier branch, which is not in the repository, so these figures are indicative. On the extracted cell of commit 0d89325 (`python3 -m pytest tests/test_ft_bench.py -k extracted`) the ft bench reads 0.0001651 nominal against 0.0001600 (3.2% higher), 0.011774 on seed 37 against 0.011731 (0.4% higher) and 0.003457 on seed 34 against 0.003225 (7.2% higher). The trim DAC's two dummy units changed the order of the extracted instances and with it every seed's draws, so seed 37 is now the tt sample with the largest feedthrough (`signoff sim signoff/gilbert.toml ft --corner tt --samples 40`). `tests/test_ft_bench.py` runs both benches on the three cases in every CI run and holds them within 10% nominal and 5% on seed 37. Seed 34 stays in as a listed miss. At commit 5b156ec `python3 benches/gilbert/bench_time.py` on the "c" netlist printed 10.1 s for one ft run and 52.7 s for one mix run, a ratio of 0.191, against the 15 s budgeted per ft run ("Extraction with wire resistance" gives the run).
+On the layout before the matched arrays, the ft bench read 0.0010751 nominal at tt against the mix bench's 0.0010765, and 0.017723 on seed 34, then the worst tt sample, against 0.017205 (3.0% higher, half of it from the IF and half from the LO line, which the RF tone moves). Those runs were made at commit dd9c16f of the earlier branch, which is not in the repository, so these figures are indicative. On the extracted cell of commit 0d89325 (`python3 -m pytest tests/test_ft_bench.py -k extracted`) the ft bench reads 0.0001651 nominal against 0.0001600 (3.2% higher), 0.011774 on seed 37 against 0.011731 (0.4% higher) and 0.003457 on seed 34 against 0.003225 (7.2% higher). The trim DAC's two dummy units changed the order of the extracted instances and with it every seed's draws, so seed 37 is now the tt sample with the largest feedthrough (`signoff sim signoff/gilbert.toml ft --corner tt --samples 40`). `tests/test_ft_bench.py` runs both benches on the three cases in every CI run and holds them within 10% nominal and 5% on seeds 37 and 34. With both trims in place all three are listed misses: the nominal cell reads 0.000242 against 0.000385, seed 37 0.00178 against 0.00196 and seed 34 0.00162 against 0.00130 (the extracted cell of commit 9e8debc), each far under the stretch row, where the two benches differ by 1.4e-4 to 3.2e-4 in absolute terms. The same test holds two samples at ff_hot with both codes of 27 C held, sample 8 and sample 28, the worst there. Sample 8 finds feedthrough code 0 on this layout, and sample 28 reads 0.00583 against 0.00630, 7.5% low, so both are listed misses as well (DT4 in doc/design_review.rst). At commit 5b156ec `python3 benches/gilbert/bench_time.py` on the "c" netlist printed 10.1 s for one ft run and 52.7 s for one mix run, a ratio of 0.191, against the 15 s budgeted per ft run ("Extraction with wire resistance" gives the run).
 
 The pd bench first holds both inputs at +/-0.2 V differential in the four sign combinations. I0 Rc is half the difference between the mean output of the two like-sign states and that of the two unlike-sign states. Five transients then drive both inputs with 100 MHz squares of 0.4 V peak-to-peak differential, with the RF delayed by pi/4 to 3pi/4. Each settles for 5 ns from its operating point and is averaged over the next whole period (a 50 ns settling moved kpd_ratio by at most 0.24%). Two inputs in phase hold a like-sign state, so the average of IFP - IFN falls with phase. Kpd is minus the least-squares slope, and kpd_ratio is Kpd over 2 |I0 Rc| / pi. With the magnitude in the denominator a swapped output reads -1 and fails the row. The characteristic is shifted by 21 to 32 degrees of RF lag (0.6 to 0.9 ns), so the 90 degree average is -0.13 to -0.15 V instead of zero. We have not yet traced the delay.
 
