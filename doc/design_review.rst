@@ -511,7 +511,7 @@ These were found while the feedthrough trim was built and the output trim was ma
    * - DT1
      - The budget's drift figure over-reads the cold corners
      - low
-     - ``design.dc_drift`` of ``glamix size`` gave 5.59% at ss_cold and 4.08% at ff_cold for the sizing of commit 0dec69f, against 3.27% and 2.71% in a 40-sample Monte Carlo of the schematic with the ft bench and 3.39% and 2.94% on the extracted cell. The hot corners and the slope of the offset left agree (``doc/sizing.md``, "Drift of the held output code"). The fold adds every term at its worst sign, while the held code's quad residual and the compression term come from one draw and cancel at the grid's edges when the quad's gm rises cold. A study outside the repository that placed the budget's sigmas on the 11 x 11 grid with each draw's sign kept came within about 12% of the extracted figures at every corner.
+     - Before the degeneration, ``glamix size`` of the working tree on the targets of commit 0dec69f (its output equal to that commit's sizing.json apart from ``design.dc_drift``) gave 5.59% at ss_cold and 4.08% at ff_cold, against 3.27% and 2.71% in 40-sample runs of the ft bench on the schematic outside the repository (seeds 1 to 40) and 3.39% and 2.94% on the extracted cell (the signoff run of commit 0dec69f). The hot corners and the slope of the offset left agree (``doc/sizing.md``, "Drift of the output code from 27 C"). The fold adds every term at its worst sign, while the held code's quad residual and the compression term come from one draw and cancel at the grid's edges when the quad's gm rises cold. A study outside the repository that placed the budget's sigmas on the 11 x 11 grid with each draw's sign kept came within about 12% of the extracted figures at every corner.
      - None. The figure is recorded and logged, nothing is refused on it, and the signoff rows judge the drift.
      - ``tests/test_dc_drift.py`` holds the drift terms, a hand case and the committed sizing's four corners. The over-read itself has no test.
    * - DT2

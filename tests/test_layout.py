@@ -197,11 +197,7 @@ def test_two_odd_unit_groups_cannot_fold():
         gilbert.folded_orders(plan, units)
 
 
-def test_sizing_without_feedthrough_trim_draws(tmp_path):
-    sizing = json.loads(SIZING.read_text())
-    sizing["devices"] = {name: device for name, device in sizing["devices"].items() if device["role"] != "ft_trim"}
-    del sizing["ft_trim"]
-    sizing["ports"] = netlist.ports_of(sizing)
+def draws_every_transistor(tmp_path, sizing):
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps(sizing))
     out = tmp_path / "gilbert.gds"
@@ -210,6 +206,14 @@ def test_sizing_without_feedthrough_trim_draws(tmp_path):
     drawn = db.Layout()
     drawn.read(str(out))
     assert Counter(transistors(drawn)) == wanted_transistors(sizing)
+
+
+def test_sizing_without_feedthrough_trim_draws(tmp_path):
+    sizing = json.loads(SIZING.read_text())
+    sizing["devices"] = {name: device for name, device in sizing["devices"].items() if device["role"] != "ft_trim"}
+    del sizing["ft_trim"]
+    sizing["ports"] = netlist.ports_of(sizing)
+    draws_every_transistor(tmp_path, sizing)
 
 
 @pytest.mark.parametrize("height, bar", [(1.64, 0.6), (1.635, 0.31), (0.96, 0.31)])
@@ -267,15 +271,7 @@ def resized_trim(bits, dump_w=None):
 
 @pytest.mark.parametrize("bits, dump_w", [(3, None), (5, None), (4, 6.0)])
 def test_other_trim_sizes_draw(tmp_path, bits, dump_w):
-    sizing = resized_trim(bits, dump_w)
-    path = tmp_path / "sizing.json"
-    path.write_text(json.dumps(sizing))
-    out = tmp_path / "gilbert.gds"
-    done = draw(path, out)
-    assert done.returncode == 0, done.stderr + done.stdout
-    drawn = db.Layout()
-    drawn.read(str(out))
-    assert Counter(transistors(drawn)) == wanted_transistors(sizing)
+    draws_every_transistor(tmp_path, resized_trim(bits, dump_w))
 
 
 def test_loads_equal_sizing(layout):

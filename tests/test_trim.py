@@ -358,9 +358,14 @@ def sizing_and_circuit(tmp_path_factory):
     targets = gilbert.load_targets(TARGETS)
     typical = next(corner for corner in gilbert.corners_from_limits(LIMITS) if corner.name == "tt")
     circuit = gilbert.Circuit(sizing["devices"], Tables(BUILT), typical, targets["i_reference"])
-    # The committed degeneration length, so that each case runs one size and not the search
-    wanted = dict(targets["trim"], degeneration_l_um=json.loads(SIZING.read_text())["trim"]["degeneration_l_um"])
-    return sizing, circuit, wanted, tmp_path_factory.mktemp("dac")
+    return sizing, circuit, targets["trim"], tmp_path_factory.mktemp("dac")
+
+
+@pytest.fixture
+def committed_length(monkeypatch):
+    """The degeneration search answers with the committed length, so that a case sizes the DAC once."""
+    record = json.loads(SIZING.read_text())["trim"]
+    monkeypatch.setattr(trim, "degeneration", lambda *arguments: (record["degeneration_l_um"], record["tracking"]))
 
 
 def test_committed_dac_equals_a_fresh_sizing(sizing_and_circuit):
@@ -370,7 +375,7 @@ def test_committed_dac_equals_a_fresh_sizing(sizing_and_circuit):
     tables = Tables(BUILT)
     circuits = {corner.name: gilbert.Circuit(sizing["devices"], tables, corner, targets["i_reference"])
                 for corner in gilbert.corners_from_limits(LIMITS)}
-    tracking = gilbert.quad_tracking(sizing, tables, circuits, targets)
+    tracking = gilbert.quad_tracking(sizing, gilbert.extreme_points(sizing, tables, circuits, targets))
     fresh = trim.add_trim(copy.deepcopy(sizing), targets["trim"], 1.0, circuit, work, tracking)
     committed = json.loads(SIZING.read_text())
     assert fresh["trim"] == committed["trim"]
@@ -379,7 +384,7 @@ def test_committed_dac_equals_a_fresh_sizing(sizing_and_circuit):
         {name: device for name, device in committed["devices"].items() if device["role"] == "trim"}
 
 
-def test_step_just_over_its_target_is_refused(sizing_and_circuit):
+def test_step_just_over_its_target_is_refused(sizing_and_circuit, committed_length):
     sizing, circuit, wanted, work = sizing_and_circuit
     record, _ = trim.size_trim(sizing, wanted, 1.0, circuit, work)
     with pytest.raises(SizingRefused, match="trim step"):
@@ -387,7 +392,7 @@ def test_step_just_over_its_target_is_refused(sizing_and_circuit):
     trim.size_trim(sizing, wanted, record["step_pct_tt"] * 1.001, circuit, work)
 
 
-def test_supply_just_over_its_target_is_refused(sizing_and_circuit):
+def test_supply_just_over_its_target_is_refused(sizing_and_circuit, committed_length):
     sizing, circuit, wanted, work = sizing_and_circuit
     worst = max(sizing["design"]["supply_ma"].values())
     record, _ = trim.size_trim(sizing, wanted, 1.0, circuit, work)
@@ -410,7 +415,7 @@ def test_range_just_past_the_full_code_takes_another_bit():
         trim.bits_for(8.0, 0.0)
 
 
-def test_range_past_the_most_bits_is_refused(sizing_and_circuit):
+def test_range_past_the_most_bits_is_refused(sizing_and_circuit, committed_length):
     sizing, circuit, wanted, work = sizing_and_circuit
     wide = copy.deepcopy(sizing)
     wide["design"]["trim"]["range_ua"] = 1e3

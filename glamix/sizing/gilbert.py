@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 from scipy.optimize import brentq
 
-from glamix import budget, kit, montecarlo, netlist, passives, spice
+from glamix import budget, kit, montecarlo, netlist, passives
 from glamix.files import read_toml
 from glamix.sizing import design, trim
 from glamix.sizing.errors import SizingRefused, TargetError
@@ -459,23 +459,37 @@ def size(targets_path, tables_folder="build/tables", limits_path=None, targets=N
                             "corners": by_corner})
     if wanted is not None:
         sizing["design"] = design.check(sizing, circuits, tables, wanted, work, jobs, log)
+        points = extreme_points(sizing, tables, circuits, targets)
         if sizing["design"]["trim"]["needed"]:
             if targets["trim"] is None:
                 raise TargetError(f"{targets_path}: the sizing needs an output-offset trim, and section [trim] "
                                   f"is missing")
-            tracking = quad_tracking(sizing, tables, circuits, targets) \
-                if "degeneration_w_um" in targets["trim"] else None
+            tracking = quad_tracking(sizing, points) if "degeneration_w_um" in targets["trim"] else None
             sizing = trim.add_trim(sizing, targets["trim"], wanted["trim_step_pct"], circuits["tt"], work, tracking)
-            sizing["design"]["dc_drift"] = dc_drift(sizing, tables, circuits, targets, work, jobs, log)
+            sizing["design"]["dc_drift"] = dc_drift(sizing, tables, points, work, jobs, log)
         if targets["ft_trim"] is not None:
             if wanted["ft_trim_step_ratio"] is None:
                 raise TargetError(f"{targets_path}: section [ft_trim] needs ft_trim_step_ratio in [design]")
             sizing = trim.add_ft_trim(sizing, targets["ft_trim"], circuits["tt"], work)
-            sizing["design"]["ft_drift"] = ft_drift(sizing, tables, circuits, targets, work, log)
+            sizing["design"]["ft_drift"] = ft_drift(sizing, tables, points, work, log)
     return sizing
 
 
-def quad_tracking(sizing, tables, circuits, targets):
+def extreme_points(sizing, tables, circuits, targets):
+    """Each extreme corner's circuit and its calibration circuit (the corner's process at 27 C and 1.2 V), each
+    with its balanced nodes and operating point."""
+    bias, found = sizing["bias"], {}
+    for name, circuit in circuits.items():
+        if name == "tt":
+            continue
+        found[name] = {}
+        for label, here in (("calibration", calibration_circuit(circuit, tables, targets)), ("corner", circuit)):
+            nodes = here.solve(bias["v_locm"], bias["v_rfcm"])
+            found[name][label] = (here, nodes, here.operating_point(nodes))
+    return found
+
+
+def quad_tracking(sizing, points):
     """How the output offset moves from the calibration point to each extreme corner, with both points.
 
     The quad's share of the offset follows its gm and the loads' share their
@@ -483,82 +497,64 @@ def quad_tracking(sizing, tables, circuits, targets):
     the tt budget. The output trim's unit is made to follow it.
     """
     terms = sizing["design"]["budget"]["tt"]["terms_pct"]
-    bias, found = sizing["bias"], {}
-    for name, circuit in circuits.items():
-        if name == "tt":
-            continue
-        entry = {}
-        for label, here in (("calibration", calibration_circuit(circuit, tables, targets)), ("corner", circuit)):
-            nodes = here.solve(bias["v_locm"], bias["v_rfcm"])
-            entry[label] = (here, nodes["IFP"])
-            entry[label + "_quad"] = here.operating_point(nodes)["M1"]
-        gm_ratio = entry["corner_quad"]["gm"] / entry["calibration_quad"]["gm"]
-        current_ratio = entry["corner_quad"]["id"] / entry["calibration_quad"]["id"]
-        entry["gm_ratio"] = gm_ratio
-        entry["offset_ratio"] = trim.offset_ratio(terms["quad_output"], terms["load_output"], gm_ratio, current_ratio)
-        found[name] = entry
+    found = {}
+    for name, entry in points.items():
+        (held, held_nodes, held_point), (here, nodes, point) = entry["calibration"], entry["corner"]
+        gm_ratio = point["M1"]["gm"] / held_point["M1"]["gm"]
+        current_ratio = point["M1"]["id"] / held_point["M1"]["id"]
+        found[name] = {"calibration": (held, held_nodes["IFP"]), "corner": (here, nodes["IFP"]), "gm_ratio": gm_ratio,
+                       "offset_ratio": trim.offset_ratio(terms["quad_output"], terms["load_output"], gm_ratio,
+                                                         current_ratio)}
     return found
 
 
-def ft_drift(sizing, tables, circuits, targets, work, log=print):
+def ft_drift(sizing, tables, points, work, log=print):
     """The feedthrough left at each extreme corner with the code found on its process at 27 C and 1.2 V held."""
-    bias, record = sizing["bias"], sizing["ft_trim"]
     found = {}
-    for name, circuit in circuits.items():
-        if name == "tt":
-            continue
-        points = {}
-        for label, here in (("calibration", calibration_circuit(circuit, tables, targets)), ("corner", circuit)):
-            nodes = here.solve(bias["v_locm"], bias["v_rfcm"])
-            point = here.operating_point(nodes)
-            _, unit, _, _ = trim.dac_point(sizing, dict(targets["ft_trim"], diode_units=record["diode_units"]), here,
-                                           nodes["SA"], record["bits"], Path(work) / f"ft_drift_{name}_{label}",
-                                           trim.FEEDTHROUGH)
+    for name, entry in points.items():
+        held = {}
+        for label, (here, nodes, point) in entry.items():
+            unit = trim.unit_in(sizing, here, nodes["SA"], Path(work) / f"ft_drift_{name}_{label}", trim.FEEDTHROUGH)
             devices = {key: budget.device_at(sizing, point, key) for key in ("M5", "M8")}
-            points[label] = (budget.imbalance_terms(tables, here.corner, devices["M5"], devices["M8"]), unit,
-                             point["M5"]["gm"])
-        (held, unit_held, _), (terms, unit, gm_rf) = points["calibration"], points["corner"]
+            held[label] = (budget.imbalance_terms(tables, here.corner, devices["M5"], devices["M8"]), unit,
+                           point["M5"]["gm"])
+        (calibrated, unit_held, _), (terms, unit, gm_rf) = held["calibration"], held["corner"]
         quad_share = sizing["design"]["budget"].get(name, {}).get("quad_feedthrough_share", 0.0)
-        result = budget.drift_residual(held, terms, unit / unit_held, unit_held, gm_rf, quad_share)
+        result = budget.drift_residual(calibrated, terms, unit / unit_held, unit_held, gm_rf, quad_share)
         found[name] = {key: float(f"{value:.5g}") for key, value in result.items()}
         log(f"ft drift {name}: {result['residual_share'] * 100:.0f}% of dI left, lo_ft_ratio "
             f"{result['ratio_3sigma']:.4f} at mean + 3 sigma")
     return found
 
 
-def dc_drift(sizing, tables, circuits, targets, work, jobs=1, log=print):
+def dc_drift(sizing, tables, points, work, jobs=1, log=print):
     """The output offset left and the dc error at each extreme corner with the code found at 27 C and 1.2 V held."""
-    bias, record, recorded = sizing["bias"], sizing["trim"], sizing["design"]["budget"]
-    extreme = [name for name in circuits if name != "tt"]
+    recorded = sizing["design"]["budget"]
 
     # Nonlinearity and full scale of the corners that the design check left out
     seed = sizing["design"]["montecarlo"]["seeds"][0]
+    corners = {name: entry["corner"][0].corner for name, entry in points.items()}
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        runs = {name: pool.submit(montecarlo.run_static, sizing, circuits[name].corner, seed,
+        runs = {name: pool.submit(montecarlo.run_static, sizing, corner, seed,
                                   Path(work) / f"dc_drift_nominal_{name}", mismatched=())
-                for name in extreme if name not in recorded}
+                for name, corner in corners.items() if name not in recorded}
         nominals = {name: run.result() for name, run in runs.items()}
-    budgets = {name: budget.cell_budget(sizing, tables, circuits[name].corner, sizing["predicted"][name]["devices"],
+    budgets = {name: budget.cell_budget(sizing, tables, corners[name], sizing["predicted"][name]["devices"],
                                         nominal.error_pct, 0.0,
                                         nominal.full_scale / sizing["predicted"][name]["r_load_ohm"])
                for name, nominal in nominals.items()}
 
     load = sizing["devices"]["RLP"]
     found = {}
-    for name in extreme:
-        circuit = circuits[name]
-        points = {}
-        for label, here in (("calibration", calibration_circuit(circuit, tables, targets)), ("corner", circuit)):
-            nodes = here.solve(bias["v_locm"], bias["v_rfcm"])
-            quad = budget.device_at(sizing, here.operating_point(nodes), "M1")
-            folder = Path(work) / f"dc_drift_{name}_{label}"
-            run = spice.run(trim.deck(sizing["devices"], here.corner, here.reference, nodes["IFP"], record["bits"]),
-                            folder, raw=False)
-            _, unit, _, _ = trim.read_point(run.printed, record["bits"], folder)
-            points[label] = (budget.output_terms(tables, here.corner, quad, (load["w"], load["l"]), 2 * quad.current),
-                             unit)
-        (held, unit_held), (terms, unit) = points["calibration"], points["corner"]
-        result = budget.offset_drift(held, terms, unit / unit_held, unit_held, recorded.get(name) or budgets[name])
+    for name, entry in points.items():
+        held = {}
+        for label, (here, nodes, point) in entry.items():
+            quad = budget.device_at(sizing, point, "M1")
+            unit = trim.unit_in(sizing, here, nodes["IFP"], Path(work) / f"dc_drift_{name}_{label}")
+            held[label] = (budget.output_terms(tables, here.corner, quad, (load["w"], load["l"]), 2 * quad.current),
+                           unit)
+        (calibrated, unit_held), (terms, unit) = held["calibration"], held["corner"]
+        result = budget.offset_drift(calibrated, terms, unit / unit_held, unit_held, recorded.get(name) or budgets[name])
         found[name] = {key: float(f"{value:.5g}") for key, value in result.items()}
         log(f"dc drift {name}: {result['residual_share'] * 100:.0f}% of the output offset left, "
             f"{result['residual_pct']:.2f}% of full scale, dc error {result['trimmed_3sigma_pct']:.2f}% "

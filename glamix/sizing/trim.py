@@ -126,55 +126,71 @@ def dac_point(sizing, wanted, circuit, v_out, bits, work, dac=OUTPUT):
     return read_point(result.printed, bits, folder, dac)
 
 
-def size_trim(sizing, wanted, step_pct, circuit, work, tracking=None):
-    """The DAC record and devices for the trim range in sizing['design']['trim'], or a refusal.
+def unit_in(sizing, here, v_out, folder, dac=OUTPUT):
+    """The unit current of the DAC as sized, at the point of the circuit here."""
+    bits = sizing[dac.key]["bits"]
+    result = spice.run(deck(sizing["devices"], here.corner, here.reference, v_out, bits, dac), folder, raw=False)
+    return read_point(result.printed, bits, folder, dac)[1]
 
-    The step must stay under step_pct of the tt full scale and the full code
-    must reach the range. A degeneration length given in wanted is taken as
-    it is, without the search over the extreme corners.
-    """
-    found = sizing["design"]["trim"]
-    range_wanted = found["range_ua"] * 1e-6
-    full_scale = sizing["design"]["budget"]["tt"]["full_scale_ua"] * 1e-6
-    v_out = sizing["predicted"]["tt"]["nodes"]["IFP"]
-    tracked = None
-    if "degeneration_w_um" in wanted and "degeneration_l_um" not in wanted:
-        length, tracked = degeneration(sizing, wanted, tracking, work)
-        wanted = dict(wanted, degeneration_l_um=length)
 
-    # One bit first, then the bits that its unit asks for, until they settle
+def settle_bits(sizing, wanted, circuit, v_out, range_wanted, work, dac, what):
+    """One bit first, then the bits that its unit asks for, until they settle; the last point's figures."""
     bits, tried = 1, []
     while bits not in tried:
         tried.append(bits)
-        reference, unit, v_nd, v_drain = dac_point(sizing, wanted, circuit, v_out, bits, work)
-        bits = bits_for(range_wanted, unit)
+        point = dac_point(sizing, wanted, circuit, v_out, bits, work, dac)
+        bits = bits_for(range_wanted, point[1])
         if bits > netlist.MOST_TRIM_BITS:
-            raise SizingRefused("trim range", "tt", "MTU",
-                                f"{range_wanted * 1e6:.2f} uA needs {bits} bits of {unit * 1e6:.3f} uA, "
+            raise SizingRefused(what, "tt", f"{dac.prefix}U",
+                                f"{range_wanted * 1e6:.2f} uA needs {bits} bits of {point[1] * 1e6:.3f} uA, "
                                 f"at most {netlist.MOST_TRIM_BITS} are drawn")
-    bits = tried[-1]
-    step = unit / full_scale * 100
-    if step >= step_pct:
-        raise SizingRefused("trim step", "tt", "MTR, MTD",
-                            f"{step:.2f}% of full scale ({unit * 1e6:.3f} uA of {full_scale * 1e6:.1f} uA), "
-                            f"under {step_pct:g}% wanted")
-    record = {
+    return tried[-1], point
+
+
+def dac_record(bits, point, diodes, dummies, wanted_range_ua, extra, sign):
+    """The DAC's record in sizing.json; extra holds the figures of the DAC's own target."""
+    reference, unit, v_nd, v_drain = point
+    return {
         "bits": bits,
-        "diode_units": wanted["diode_units"],
-        "dummies": wanted["dummies"],
+        "diode_units": diodes,
+        "dummies": dummies,
         "reference_ua": round(reference * 1e6, 4),
         "unit_ua": round(unit * 1e6, 4),
         "v_nd": round(v_nd, 4),
         "v_unit_drain": round(v_drain, 4),
         "range_ua": round(unit * (2 ** bits - 1) * 1e6, 4),
-        "wanted_range_ua": found["range_ua"],
-        "step_pct_tt": round(step, 4),
+        "wanted_range_ua": wanted_range_ua,
+        **extra,
         "supply_ua": round((reference + unit * (2 ** bits - 1)) * 1e6, 4),
-        "sign": "TSIGN high steers the current from IFP, which lowers V(IFP) - V(IFN)",
+        "sign": sign,
     }
-    if "degeneration_l_um" in wanted:
-        record["degeneration_l_um"] = wanted["degeneration_l_um"]
+
+
+def size_trim(sizing, wanted, step_pct, circuit, work, tracking=None):
+    """The DAC record and devices for the trim range in sizing['design']['trim'], or a refusal.
+
+    The step must stay under step_pct of the tt full scale and the full code
+    must reach the range.
+    """
+    found = sizing["design"]["trim"]
+    full_scale = sizing["design"]["budget"]["tt"]["full_scale_ua"] * 1e-6
+    tracked = None
+    if "degeneration_w_um" in wanted:
+        length, tracked = degeneration(sizing, wanted, tracking, work)
+        wanted = dict(wanted, degeneration_l_um=length)
+
+    bits, point = settle_bits(sizing, wanted, circuit, sizing["predicted"]["tt"]["nodes"]["IFP"],
+                              found["range_ua"] * 1e-6, work, OUTPUT, "trim range")
+    step = point[1] / full_scale * 100
+    if step >= step_pct:
+        raise SizingRefused("trim step", "tt", "MTR, MTD",
+                            f"{step:.2f}% of full scale ({point[1] * 1e6:.3f} uA of {full_scale * 1e6:.1f} uA), "
+                            f"under {step_pct:g}% wanted")
+    record = dac_record(bits, point, wanted["diode_units"], wanted["dummies"], found["range_ua"],
+                        {"step_pct_tt": round(step, 4)},
+                        "TSIGN high steers the current from IFP, which lowers V(IFP) - V(IFN)")
     if tracked is not None:
+        record["degeneration_l_um"] = wanted["degeneration_l_um"]
         record["tracking"] = tracked
     return record, devices(bits, wanted, circuit.devices["MB3"]["l"])
 
@@ -290,7 +306,7 @@ def size_ft_trim(sizing, wanted, circuit, work):
     sizing['design']['ft_trim'] allows, and the bits reach its range.
     """
     found = sizing["design"]["ft_trim"]
-    range_wanted, step_wanted = found["range_ua"] * 1e-6, found["step_ua_max"] * 1e-6
+    step_wanted = found["step_ua_max"] * 1e-6
     v_out = sizing["predicted"]["tt"]["nodes"]["SA"]
 
     # A single diode unit carries the reference current, which the diodes then divide
@@ -298,36 +314,18 @@ def size_ft_trim(sizing, wanted, circuit, work):
     diodes = math.ceil(reference / step_wanted - 1e-9)
     for _ in range(8):
         chosen = dict(wanted, diode_units=diodes)
-        bits, tried = 1, []
-        while bits not in tried:
-            tried.append(bits)
-            reference, unit, v_nd, v_drain = dac_point(sizing, chosen, circuit, v_out, bits, work, FEEDTHROUGH)
-            bits = bits_for(range_wanted, unit)
-            if bits > netlist.MOST_TRIM_BITS:
-                raise SizingRefused("feedthrough trim range", "tt", "MFU",
-                                    f"{range_wanted * 1e6:.2f} uA needs {bits} bits of {unit * 1e6:.3f} uA, "
-                                    f"at most {netlist.MOST_TRIM_BITS} are drawn")
-        if unit <= step_wanted:
+        bits, point = settle_bits(sizing, chosen, circuit, v_out, found["range_ua"] * 1e-6, work, FEEDTHROUGH,
+                                  "feedthrough trim range")
+        if point[1] <= step_wanted:
             break
         diodes += 1
     else:
         raise SizingRefused("feedthrough trim step", "tt", "MFR, MFD",
-                            f"{unit * 1e6:.3f} uA with {diodes} diode units, at most {step_wanted * 1e6:.3f} uA wanted")
-    bits = tried[-1]
-    record = {
-        "bits": bits,
-        "diode_units": diodes,
-        "dummies": wanted["dummies"],
-        "reference_ua": round(reference * 1e6, 4),
-        "unit_ua": round(unit * 1e6, 4),
-        "v_nd": round(v_nd, 4),
-        "v_unit_drain": round(v_drain, 4),
-        "range_ua": round(unit * (2 ** bits - 1) * 1e6, 4),
-        "wanted_range_ua": found["range_ua"],
-        "wanted_step_ua": found["step_ua_max"],
-        "supply_ua": round((reference + unit * (2 ** bits - 1)) * 1e6, 4),
-        "sign": "FSIGN high draws the current from SA, which raises O(LO high) - O(LO low)",
-    }
+                            f"{point[1] * 1e6:.3f} uA with {diodes} diode units, at most {step_wanted * 1e6:.3f} uA "
+                            f"wanted")
+    record = dac_record(bits, point, diodes, wanted["dummies"], found["range_ua"],
+                        {"wanted_step_ua": found["step_ua_max"]},
+                        "FSIGN high draws the current from SA, which raises O(LO high) - O(LO low)")
     return record, devices(bits, chosen, circuit.devices["MB3"]["l"], FEEDTHROUGH)
 
 

@@ -115,9 +115,9 @@ The trim is a sign-magnitude current DAC that draws its current from IFP or IFN,
 
 ### Temperature tracking
 
-The output offset that the code cancels is mostly the quad's, gm_q (Va - Vb), and at a fixed current the quad's gm falls by about a quarter from 27 C to 125 C and rises by about a fifth at -40 C. A unit that copies the bias branch stays constant, so a code found at 27 C over-corrects hot and under-corrects cold. On the extracted cell of commit 0dec69f this left dc_transfer_error_mc_drift at 5.007% at ff_hot against 5% (TR4 in doc/design_review.rst). RTS makes the unit follow the offset. It lifts the diodes' sources by the diode current times its resistance, so the units, whose sources stay on VSS, carry a multiple of the diode current. That multiple grows as exp(I R / (n U_T)) in weak inversion, so it falls with temperature much as the quad's gm does. Because the part is calibrated at 27 C, the multiple's own spread over process and mismatch only scales the code and is calibrated out.
+The output offset that the code cancels is mostly the quad's, gm_q (Va - Vb), and at a fixed current the quad's gm falls by about a quarter from 27 C to 125 C and rises by about a fifth at -40 C. A unit that copies the bias branch stays constant, so a code found at 27 C over-corrects hot and under-corrects cold. On the extracted cell of commit 0dec69f this left dc_transfer_error_mc_drift at 5.007% at ff_hot against 5% (`signoff run signoff/gilbert.toml -j 7` of that commit) (TR4 in doc/design_review.rst). RTS makes the unit follow the offset. It lifts the diodes' sources by the diode current times its resistance, so the units, whose sources stay on VSS, carry a multiple of the diode current. That multiple grows as exp(I R / (n U_T)) in weak inversion, so it falls with temperature much as the quad's gm does. Because the part is calibrated at 27 C, the multiple's own spread over process and mismatch only scales the code and is calibrated out.
 
-`glamix size` picks RTS's length (doc/sizing.md, "Trim DAC"). The offset's ratio from the calibration point to each extreme corner is the tt budget's mean of the quad's gm ratio and the loads' current ratio, weighted by the variance of the quad and load terms, because the loads' share of the offset follows their current and not the quad's gm. The length is the one whose unit ratio (ngspice operating points of the DAC at the corner and at its calibration point) misses that ratio least at the worst of the four corners, found by golden section between 2 and 400 um. A length at an end of that range is refused. On the sizing of this commit:
+`glamix size` picks RTS's length (doc/sizing.md, "Trim DAC"). The offset's ratio from the calibration point to each extreme corner is the tt budget's mean of the quad's gm ratio and the loads' current ratio, weighted by the variance of the quad and load terms, because the loads' share of the offset follows their current and not the quad's gm. The length is the one whose unit ratio (ngspice operating points of the DAC at the corner and at its calibration point) misses that ratio least at the worst of the four corners, found by golden section between 2 and 400 um. A length at an end of that range is refused. In designs/gilbert/sizing.json, which `make size` writes again byte for byte in every CI run:
 
 | corner | quad gm ratio | offset ratio | unit ratio |
 |---|---|---|---|

@@ -50,7 +50,7 @@ The budget sums magnitudes as if every term met its worst sign at one grid corne
 
 `tests/test_budget.py` holds each term against a Monte Carlo with the kit's mismatch on one device group alone (40 samples at tt): the quad's output and X offsets, the loads' output offset, the RF pair's and the sinks' Y offsets, each within 0.7 to 1.4 of the sampled sigma. It also holds the quad's output term against the hand formula I_pair sigma(Va - Vb) / (gm_rf (50 mV)^2), with a factor between 1 and 1.5 for a quad near weak inversion.
 
-### Drift of the held output code
+### Drift of the output code from 27 C
 
 A part keeps the output code that it was calibrated with at 27 C and 1.2 V, so the budget also carries the output offset that returns at each extreme corner (`design.dc_drift` in sizing.json, `dc_drift` in glamix/sizing/gilbert.py). Each mismatch term of the quad (threshold, mobility, length, width) reaches the output through the pair's gm, and the loads' term as dR/R times the pair current. Each is one draw that a sample keeps, found at the calibration point and at the corner. The held code cancels the calibration offset scaled by the DAC's unit current at the corner over that at calibration, which ngspice gives from the DAC as sized, and half a step, taken as uniform, is added. The residual then replaces the fixed half step in the budget's fold. Its figures are recorded and logged, and nothing is refused on them.
 
@@ -61,7 +61,7 @@ A part keeps the output code that it was calibrated with at 27 C and 1.2 V, so t
 | ff_cold | 1.259 | 17% | 0.37 | 4.17% |
 | ff_hot | 0.874 | 18% | 0.71 | 3.96% |
 
-Before the trim's degeneration the same budget gave a residual slope of -0.22 at ff_hot, against -0.21 in a 40-sample Monte Carlo of the schematic and -0.26 on the extracted cell, and 5.18% at ff_hot against 4.42% (schematic) and 5.007% (extracted). The physics of the drift thus agrees. The fold does not at the cold corners, where it reads above every measurement (5.59% at ss_cold against 3.27% on the schematic and 3.39% extracted, before the degeneration). The fold assumes that every term peaks at one grid corner with its worst sign, while the held code's quad residual and the compression term come from one draw of the quad and cancel at the edges of the grid when the quad's gm rises cold. A grid model that keeps each draw's sign landed within about 12% of the extracted figures at every corner, in a study outside the repository. The fold is kept, and its cold figures are read as an upper bound.
+Before the trim's degeneration the same budget (`glamix size` of the working tree on the targets of commit 0dec69f) gave a residual slope of -0.22 at ff_hot, against -0.21 in 40 runs of the ft bench on the schematic (seeds 1 to 40, outside the repository) and -0.26 on the extracted cell (the same seeds on the netlist of commit 0dec69f), and 5.18% at ff_hot against 4.42% (schematic) and 5.007% (extracted, the signoff run of commit 0dec69f). The physics of the drift thus agrees. The fold does not at the cold corners, where it reads above every measurement (5.59% at ss_cold against 3.27% on the schematic and 3.39% extracted, before the degeneration, DT1 in doc/design_review.rst). The fold assumes that every term peaks at one grid corner with its worst sign, while the held code's quad residual and the compression term come from one draw of the quad and cancel at the edges of the grid when the quad's gm rises cold. A grid model that keeps each draw's sign landed within about 12% of the extracted figures at every corner, in a study outside the repository. The fold is kept, and its cold figures are read as an upper bound.
 
 ## Monte Carlo step
 
