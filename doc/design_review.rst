@@ -532,3 +532,23 @@ These were found while the feedthrough trim was built and the output trim was ma
      - The locked row reads the ft bench on the ground that its figure errs high (DR16), and at tt without the feedthrough trim it did (3.2% nominal, 0.4% on sample 37). With both codes of 27 C held at ff_hot on the extracted cell, sample 28, the worst of the 40 there (output code -1, feedthrough code -6), reads 0.00583 on the ft bench against 0.00630 on the mix bench, 7.5% low. On the layout of commit 0dec69f sample 8 read 0.00349 against 0.00381, 8.6% low, with the ft bench's LO line at 0.269 mV against 0.289 mV and its full-scale IF 1.7% higher. A likely cause, not yet shown, is that once the trim has taken the static dI away, what is left is near the size of what the RF tone itself moves in the mix bench, which the ft bench, with its RF input at the common mode, does not see. The tt samples sit at that floor as well (sample 37: 0.00178 against 0.00196).
      - None yet. The binding rows keep a factor of four (0.00749 against 0.0316 at ff_hot), so a 10% low reading does not change a verdict there. The stretch row at ff_hot is missed on either bench.
      - ``tests/test_ft_bench.py``, samples 8 and 28 at ff_hot and samples 37 and 34 and the nominal cell at tt, each a listed miss against its 5% or 10% bound.
+
+Findings of the documents
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 7 25 22 22
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DC1
+     - The IF bandwidth stood without its RF source
+     - low
+     - A driver's resistance adds a pole at each 920 um RF gate.
+     - The documents name the benches' ideal sources, which every IF bandwidth figure here used.
+     - Documents only.

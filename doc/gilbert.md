@@ -14,7 +14,7 @@ Commits a1ce265, dd9c16f and f589403, which a few figures below name, belong to 
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | LOP, LON | input | LO, quad gates (LOP drives M1 and M4, LON drives M2 and M3), common mode V_LOCM |
-| RFP, RFN | input | RF, gates of M5 and M6, common mode V_RFCM |
+| RFP, RFN | input | RF, gates of M5 and M6, common mode V_RFCM. Each gate is 920 um wide, so the driver's output resistance adds a pole that lowers the IF bandwidth. The measured rows use an ideal source. |
 | IFP, IFN | output | differential product on the loads |
 | IBIAS | input | 20 uA reference current, sunk by the block |
 | TSIGN | input | trim sign, VSS or VDD; high steers the trim current from IFP, which lowers IFP - IFN |
@@ -86,7 +86,7 @@ The dc transfer error over mismatch is set by offsets, not by the cell's nonline
 
 `glamix reach designs/gilbert/targets.toml` (`make reach`) sized the cell for 8 to 32 quad fingers and loads 2 and 4 um wide, with every other target of targets.toml, at commit fb967ef (working tree with only the documents changed). Untrimmed and trimmed are the budget's mean + 3 sigma, the worse of tt and ff_hot; the trimmed figure holds half a 1% trim step.
 
-| quad fingers | load width (um) | untrimmed (%) | trimmed (%) | feedthrough | gain (dB) | IF bandwidth (MHz) | LO load (pF) | gate area (um2) | misses |
+| quad fingers | load width (um) | untrimmed (%) | trimmed (%) | feedthrough | gain (dB) | IF bandwidth (MHz, ideal RF source) | LO load (pF) | gate area (um2) | misses |
 |---|---|---|---|---|---|---|---|---|---|
 | 8 | 2 | | | | | | | | refused: headroom cannot be met at ss_hot (M8): saturation margin 25.1 mV in the xor_pp state, 30 mV needed |
 | 12 | 2 | | | | | | | | refused: headroom cannot be met at ff_hot (M6): saturation margin 29.0 mV in the xor_np state, 30 mV needed |
@@ -291,7 +291,7 @@ Wire resistance makes every run slower. At commit 5b156ec, `python3 benches/gilb
 
 These times are of this host on the day of the run, whose 1-minute load was 2.1 at the start, 6.9 at one reading in between and 4.2 and 4.3 at the end of the two runs. The host's speed varies from day to day, so the times compare with each other and not with runs of other days. The whole `signoff run signoff/gilbert.toml -D parasitics=rc -j 6` of commit ec03e17 took 5426 s on six cores (spec 2485 s, faults 2941 s), against 1475 s for the signoff step of the CI run of commit 5b156ec on two cores with "c", so CI keeps "c" (checks:gilbert_rc_extraction in signoff/pending).
 
-The first "rc" extraction, of the layout of commit 4c9a2ea, found two faults in the layout, PX1 and PX2 in doc/design_review.rst. The load current ran through risers with one via cut at each end, so about 103 ohm of wiring stood in series with each 700 ohm load. With "rc" the IF bandwidth at ss_hot read 154.3 MHz and kpd_ratio 0.830, against 180.6 MHz and 0.877 on the "c" netlist, so each lost more than half its margin. The sinks' 1.3 mA also reach the VSS trunk through the tap strips and the ring, which held their sources 8 mV above the bias devices MB1 and MB2, whose sources had their own taps on the trunk. The sinks then ran about 8% low. The layout now gives the load band 1.25 um tracks with three rows of vias and 2.2 um risers with five cuts at each end, feeds each track on Metal4 midway between the two heads that it serves, and joins the sources of MB1 and MB2 to the tap strip above them instead of the trunk.
+The first "rc" extraction, of the layout of commit 4c9a2ea, found two faults in the layout, PX1 and PX2 in doc/design_review.rst. The load current ran through risers with one via cut at each end, so about 103 ohm of wiring stood in series with each 700 ohm load. With "rc" and an ideal RF source the IF bandwidth at ss_hot read 154.3 MHz and kpd_ratio 0.830, against 180.6 MHz and 0.877 on the "c" netlist, so each lost more than half its margin. The sinks' 1.3 mA also reach the VSS trunk through the tap strips and the ring, which held their sources 8 mV above the bias devices MB1 and MB2, whose sources had their own taps on the trunk. The sinks then ran about 8% low. The layout now gives the load band 1.25 um tracks with three rows of vias and 2.2 um risers with five cuts at each end, feeds each track on Metal4 midway between the two heads that it serves, and joins the sources of MB1 and MB2 to the tap strip above them instead of the trunk.
 
 The nominal rows at their worst corner, from `signoff sim signoff/gilbert.toml supply dc ifbw pd noise ft mix --samples 0` with "c" and with "rc" (commit 4c9a2ea before the mends, commit ec03e17 after them):
 
@@ -299,7 +299,7 @@ The nominal rows at their worst corner, from `signoff sim signoff/gilbert.toml s
 |---|---|---|---|---|
 | supply current (mA) | ff_hot | 1.4185 | 1.3211 | 1.4119 |
 | conversion gain (dB) | ff_hot | 3.77 | 4.69 | 3.99 |
-| IF bandwidth (MHz) | ss_hot | 180.6 | 154.3 | 167.5 |
+| IF bandwidth (MHz, ideal RF source) | ss_hot | 180.6 | 154.3 | 167.5 |
 | dc error (%) | ss_cold | 1.49 | 1.38 | 1.86 |
 | kpd_ratio | ss_hot | 0.877 | 0.830 | 0.854 |
 | input noise (nV/rtHz) | ss_hot | 5.76 | 5.71 | 5.83 |
@@ -325,7 +325,7 @@ The nominal LO feedthrough of the ft bench rises about fourfold with wire resist
 
 ## Benches
 
-The benches are ngspice decks under benches/gilbert that signoff runs on the extracted netlist. Each drives the cell around V_LOCM = 0.56 V and V_RFCM = 0.38 V, the common modes of sizing.json, with 0.5 pF on each output, and the differential output is IFP - IFN. The supply, mix, ifbw and noise benches hold both trims at code zero, where the DACs draw the most current ("Output-offset trim"). The dc, pd and ft benches find both codes first, as a part is calibrated ("Calibration in the benches").
+The benches are ngspice decks under benches/gilbert that signoff runs on the extracted netlist. Each drives the cell from ideal voltage sources around V_LOCM = 0.56 V and V_RFCM = 0.38 V, the common modes of sizing.json, with 0.5 pF on each output, and the differential output is IFP - IFN. The supply, mix, ifbw and noise benches hold both trims at code zero, where the DACs draw the most current ("Output-offset trim"). The dc, pd and ft benches find both codes first, as a part is calibrated ("Calibration in the benches").
 
 The decks are generated. `glamix benches` renders them from sizing.json with the templates in glamix/templates/benches, so the common modes, the bias current, the trim ports and the search over every trim bit follow the sizing. The trim search is one macro that the dc, pd and ft templates share. Their initial guesses (0.94 V on the outputs and 0.37 V on IBIAS) are held in that macro and not taken from the sizing's predicted tt nodes, because the dc sweep settles within ngspice's default tolerance of where it starts and the dc error moves with the guess. `make netlist` writes the decks to build/benches, `make views` copies them to benches/gilbert, and signoff's rebuilt check holds the committed decks equal to the rebuild. The dc error, the dc grid and the mix bench's frequencies, window and RF level are defined once, in glamix/measures.py, which dc_post.py, mix_post.py, ft_post.py (through glamix/feedthrough.py), trim_codes.py and the sizing's Monte Carlo use.
 
@@ -390,7 +390,7 @@ The noise bench drives the RF pair from one AC source through behavioural source
 
 DRC, LVS and extraction pass. The figures are on the netlist extracted with capacitance only ("c"), from `signoff run signoff/gilbert.toml -j 6` on the working tree that became commit 9e8debc, which ended SIGNOFF PASS. The "rc" figures of the earlier layouts (commit ec03e17) are not repeated here, because no "rc" run has been made of this layout.
 
-| corner | supply current (mA, at most 1.5) | conversion gain (dB, at least 0) | IF bandwidth (MHz, at least 150) | dc error (%, at most 5) | kpd_ratio (0.8 to 1.2) | input noise (nV/rtHz, stretch 15) |
+| corner | supply current (mA, at most 1.5) | conversion gain (dB, at least 0) | IF bandwidth (MHz, at least 150, ideal RF source) | dc error (%, at most 5) | kpd_ratio (0.8 to 1.2) | input noise (nV/rtHz, stretch 15) |
 |---|---|---|---|---|---|---|
 | tt | 1.3565 | 6.34 | 210.4 | 0.97 | 0.927 | 4.35 |
 | ss_hot | 1.3542 | 4.27 | 176.0 | 0.75 | 0.873 | 5.81 |
@@ -434,7 +434,7 @@ The quad-width fault sets M1 of the quad to 0.6 of its width in the written sizi
 
 The five corners pair slow transistors with high-resistance rppd and fast with low, at the supply ends. Every bench ran once at each crossing that they leave out, outside CI and without mismatch, on the netlist extracted with wire resistance: `signoff sim -D parasitics=rc signoff/crossings.toml supply dc mix ifbw pd noise ft --corner ff_hot_low_bcs,ff_hot_low_wcs,ss_hot_bcs,ss_cold_bcs,ff_hot_wcs,ff_cold_wcs,tt_low,tt_high --samples 0 -j 2` on a clean clone of commit 0d89325, which has the layout of commit ec03e17. Every row is met at every crossing.
 
-| crossing | process, VDD, temperature, rppd | IDD (mA) | gain (dB) | IF bandwidth (MHz) | dc error (%) | kpd_ratio | noise (nV/rtHz) | ft bench lo_ft_ratio |
+| crossing | process, VDD, temperature, rppd | IDD (mA) | gain (dB) | IF bandwidth (MHz, ideal RF source) | dc error (%) | kpd_ratio | noise (nV/rtHz) | ft bench lo_ft_ratio |
 |---|---|---|---|---|---|---|---|---|
 | ss_hot_bcs | ss, 1.08 V, 125 C, bcs | 1.362 | 3.00 | 198 | 1.46 | 0.865 | 5.91 | 0.00047 |
 | ss_cold_bcs | ss, 1.08 V, -40 C, bcs | 1.305 | 6.85 | 223 | 1.81 | 0.951 | 3.69 | 0.00043 |
@@ -445,7 +445,7 @@ The five corners pair slow transistors with high-resistance rppd and fast with l
 | ff_hot_low_bcs | ff, 1.08 V, 125 C, bcs | 1.407 | 3.57 | 209 | 1.41 | 0.876 | 5.70 | 0.00056 |
 | ff_hot_low_wcs | ff, 1.08 V, 125 C, wcs | 1.407 | 5.02 | 173 | 1.29 | 0.864 | 5.63 | 0.00053 |
 
-The lowest conversion gain of all runs is 3.00 dB at ss, 125 C, 1.08 V with low-resistance rppd, below the five corners' 3.99 dB at ff_hot ("rc") and at the sizing's 3 dB target, which is held at ff_hot and ss_hot only. The hot corners lose RF gm, and bcs lowers R_L by about 10%, so the crossing of both is the tightest for gain, and it still has 3.0 dB over the limit. The lowest IF bandwidth is 173 MHz at ff, 125 C, 1.08 V with high-resistance rppd, above the five corners' 166.6 MHz at ss_hot. The rows with mismatch were not run at the crossings, and the nominal ft bench, which no row judges without mismatch, reads 0.00043 to 0.00059 there.
+The lowest conversion gain of all runs is 3.00 dB at ss, 125 C, 1.08 V with low-resistance rppd, below the five corners' 3.99 dB at ff_hot ("rc") and at the sizing's 3 dB target, which is held at ff_hot and ss_hot only. The hot corners lose RF gm, and bcs lowers R_L by about 10%, so the crossing of both is the tightest for gain, and it still has 3.0 dB over the limit. From an ideal RF source the lowest IF bandwidth is 173 MHz at ff, 125 C, 1.08 V with high-resistance rppd, above the five corners' 166.6 MHz at ss_hot. The rows with mismatch were not run at the crossings, and the nominal ft bench, which no row judges without mismatch, reads 0.00043 to 0.00059 there.
 
 ## Open items
 

@@ -34,7 +34,7 @@ Section [design] of the targets file states the specification's rows with margin
 | target | value | how it is predicted |
 |---|---|---|
 | conversion gain at ff_hot and ss_hot | at least 3 dB (limit 0 dB) | (2/pi) times the mean RF slope of the four static LO states at +/-0.2 V LO and +/-50 mV RF, solved from the tables |
-| IF bandwidth at ss_hot and ss_cold | at least 180 MHz (20% over 150 MHz) | the ifbw bench (the lower of the two LO signs) on the schematic in ngspice, fingers as instances, with 50 fF of wiring on each output beside the bench's 0.5 pF |
+| IF bandwidth at ss_hot and ss_cold | at least 180 MHz (20% over 150 MHz) | the ifbw bench (the lower of the two LO signs, ideal RF source) on the schematic in ngspice, fingers as instances, with 50 fF of wiring on each output beside the bench's 0.5 pF |
 | supply current at every corner | at most 1.42 mA (limit 1.5 mA) | loads, tail, tail diode and the reference, from the tables |
 | LO load at every corner | at most 2.0 pF on each LO input | Cgg of the two quad devices on one input from the tables |
 | LO feedthrough at tt and ff_hot | at most 0.0253 (0.8 of 0.0316) at mean + 3 sigma | the 40-sample Monte Carlo below |
@@ -98,7 +98,7 @@ Design targets of the same run:
 | target | predicted | wanted |
 |---|---|---|
 | conversion gain | 3.68 dB (ff_hot), 4.43 dB (ss_hot) | at least 3 dB |
-| IF bandwidth, schematic with 50 fF wiring | 209 MHz (ss_hot), 222 MHz (ss_cold) | at least 180 MHz |
+| IF bandwidth, schematic with 50 fF wiring, ideal RF source | 209 MHz (ss_hot), 222 MHz (ss_cold) | at least 180 MHz |
 | supply current | 1.30 (ss_cold) to 1.40 mA (ff_hot) | at most 1.42 mA |
 | LO load | 1.76 (tt) to 1.85 pF (ss_cold) | at most 2.0 pF |
 
